@@ -1,0 +1,62 @@
+# lolatch: dual-supply level-shifting flip-flop on IHP SG13G2.  `make` lists the targets.
+.DEFAULT_GOAL := help
+SHELL := /bin/bash
+
+PYTHON  ?= python3
+VENV    := .venv
+BIN     := $(VENV)/bin
+CORNERS ?= all
+FORM    ?= long
+JOBS    ?=
+REFS    ?= ../shared/reference
+export PDK := ihp-sg13g2
+
+JOBS_ARG = $(if $(JOBS),--jobs $(JOBS),)
+
+.PHONY: help venv tools refs netlist hand check signoff test test-unit clean
+
+help: ## list the targets
+	@grep -hE '^[a-zA-Z_-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | awk -F'\t' '{printf "  %-10s %s\n", $$1, $$2}'
+	@echo "  variables: CORNERS=$(CORNERS) (typical,slow,... | extremes | all)  FORM=$(FORM) (short | long)  JOBS=<n>"
+
+$(BIN)/lolatch: pyproject.toml
+	@command -v $(PYTHON) >/dev/null || { echo "lolatch: $(PYTHON) not found: install Python 3.10 or newer"; exit 2; }
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --upgrade pip
+	$(BIN)/pip install --quiet -e '.[test]'
+	@touch $@
+
+venv: $(BIN)/lolatch ## create .venv and install the package and its test tools
+
+tools: venv ## check the machine's tools (ngspice, xschem, KLayout, Magic, Netgen) and the kit
+	@$(BIN)/lolatch tools
+
+refs: ## copy the reference paper and its index into docs/reference (by command, never retyped)
+	@test -f $(REFS)/INDEX.md || { echo "lolatch: no $(REFS)/INDEX.md: set REFS=<folder of the shared reference>"; exit 2; }
+	mkdir -p docs/reference
+	cp -p $(REFS)/* docs/reference/
+	@cd docs/reference && for f in $$(ls $(abspath $(REFS))); do cmp -s $$f $(abspath $(REFS))/$$f || { echo "lolatch: copy of $$f differs"; exit 1; }; done
+	@echo "lolatch: docs/reference holds $$(ls docs/reference | wc -l) files, identical to $(REFS)"
+
+netlist: tools ## netlist every cell with xschem (simulation and LVS forms) into build/netlist
+	$(BIN)/lolatch netlist
+
+hand: tools ## hand analysis: device parameters, RC model, estimates -> docs/hand_analysis.md
+	$(BIN)/lolatch hand --corners all
+
+check: tools ## run the benches at CORNERS in FORM and print the spec table (non-zero exit on a failure)
+	$(BIN)/lolatch check --corners $(CORNERS) --form $(FORM) $(JOBS_ARG)
+
+signoff: tools refs ## sign off what exists: every bench, long form, all corners, with the report
+	$(BIN)/lolatch check --corners all --form long $(JOBS_ARG)
+	@echo "lolatch: report in build/reports/check.md"
+
+test-unit: venv ## unit tests only (no simulator)
+	$(BIN)/pytest -q -m "not sim"
+
+test: tools refs ## the CI command: unit + short simulation tests, then the spec check at the extreme corners
+	$(BIN)/pytest -q
+	$(BIN)/lolatch check --corners extremes --form short $(JOBS_ARG)
+
+clean: ## remove build/ (netlists, runs, results, reports)
+	rm -rf build

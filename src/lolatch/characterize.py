@@ -1,0 +1,193 @@
+"""Run the flip-flop benches over corners in parallel and write one results file.
+
+Results: build/results/ff.json = {corner: {ff: {figure: value}}, ...}; a measurement that
+cannot be made is stored as {"error": message} under its figure names and fails the check.
+"""
+from __future__ import annotations
+
+import json
+import os
+import time
+import traceback
+from concurrent.futures import FIRST_COMPLETED, Future, ProcessPoolExecutor, wait
+from dataclasses import dataclass
+
+from . import measure
+from .benches import CHAIN_STAGES, flipflop
+from .corners import Corner
+from .errors import LolatchError
+from .paths import build_dir
+
+OUR_FFS = ("dffa", "dffb")
+REFERENCE_FF = "dfrbp_1"
+
+
+@dataclass(frozen=True)
+class Form:
+    """How long the benches run: 'short' for CI, 'long' for make."""
+    name: str
+    cycles: int          # clock cycles per divide-by-two run (4 of them settle)
+    race_cycles: int
+    race_grid: int       # skew points from 0 to T/2 in the race sweep
+
+
+FORMS = {"short": Form("short", 12, 10, 10), "long": Form("long", 24, 12, 20)}
+
+
+def form(name: str) -> Form:
+    try:
+        return FORMS[name]
+    except KeyError:
+        raise LolatchError(f"unknown bench form {name!r}: use short or long") from None
+
+
+def results_path() -> os.PathLike:
+    return build_dir() / "results" / "ff.json"
+
+
+# --- tasks (module-level functions so that worker processes can run them) ---------------------
+def _task(kind: str, corner: Corner, ff: str, arg, fm: Form, n_stages: int):
+    f = flipflop(ff) if ff else None
+    t0 = time.time()
+    try:
+        if kind == "ring":
+            out = {"t_osc_s": measure.t_osc_s(corner, n_stages)}
+        elif kind == "fmax":
+            r = measure.f_max_hz(f, corner, n_stages, fm.cycles)
+            out = {k: r[k] for k in ("f_max_hz", "f_fail_hz", "t_dr_s", "t_dr_max_s")}
+            out["f_scan"] = [[x, ok] for x, ok in r["scan"]]
+        elif kind == "setup":
+            out = measure.setup_hold(f, corner, arg, n_stages)
+        elif kind == "skew":
+            freq, sign = arg
+            out = {"skew_s": measure.skew_limit_s(f, corner, freq, sign, n_stages, fm.cycles)["skew_s"]}
+        elif kind == "race":
+            out = measure.race(f, corner, arg, n_stages, fm.race_cycles, fm.race_grid)
+        else:
+            raise ValueError(kind)
+    except LolatchError as e:
+        out = {"error": str(e)}
+    except Exception as e:  # a bug, not a measurement: keep the trace for the report
+        out = {"error": f"{type(e).__name__}: {e}", "trace": traceback.format_exc()}
+    return kind, corner.name, ff, arg, out, time.time() - t0
+
+
+def run(corners: list[Corner], fm: Form, jobs: int | None = None, n_stages: int = CHAIN_STAGES,
+        ffs: tuple[str, ...] = OUR_FFS, reference: bool = True, log=print) -> dict:
+    """Characterise `ffs` (and the kit reference's f_max) at `corners`; returns the results dict."""
+    jobs = jobs or int(os.environ.get("LOLATCH_JOBS", os.cpu_count() or 2))
+    res: dict = {c.name: {ff: {} for ff in (*ffs, *((REFERENCE_FF,) if reference else ()))} for c in corners}
+    for c in corners:
+        res[c.name]["_corner"] = {"mos": c.mos, "temp_c": c.temp_c, "vdd_v": c.vdd_v}
+    t_start = time.time()
+    by_name = {c.name: c for c in corners}
+    with ProcessPoolExecutor(jobs) as ex:
+        pending: set[Future] = set()
+
+        def submit(kind, c, ff, arg=None):
+            pending.add(ex.submit(_task, kind, c, ff, arg, fm, n_stages))
+
+        for c in corners:
+            submit("ring", c, "")
+            for ff in ffs:
+                submit("fmax", c, ff)
+                submit("setup", c, ff, 1)
+                submit("setup", c, ff, 0)
+            if reference:
+                submit("fmax", c, REFERENCE_FF)
+        while pending:
+            done, pending = wait(pending, return_when=FIRST_COMPLETED)
+            for fut in done:
+                kind, cn, ff, arg, out, dt = fut.result()
+                c = by_name[cn]
+                log(f"  {cn:8s} {ff or 'chain':8s} {kind:6s} {'' if arg is None else arg!s:24.24s} "
+                    f"{dt:6.1f} s {'ERROR ' + out['error'][:90] if 'error' in out else ''}")
+                if kind == "ring":
+                    res[cn]["_chain"] = out
+                elif kind == "fmax":
+                    res[cn][ff]["fmax"] = out
+                    if "error" not in out and ff != REFERENCE_FF:
+                        fmax = out["f_max_hz"]
+                        for freq, tag in ((fmax, "fmax"), (0.9 * fmax, "09")):
+                            for sign in (+1, -1):
+                                submit("skew", c, ff, (freq, sign))
+                        submit("race", c, ff, fmax / 6)
+                elif kind == "setup":
+                    res[cn][ff][f"setup_{'rise' if arg else 'fall'}"] = out
+                elif kind == "skew":
+                    freq, sign = arg
+                    at = "fmax" if abs(freq - res[cn][ff]["fmax"]["f_max_hz"]) < 1 else "09"
+                    res[cn][ff][f"skew_{'r' if sign > 0 else 'l'}_{at}"] = out
+                elif kind == "race":
+                    res[cn][ff]["race"] = out
+    for cn in res:
+        derive(res[cn])
+    res["_meta"] = {"form": fm.name, "jobs": jobs, "n_stages": n_stages, "runtime_s": time.time() - t_start,
+                    "date": time.strftime("%Y-%m-%d %H:%M:%S")}
+    return res
+
+
+def _err(*parts: dict) -> str | None:
+    for p in parts:
+        if p is None:
+            return "not measured"
+        if "error" in p:
+            return p["error"]
+    return None
+
+
+def derive(rc: dict) -> None:
+    """Figures of the spec from the raw measurements of one corner (in place, under 'figures')."""
+    chain = rc.get("_chain")
+    ref = rc.get(REFERENCE_FF, {}).get("fmax")
+    for ff, r in rc.items():
+        if ff.startswith("_"):
+            continue
+        fig: dict = {}
+        fm = r.get("fmax")
+        e = _err(fm)
+        fig["f_max_hz"] = fm["f_max_hz"] if not e else {"error": e}
+        if ff != REFERENCE_FF:
+            _derive_ff(fig, r, fm, chain, ref)
+        r["figures"] = fig
+
+
+def _derive_ff(fig: dict, r: dict, fm: dict | None, chain: dict | None, ref: dict | None) -> None:
+    e = _err(fm, chain)
+    if not e:
+        fig.update(measure.paper_td_ts(fm["t_dr_s"], chain["t_osc_s"], fm["f_max_hz"]))
+    else:
+        for k in ("t_d_s", "t_s_s", "ts_plus_td_s"):
+            fig[k] = {"error": e}
+    e = _err(fm, ref)
+    fig["f_max_ratio_to_dfrbp"] = fm["f_max_hz"] / ref["f_max_hz"] if not e else {"error": e}
+    su = [r.get("setup_rise"), r.get("setup_fall")]
+    e = _err(*su)
+    for k in ("t_setup_10pct_s", "t_setup_min_dq_s", "t_hold_s", "t_cq_s"):
+        fig[k] = max(s[k] for s in su) if not e else {"error": e}
+    for key, name in (("skew_r_fmax", "t_skr_fmax_s"), ("skew_l_fmax", "t_skl_fmax_s"),
+                      ("skew_r_09", "t_skr_09_s"), ("skew_l_09", "t_skl_09_s")):
+        s = r.get(key)
+        e = _err(s)
+        fig[name] = s["skew_s"] if not e else {"error": e}
+    race = r.get("race")
+    e = _err(race)
+    if not e:
+        for what in ("race", "div2"):
+            breaks = [race[k][f"{what}_break_s"] for k in ("pos", "neg") if race[k][f"{what}_break_s"] is not None]
+            fig[f"{what}_break_s"] = min(breaks) if breaks else "none"
+    else:
+        fig["race_break_s"] = fig["div2_break_s"] = {"error": e}
+
+
+def write(res: dict) -> None:
+    p = results_path()
+    p.parent.mkdir(parents=True, exist_ok=True)
+    p.write_text(json.dumps(res, indent=1))
+
+
+def load() -> dict:
+    p = results_path()
+    if not p.is_file():
+        raise LolatchError(f"no results in {p}: run `make check` (it runs the benches first)")
+    return json.loads(p.read_text())

@@ -1,0 +1,3 @@
+rows:
+  - id: X1
+    limits: [unclosed

@@ -1,0 +1,32 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@spiceprefix@name @pinlist @symname c2m_wpd=@c2m_wpd c2m_wpc=@c2m_wpc c2m_wnc=@c2m_wnc c2m_wnd=@c2m_wnd c2s_wpd=@c2s_wpd c2s_wpc=@c2s_wpc c2s_wnc=@c2s_wnc c2s_wnd=@c2s_wnd"
+template="name=x1 c2m_wpd=1.12u c2m_wpc=1.12u c2m_wnc=0.5u c2m_wnd=0.74u c2s_wpd=1.12u c2s_wpc=1.12u c2s_wnc=0.5u c2s_wnd=0.74u"
+}
+V {}
+S {}
+E {}
+T {DFFB: C2MOS master-slave, positive edge} -60 85 0 0 0.12 0.12 {}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=d dir=in}
+L 4 -80 -20 -60 -20 {}
+T {d} -55 -26 0 0 0.15 0.15 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=clk dir=in}
+L 4 -80 0 -60 0 {}
+T {clk} -55 -6 0 0 0.15 0.15 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=clkb dir=in}
+L 4 -80 20 -60 20 {}
+T {clkb} -55 14 0 0 0.15 0.15 {}
+B 5 77.5 -22.5 82.5 -17.5 {name=q dir=out}
+L 4 60 -20 80 -20 {}
+T {q} 55 -26 0 1 0.15 0.15 {}
+B 5 -2.5 -62.5 2.5 -57.5 {name=vdd dir=inout}
+L 4 0 -60 0 -40 {}
+B 5 -2.5 57.5 2.5 62.5 {name=vss dir=inout}
+L 4 0 40 0 60 {}
+L 4 -60 -40 60 -40 {}
+L 4 -60 40 60 40 {}
+L 4 -60 -40 -60 40 {}
+L 4 60 -40 60 40 {}
+T {@symname} 0 65 0 0 0.2 0.2 {hcenter=true}
+T {@name} 0 -80 0 0 0.2 0.2 {hcenter=true}
