@@ -75,7 +75,7 @@ def _task(kind: str, corner: Corner, ff: str, arg, fm: Form, n_stages: int):
 def run(corners: list[Corner], fm: Form, jobs: int | None = None, n_stages: int = CHAIN_STAGES,
         ffs: tuple[str, ...] = OUR_FFS, reference: bool = True, log=print) -> dict:
     """Characterise `ffs` (and the kit reference's f_max) at `corners`; returns the results dict."""
-    jobs = jobs or int(os.environ.get("LOLATCH_JOBS", os.cpu_count() or 2))
+    jobs = jobs or int(os.environ.get("LOLATCH_JOBS", len(os.sched_getaffinity(0))))
     res: dict = {c.name: {ff: {} for ff in (*ffs, *((REFERENCE_FF,) if reference else ()))} for c in corners}
     for c in corners:
         res[c.name]["_corner"] = {"mos": c.mos, "temp_c": c.temp_c, "vdd_v": c.vdd_v}
