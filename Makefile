@@ -13,7 +13,7 @@ export PDK := ihp-sg13g2
 
 JOBS_ARG = $(if $(JOBS),--jobs $(JOBS),)
 
-.PHONY: help venv tools refs netlist hand check signoff test test-unit clean
+.PHONY: help venv tools refs netlist hand check signoff test test-unit cace shmoo mc-long clean
 
 help: ## list the targets
 	@grep -hE '^[a-zA-Z_-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | awk -F'\t' '{printf "  %-10s %s\n", $$1, $$2}'
@@ -23,7 +23,7 @@ $(BIN)/lolatch: pyproject.toml
 	@command -v $(PYTHON) >/dev/null || { echo "lolatch: $(PYTHON) not found: install Python 3.10 or newer"; exit 2; }
 	$(PYTHON) -m venv $(VENV)
 	$(BIN)/pip install --quiet --upgrade pip
-	$(BIN)/pip install --quiet -e '.[test]'
+	$(BIN)/pip install --quiet -e '.[test,cace]'
 	@touch $@
 
 venv: $(BIN)/lolatch ## create .venv and install the package and its test tools
@@ -51,12 +51,21 @@ signoff: tools refs ## sign off what exists: every bench, long form, all corners
 	$(BIN)/lolatch check --corners all --form long $(JOBS_ARG)
 	@echo "lolatch: report in build/reports/check.md"
 
+cace: tools ## run the block's CACE datasheet (generated from the spec table) into build/cace/runs
+	$(BIN)/lolatch cace $(JOBS_ARG)
+
+shmoo: tools ## block pass/fail over VDDL x clock at typical/slow/fast -> docs/plots/shmoo.png
+	$(BIN)/lolatch shmoo --corners extremes $(JOBS_ARG)
+
+mc-long: tools ## Monte Carlo B5: 3000 seeded samples at VDDL 0.7 V, slow (parallel, resumable, build/mc/)
+	$(BIN)/lolatch mc --samples 3000 $(JOBS_ARG)
+
 test-unit: venv ## unit tests only (no simulator)
 	$(BIN)/pytest -q -m "not sim"
 
 test: tools refs ## the CI command: unit + short simulation tests, then the spec check at the extreme corners
 	$(BIN)/pytest -q
-	$(BIN)/lolatch check --corners extremes --form short $(JOBS_ARG)
+	$(BIN)/lolatch check --corners extremes --form short --benches ff $(JOBS_ARG)
 
 clean: ## remove build/ (netlists, runs, results, reports)
 	rm -rf build

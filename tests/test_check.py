@@ -66,3 +66,8 @@ def test_corner_not_in_the_run_is_skipped_not_failed():
 def test_render_counts():
     text = check.render(check.evaluate(ROWS, _res(td=101e-12), ["typical", "slow"]))
     assert "FAIL 1" in text and "PENDING 1" in text and "brief" in text.splitlines()[0]
+
+
+def test_rows_of_a_bench_not_run_are_pending():
+    lines = check.evaluate(ROWS, _res(), ["typical", "slow"], benches=("shifter",))
+    assert _status(lines, "T1") == ["PENDING"] and not check.failed(lines)

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {lolatch_inv: static CMOS inverter, y = not a} -400 -400 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=MP l=0.13u w=\{wp\} ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=MP l=\{lp\} w=\{wp\} ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=y}
 C {lab_pin.sym} -20 -60 0 0 {name=l2 sig_type=std_logic lab=a}
 C {lab_pin.sym} 20 -90 0 0 {name=l3 sig_type=std_logic lab=vdd}

@@ -1,6 +1,8 @@
-"""Run the flip-flop benches over corners in parallel and write one results file.
+"""Run the benches over corners in parallel and write one results file.
 
-Results: build/results/ff.json = {corner: {ff: {figure: value}}, ...}; a measurement that
+Flip-flop benches (milestone 1) and the shifter / block / Monte Carlo benches (their figures and
+corners taken from the spec table) share one process pool.
+Results: build/results/ff.json = {corner: {who: {"figures": {figure: value}}}, ...}; a measurement that
 cannot be made is stored as {"error": message} under its figure names and fails the check.
 """
 from __future__ import annotations
@@ -12,9 +14,9 @@ import traceback
 from concurrent.futures import FIRST_COMPLETED, Future, ProcessPoolExecutor, wait
 from dataclasses import dataclass
 
-from . import measure
+from . import block, measure, spec
 from .benches import CHAIN_STAGES, flipflop
-from .corners import Corner
+from .corners import CORNERS, Corner
 from .errors import LolatchError
 from .paths import build_dir
 
@@ -29,9 +31,12 @@ class Form:
     cycles: int          # clock cycles per divide-by-two run (4 of them settle)
     race_cycles: int
     race_grid: int       # skew points from 0 to T/2 in the race sweep
+    prbs_bits: int       # PRBS7 bits per block run (function, f_max, Monte Carlo)
+    mc_samples: int      # Monte Carlo samples in the check (make mc-long runs 3000)
 
 
-FORMS = {"short": Form("short", 12, 10, 10), "long": Form("long", 24, 12, 20)}
+FORMS = {"short": Form("short", 12, 10, 10, 24, 30), "long": Form("long", 24, 12, 20, 40, 30)}
+MC_SEED = 1000           # the fixed seed of the check's Monte Carlo (sample i uses MC_SEED + i)
 
 
 def form(name: str) -> Form:
@@ -63,6 +68,22 @@ def _task(kind: str, corner: Corner, ff: str, arg, fm: Form, n_stages: int):
             out = {"skew_s": measure.skew_limit_s(f, corner, freq, sign, n_stages, fm.cycles)["skew_s"]}
         elif kind == "race":
             out = measure.race(f, corner, arg, n_stages, fm.race_cycles, fm.race_grid)
+        elif kind == "direct":
+            figure, k = arg
+            d = block.DIRECT[figure]
+            cond = d.runs(corner)[k]
+            if d.template == block.PRBS:
+                cond["nbits"] = fm.prbs_bits
+            out = block.template.run(d.template, cond, block.VARIABLES[d.template])
+        elif kind == "bfmax":
+            out = block.f_max_hz(corner, arg, fm.prbs_bits)
+            out["scan"] = [[x, ok] for x, ok in out["scan"]]
+        elif kind in ("bsetup", "bhold"):
+            vddl, bit = arg
+            out = {"t_s": block.setup_hold_at_pins(corner, vddl, bit, "setup" if kind == "bsetup" else "hold")}
+        elif kind == "mc":
+            out = block.mc_sample(arg, MC_SEED, corner, 0.7, block.spec_limit("block.f_max_vddl07_hz", "slow"),
+                                  fm.prbs_bits)
         else:
             raise ValueError(kind)
     except LolatchError as e:
@@ -73,7 +94,7 @@ def _task(kind: str, corner: Corner, ff: str, arg, fm: Form, n_stages: int):
 
 
 def run(corners: list[Corner], fm: Form, jobs: int | None = None, n_stages: int = CHAIN_STAGES,
-        ffs: tuple[str, ...] = OUR_FFS, reference: bool = True, log=print) -> dict:
+        ffs: tuple[str, ...] = OUR_FFS, reference: bool = True, blocks: bool = True, log=print) -> dict:
     """Characterise `ffs` (and the kit reference's f_max) at `corners`; returns the results dict."""
     jobs = jobs or int(os.environ.get("LOLATCH_JOBS", len(os.sched_getaffinity(0))))
     res: dict = {c.name: {ff: {} for ff in (*ffs, *((REFERENCE_FF,) if reference else ()))} for c in corners}
@@ -95,12 +116,14 @@ def run(corners: list[Corner], fm: Form, jobs: int | None = None, n_stages: int 
                 submit("setup", c, ff, 0)
             if reference:
                 submit("fmax", c, REFERENCE_FF)
+        for kind, c, arg in block_tasks(corners, fm) if blocks else []:
+            submit(kind, c, "", arg)
         while pending:
             done, pending = wait(pending, return_when=FIRST_COMPLETED)
             for fut in done:
                 kind, cn, ff, arg, out, dt = fut.result()
                 c = by_name[cn]
-                log(f"  {cn:8s} {ff or 'chain':8s} {kind:6s} {'' if arg is None else arg!s:24.24s} "
+                log(f"  {cn:8s} {ff or ('chain' if kind == 'ring' else 'block'):8s} {kind:6s} {'' if arg is None else arg!s:40.40s} "
                     f"{dt:6.1f} s {'ERROR ' + out['error'][:90] if 'error' in out else ''}")
                 if kind == "ring":
                     res[cn]["_chain"] = out
@@ -120,8 +143,12 @@ def run(corners: list[Corner], fm: Form, jobs: int | None = None, n_stages: int 
                     res[cn][ff][f"skew_{'r' if sign > 0 else 'l'}_{at}"] = out
                 elif kind == "race":
                     res[cn][ff]["race"] = out
+                else:
+                    res[cn].setdefault("_block", {}).setdefault(kind, []).append([arg, out])
     for cn in res:
         derive(res[cn])
+        if blocks:
+            derive_block(res[cn], fm)
     res["_meta"] = {"form": fm.name, "jobs": jobs, "n_stages": n_stages, "runtime_s": time.time() - t_start,
                     "date": time.strftime("%Y-%m-%d %H:%M:%S")}
     return res
@@ -178,6 +205,98 @@ def _derive_ff(fig: dict, r: dict, fm: dict | None, chain: dict | None, ref: dic
             fig[f"{what}_break_s"] = min(breaks) if breaks else "none"
     else:
         fig["race_break_s"] = fig["div2_break_s"] = {"error": e}
+
+
+# ----------------------------------------------------------------------------- shifter, block, MC
+def block_figures(corner: str) -> list[str]:
+    """Figures the spec table asks of the shifter / block / mc benches at this corner."""
+    out = []
+    for row in spec.load():
+        if row.bench in block.BLOCK_BENCHES:
+            for l in row.limits:
+                if l.corner in (corner, "all") and l.figure not in out:
+                    out.append(l.figure)
+    return out
+
+
+def block_tasks(corners: list[Corner], fm: Form) -> list[tuple]:
+    tasks = []
+    for c in corners:
+        for fig in block_figures(c.name):
+            if fig in block.DIRECT:
+                tasks += [("direct", c, (fig, k)) for k in range(len(block.DIRECT[fig].grid))]
+            elif fig == "block.f_max_vddl07_hz":
+                tasks.append(("bfmax", c, 0.7))
+            elif fig == "block.f_max_vddl12_hz":
+                tasks.append(("bfmax", c, 1.2))
+            elif fig == "block.setup_s":
+                tasks += [("bsetup", c, (0.7, b)) for b in (0, 1)]
+            elif fig == "block.hold_s":
+                tasks += [("bhold", c, (v, b)) for v in (0.7, 1.2) for b in (0, 1)]
+            elif fig == "block.skew_window_margin":
+                if "block.clk_skew_s" not in block_figures(c.name):
+                    raise LolatchError("block.skew_window_margin needs block.clk_skew_s at the same corner")
+            elif fig == "mc.failures":
+                tasks += [("mc", c, i) for i in range(fm.mc_samples)]
+            elif fig == "mc.sigma_margin":
+                pass    # from the same samples
+            else:
+                raise LolatchError(f"the spec table asks for {fig}, which no bench measures")
+    return tasks
+
+
+def derive_block(rc: dict, fm: Form) -> None:
+    """Figures of the shifter, block and mc rows of one corner from their raw runs (in place)."""
+    raw = rc.get("_block", {})
+    figs: dict[str, dict] = {"shifter": {}, "block": {}, "mc": {}}
+
+    def put(figure, value):
+        who, name = figure.split(".", 1)
+        figs[who][name] = value
+
+    direct: dict[str, list] = {}
+    for (figure, k), out in raw.get("direct", []):
+        direct.setdefault(figure, []).append((k, out))
+    for figure, runs in direct.items():
+        d = block.DIRECT[figure]
+        e = next((o["error"] for _, o in runs if "error" in o), None)
+        if e or len(runs) != len(d.grid):
+            put(figure, {"error": e or f"{len(runs)} of {len(d.grid)} runs"})
+            continue
+        put(figure, block.reduce_direct(d, [o[d.variable] for _, o in sorted(runs, key=lambda r: r[0])]))
+        if figure == "block.clk_skew_s":
+            # skew direction at each edge against the flip-flop's window at 0.9 f_max (FF7)
+            s_late = max([0.0] + [o[k] for _, o in runs for k in ("s_r", "s_f") if o[k] > 0])
+            s_early = max([0.0] + [-o[k] for _, o in runs for k in ("s_r", "s_f") if o[k] < 0])
+            ff = rc.get("dffa", {}).get("figures", {})
+            win_r, win_l = ff.get("t_skr_09_s"), ff.get("t_skl_09_s")
+            if isinstance(win_r, float) and isinstance(win_l, float):
+                put("block.skew_window_margin", min(win_r / max(s_late, 1e-15), win_l / max(s_early, 1e-15)))
+            else:
+                put("block.skew_window_margin", {"error": "the flip-flop's skew window was not measured here"})
+    for vddl, out in raw.get("bfmax", []):
+        put("block.f_max_vddl07_hz" if vddl == 0.7 else "block.f_max_vddl12_hz",
+            {"error": out["error"]} if "error" in out else out["f_max_hz"])
+    for kind, figure in (("bsetup", "block.setup_s"), ("bhold", "block.hold_s")):
+        runs = raw.get(kind, [])
+        if runs:
+            e = next((o["error"] for _, o in runs if "error" in o), None)
+            put(figure, {"error": e} if e else max(o["t_s"] for _, o in runs))
+    samples = [o for _, o in raw.get("mc", [])]
+    if samples:
+        e = next((o["error"] for o in samples if "error" in o), None)
+        if e:
+            put("mc.failures", {"error": e})
+            put("mc.sigma_margin", {"error": e})
+        else:
+            summ = block.mc_summary(sorted(samples, key=lambda s: s["i"]),
+                                    block.spec_limit("block.clk_to_q_vddl07_s", "slow"))
+            figs["mc"]["summary"] = summ
+            put("mc.failures", summ["failures"])
+            put("mc.sigma_margin", summ["sigma_margin"])
+    for who, f in figs.items():
+        if f:
+            rc[who] = {"figures": {k: v for k, v in f.items() if k != "summary"}, **({"summary": f["summary"]} if "summary" in f else {})}
 
 
 def write(res: dict) -> None:

@@ -49,8 +49,9 @@ def figure_value(results: dict, corner: str, figure: str):
     return results.get(corner, {}).get(who, {}).get("figures", {}).get(name)
 
 
-def evaluate(rows: list[Row], results: dict | None, corners: list[str]) -> list[Line]:
-    """Lines of the table. results: {corner: {...}} from the benches; corners: those this run asked for."""
+def evaluate(rows: list[Row], results: dict | None, corners: list[str], benches: tuple[str, ...] = BUILT) -> list[Line]:
+    """Lines of the table. results: {corner: {...}} from the benches; corners: those this run asked for;
+    benches: the benches this run ran (rows of other benches print PENDING)."""
     lines = []
     for row in rows:
         for l in row.limits:
@@ -61,6 +62,9 @@ def evaluate(rows: list[Row], results: dict | None, corners: list[str]) -> list[
                             brief=_brief_text(l, unit), paper=row.paper)
                 if row.bench not in BUILT:
                     lines.append(Line(measured="-", status="PENDING", note=f"{row.bench} bench not built", **base))
+                    continue
+                if row.bench not in benches:
+                    lines.append(Line(measured="-", status="PENDING", note=f"{row.bench} bench not run here", **base))
                     continue
                 if c not in corners:
                     lines.append(Line(measured="-", status="SKIPPED", note="corner not in this run", **base))

@@ -46,7 +46,7 @@ def cmd_check(args) -> int:
     rows = spec.load()
     if args.run:
         print(f"lolatch: {fm.name} benches at {', '.join(c.name for c in corners)} ...", flush=True)
-        res = characterize.run(corners, fm, jobs=args.jobs)
+        res = characterize.run(corners, fm, jobs=args.jobs, blocks=(args.benches == "all"))
         characterize.write(res)
         print(f"lolatch: benches done in {res['_meta']['runtime_s']:.0f} s ({res['_meta']['jobs']} jobs)")
     else:
@@ -54,7 +54,8 @@ def cmd_check(args) -> int:
         missing = [c.name for c in corners if c.name not in res]
         if missing:
             raise LolatchError(f"results have no corner {', '.join(missing)}: run without --no-run")
-    lines = check.evaluate(rows, res, [c.name for c in corners])
+    ran = spec.BUILT if args.benches == "all" else ("ff",)
+    lines = check.evaluate(rows, res, [c.name for c in corners], ran)
     table = check.render(lines)
     print(table)
     out = build_dir() / "reports" / "check.md"
@@ -80,6 +81,42 @@ def cmd_hand(args) -> int:
     return 0
 
 
+def cmd_shmoo(args) -> int:
+    from . import shmoo
+    res = shmoo.run(parse_corners(args.corners), nbits=args.nbits, jobs=args.jobs)
+    for cn, pts in res.items():
+        bad = [k for k, ok in pts.items() if ok is not True and ok is not False]
+        print(f"  {cn}: {sum(ok is True for ok in pts.values())} of {len(pts)} points pass"
+              + (f"; run errors at {', '.join(bad)}" if bad else ""))
+    print(f"lolatch: shmoo plot {shmoo.plot(res, Path(args.plot))}")
+    return 0
+
+
+def cmd_mc(args) -> int:
+    from . import block
+    from .corners import corner
+    folder = Path(args.folder) if args.folder else build_dir() / "mc" / f"slow-seed{args.seed}"
+    s = block.mc_run(corner("slow"), args.samples, args.seed, args.jobs or len(__import__("os").sched_getaffinity(0)),
+                     folder, args.nbits)
+    print(f"lolatch: Monte Carlo {s['samples']} samples at {s['mos']}, {s['temp_c']:g} C, VDD {s['vdd_v']:g} V, "
+          f"VDDL {s['vddl_v']:g} V, {s['freq_hz'] / 1e9:g} GHz PRBS, seeds {s['seed0']}..{s['seed0'] + s['samples'] - 1}")
+    print(f"  failures {s['failures']}, yield {s['yield'] * 100:.2f} % (95 % lower bound {s['yield_lower95'] * 100:.2f} %)")
+    print(f"  clk_l->q mean {s['clk_to_q_mean_s'] * 1e12:.1f} ps, sigma {s['clk_to_q_sigma_s'] * 1e12:.2f} ps, "
+          f"max {s['clk_to_q_max_s'] * 1e12:.1f} ps, margin {s['sigma_margin']:.1f} sigma to the B3 limit")
+    ok = s["failures"] == 0 and (s["samples"] < 3000 or s["sigma_margin"] >= 4)
+    print(f"  B5 {'PASS' if ok else 'FAIL'} ({folder})")
+    return 0 if ok else 1
+
+
+def cmd_cace(args) -> int:
+    from . import cace_sheet
+    docs = "docs/cace" if not args.param else "build/cace/docs"
+    r = cace_sheet.run(params=args.param, jobs=args.jobs or 4, mc_samples=args.mc_samples, docs=docs)
+    print(r["log"])
+    print(f"lolatch: CACE run {r['run']} (exit {r['exit']})")
+    return 0
+
+
 def cmd_spec_lock(args) -> int:
     rows = spec.load()
     spec.write_lock(rows)
@@ -97,12 +134,32 @@ def main(argv: list[str] | None = None) -> int:
     c.add_argument("--form", default="long", help="short (CI) or long")
     c.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: all cores)")
     c.add_argument("--no-run", dest="run", action="store_false", help="check the last results only")
+    c.add_argument("--benches", default="all", choices=("all", "ff"),
+                   help="all benches, or the flip-flop benches only (the CI gate while the block issue is open)")
     c.set_defaults(fn=cmd_check)
     h = sub.add_parser("hand", help="hand analysis: device parameters, RC model, estimates")
     h.add_argument("--corners", default="extremes")
     h.add_argument("--doc", default=str(Path(__file__).resolve().parents[2] / "docs" / "hand_analysis.md"))
     h.set_defaults(fn=cmd_hand)
     sub.add_parser("spec-lock", help="record the frozen rows' limits (milestone 1 only)").set_defaults(fn=cmd_spec_lock)
+    s = sub.add_parser("shmoo", help="block pass/fail over VDDL x clock at the corners, as a plot")
+    s.add_argument("--corners", default="extremes")
+    s.add_argument("--nbits", type=int, default=24)
+    s.add_argument("--jobs", type=int, default=None)
+    s.add_argument("--plot", default=str(Path(__file__).resolve().parents[2] / "docs" / "plots" / "shmoo.png"))
+    s.set_defaults(fn=cmd_shmoo)
+    m = sub.add_parser("mc", help="Monte Carlo of the block at VDDL 0.7 V, slow (B5); resumable")
+    m.add_argument("--samples", type=int, default=3000)
+    m.add_argument("--seed", type=int, default=1000)
+    m.add_argument("--nbits", type=int, default=24)
+    m.add_argument("--jobs", type=int, default=None)
+    m.add_argument("--folder", default=None, help="run folder (default build/mc/slow-seed<seed>)")
+    m.set_defaults(fn=cmd_mc)
+    k = sub.add_parser("cace", help="run the generated CACE datasheet (needs PyPI cace)")
+    k.add_argument("-p", "--param", action="append", help="one parameter (repeatable)")
+    k.add_argument("--jobs", type=int, default=None)
+    k.add_argument("--mc-samples", type=int, default=30)
+    k.set_defaults(fn=cmd_cace)
     args = p.parse_args(argv)
     try:
         return args.fn(args)

@@ -15,7 +15,7 @@ from .errors import MeasurementError
 from .paths import build_dir
 from .tools import kit_root, require, sim_env
 
-_FATAL = re.compile(r"(^\s*Error|fatal error|Timestep too small|doAnalyses:.*aborted|singular matrix|"
+_FATAL = re.compile(r"(^\s*Error(?!: measure)|fatal error|Timestep too small|doAnalyses:.*aborted|singular matrix|"
                     r"no such (?:vector|node)|unknown subckt|could not find)", re.I | re.M)
 
 

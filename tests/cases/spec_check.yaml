@@ -12,6 +12,6 @@ rows:
 - {id: T4, parameter: reported, conditions: typical, bench: ff, unit: ps, paper: "-", brief: "reported",
    hand_estimate: "-", decision: keep, reason: "", frozen: false,
    limits: [{corner: typical, figure: dffa.race_break_s, report: true}]}
-- {id: T5, parameter: pending, conditions: slow, bench: shifter, unit: ps, paper: "-", brief: "<= 350",
+- {id: T5, parameter: pending, conditions: slow, bench: layout, unit: ps, paper: "-", brief: "<= 350",
    hand_estimate: "300", decision: keep, reason: "", frozen: false,
-   limits: [{corner: slow, figure: ls.delay_s, max: 350}]}
+   limits: [{corner: slow, figure: layout.area_um2, max: 350}]}

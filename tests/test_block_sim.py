@@ -1,0 +1,69 @@
+"""Short forms of the shifter and block benches (CACE templates run by the plain-ngspice fallback) at
+typical and the extreme corners, the failed-measurement guard, Monte Carlo reproducibility, and CACE
+against the fallback on one row. Needs ngspice, xschem and the kit; the CACE test needs PyPI cace."""
+import os
+
+import pytest
+
+from lolatch import block, cace_sheet, template
+from lolatch.corners import corner
+
+pytestmark = pytest.mark.sim
+EXTREMES = ["typical", "slow", "fast"]
+
+
+@pytest.mark.parametrize("cn", EXTREMES)
+def test_timing_bench(cn):
+    c = corner(cn)
+    r = template.run(block.TIMING, block.conditions(c, vddl=0.7, freq=5e8), block.VARIABLES[block.TIMING])
+    assert r["errors"] == 0
+    assert 20e-12 < r["data_delay"] < 1e-9 and 20e-12 < r["clk_path"] < 1e-9
+    assert 0 <= r["dcd"] < 20 and abs(r["skew"]) < 50e-12 and 0 < r["energy"] < 1000
+    assert 50e-12 < r["clk_to_q"] < 2e-9
+
+
+def test_failed_measurements_fail_every_figure():
+    # no input swing: every .meas fails and leaves its sentinel, which fails the spec limits
+    r = template.run(block.TIMING, block.conditions(corner("typical"), vddl=0.0, freq=5e8),
+                     block.VARIABLES[block.TIMING])
+    assert r["data_delay"] == 1.0 and r["clk_path"] >= 1.0 and r["clk_to_q"] == 1.0 and r["dcd"] > 100
+    assert r["errors"] > 0
+    p = template.run(block.PRBS, block.conditions(corner("typical"), vddl=0.0, freq=5e8, nbits=12),
+                     block.VARIABLES[block.PRBS])
+    assert p["errors"] > 0 and p["clk_to_q"] == 1.0
+
+
+@pytest.mark.parametrize("cn", EXTREMES)
+def test_prbs_capture_and_its_failure(cn):
+    c = corner(cn)
+    assert block.prbs_ok(c, 0.7, 0.5e9, 16)
+    assert not block.prbs_ok(c, 0.7, 8e9, 16)
+
+
+def test_static_current_is_leakage_only():
+    r = template.run(block.STATIC, block.conditions(corner("typical"), vddl=0.7, d_state=1, clk_state=0),
+                     block.VARIABLES[block.STATIC])
+    assert 1e-12 < r["static_current"] < 10e-9        # nA: no static path, only leakage
+
+
+def test_monte_carlo_is_reproducible():
+    c = corner("slow")
+    a = block.mc_sample(3, 1000, c, 0.7, 1e9, 12)
+    b = block.mc_sample(3, 1000, c, 0.7, 1e9, 12)
+    d = block.mc_sample(4, 1000, c, 0.7, 1e9, 12)
+    assert a == {**b}
+    assert a["clk_to_q_s"] != d["clk_to_q_s"]          # another seed, another mismatch draw
+
+
+def test_cace_agrees_with_the_fallback():
+    if not cace_sheet.available():
+        if os.environ.get("CI") == "true":
+            pytest.fail("CI installs cace (make venv): it is missing")
+        pytest.skip("PyPI cace not installed")
+    name = "data_delay_vddl12_s_typical"
+    r = cace_sheet.run(params=[name], jobs=2)
+    via_cace = max(r["values"][name]["data_delay"])
+    d = block.DIRECT["shifter.data_delay_vddl12_s"]
+    via_ngspice = max(template.run(d.template, cond, block.VARIABLES[d.template])[d.variable]
+                      for cond in d.runs(corner("typical")))
+    assert via_cace == pytest.approx(via_ngspice, rel=1e-6)
