@@ -138,14 +138,18 @@ def rc_inverter_stage_s(t: Tech, k: float, n_stages: int = CHAIN_STAGES) -> dict
     return {"r_ohm": t.r_inv(u["wp"], u["wn"]), "c_f": c, "t_osc_s": n_stages * k * t.r_inv(u["wp"], u["wn"]) * c}
 
 
+def _chain_inverter(t: Tech) -> tuple[float, float]:
+    """(R, input C) of the chain's inverter: it drives d and loads q on the paper's bench."""
+    u = sizes_m("lolatch_inv")
+    return t.r_inv(u["wp"], u["wn"]), t.c_gate(u["wp"], u["wn"])
+
+
 def rc_dffa_s(t: Tech, k: float, sizes: dict[str, float] | None = None) -> dict:
     """DFFA speed figure t_s + t_d = t_dx + t_xq (eq. 5) as Elmore sums (eq. 8) on the paper's bench:
     the chain's last inverter drives d through the master TG to x; x -> m (inverter) -> y (slave TG)
     -> q (inverter) -> the chain's first inverter."""
     s = sizes or sizes_m("lolatch_dffa")
-    u = sizes_m("lolatch_inv")
-    r_drv = t.r_inv(u["wp"], u["wn"])
-    c_unit_in = t.c_gate(u["wp"], u["wn"])
+    r_drv, c_unit_in = _chain_inverter(t)
     c_tgm_in = t.c_diff(s["tgm_wp"], s["tgm_wn"])
     c_x = t.c_diff(s["tgm_wp"], s["tgm_wn"]) + t.c_gate(s["invm_wp"], s["invm_wn"])
     # the driver's own delay into a unit inverter is already in t_osc: only the extra load counts
@@ -160,9 +164,7 @@ def rc_dffa_s(t: Tech, k: float, sizes: dict[str, float] | None = None) -> dict:
 def rc_dffb_s(t: Tech, k: float, sizes: dict[str, float] | None = None) -> dict:
     """DFFB speed figure t_dx + t_xq through the two C2MOS stacks (eqs. 10-13, worst input)."""
     s = sizes or sizes_m("lolatch_dffb")
-    u = sizes_m("lolatch_inv")
-    r_drv = t.r_inv(u["wp"], u["wn"])
-    c_unit_in = t.c_gate(u["wp"], u["wn"])
+    r_drv, c_unit_in = _chain_inverter(t)
     c_in = t.c_gate(s["c2m_wpd"], s["c2m_wnd"])
     c_x = t.c_diff(s["c2m_wpc"], s["c2m_wnc"]) + t.c_gate(s["c2s_wpd"], s["c2s_wnd"])
     r_m = t.r_stack(s["c2m_wpd"], s["c2m_wpc"], s["c2m_wnd"], s["c2m_wnc"])

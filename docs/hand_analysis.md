@@ -204,3 +204,12 @@ setup/hold/skew to 0.1 ps, race to 1 ps), 2026-12-16, 4 min 11 s on 8 cores. "wi
   ±40 ps or more at every corner, against +20/−27 ps for DFFB at fast, which would not leave LS5's 2x
   margin over a 15 ps generator skew. DFFB's strengths (smaller, hold −23 ps or better) matter less in a
   block whose clock is generated next to the flip-flop.
+
+## 5. After the freeze
+
+The limits above are frozen; what the shifter and block benches later showed against these estimates is
+recorded here, not in the table. The leakage estimate for LS6 counted only the sub-threshold current of
+the off devices; the kit's devices also leak through the gate (30 pA/µm n, 16 pA/µm p at 27 °C, on
+devices), which makes the typical 0.5 nA out of reach for a block that meets the timing rows (0.82 nA
+measured; see `docs/block.md`). The shifter model also missed that its two output edges track VDDL
+differently, which sets B2's hold at VDDL 1.2 V.
