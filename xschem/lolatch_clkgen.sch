@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {lolatch_clkgen: two-phase clock from s = not clk: clk through an inverter, clkb through an always-on transmission gate sized to match the inverter's delay} -400 -400 0 0 0.4 0.4 {}
-C {lolatch_inv.sym} 0 0 0 0 {name=xi wp=\{wip\} wn=\{win\}}
+C {lolatch_inv.sym} 0 0 0 0 {name=xi wp=\{wip\} wn=\{win\} lp=\{lip\}}
 C {lab_pin.sym} -80 0 0 0 {name=l1 sig_type=std_logic lab=s}
 C {lab_pin.sym} 80 0 0 0 {name=l2 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 0 -40 0 0 {name=l3 sig_type=std_logic lab=vdd}

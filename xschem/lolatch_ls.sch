@@ -20,12 +20,12 @@ C {lab_pin.sym} 320 210 0 0 {name=l9 sig_type=std_logic lab=b}
 C {lab_pin.sym} 280 240 0 0 {name=l10 sig_type=std_logic lab=inb}
 C {lab_pin.sym} 320 270 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 240 0 0 {name=l12 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -240 0 0 {name=MLA l=\{lp\} w=\{wla\} ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -240 0 0 {name=MLA l=\{lpa\} w=\{wla\} ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -210 0 0 {name=l13 sig_type=std_logic lab=pa}
 C {lab_pin.sym} -20 -240 0 0 {name=l14 sig_type=std_logic lab=in_l}
 C {lab_pin.sym} 20 -270 0 0 {name=l15 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 -240 0 0 {name=l16 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -120 0 0 {name=MXA l=\{lp\} w=\{wxa\} ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -120 0 0 {name=MXA l=\{lpa\} w=\{wxa\} ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -90 0 0 {name=l17 sig_type=std_logic lab=a}
 C {lab_pin.sym} -20 -120 0 0 {name=l18 sig_type=std_logic lab=b}
 C {lab_pin.sym} 20 -150 0 0 {name=l19 sig_type=std_logic lab=pa}

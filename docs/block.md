@@ -1,7 +1,7 @@
 # lolatch block: shifters, local clock generator, DFFA
 
 Status: issue 3 (shifter, generator, block, CACE, Monte Carlo) is **in progress**. Every LS and B row has
-its bench; all of them pass at typical, slow and fast except **LS6** (static current) and **B2 hold at
+its bench; all of them pass at all five corners except **LS6** (static current) and **B2 hold at
 VDDL = 1.2 V**, explained below. `make check` runs these benches and fails on those rows; the CI gate
 (`make test`) runs the flip-flop benches only until the block rows pass.
 
@@ -56,21 +56,40 @@ row. The same templates run two ways:
   run here: block f_max (PRBS, scan then bisection to 0.5 %), setup and hold at the pins (10 % push-out,
   0.1 ps), the shmoo. A test runs one row both ways and requires the same figure.
 
-## Results (short form, typical / slow / fast, 2026-12-16)
+## Results (long form, all five corners, 2026-12-16)
 
-| row | figure | typical | slow | fast | limit |
-|---|---|---|---|---|---|
-| LS1 | function, VDDL 0.7/0.9/1.2 V at −40/27/125 °C | pass | pass | pass | pass |
-| LS2 | data shifter delay | 121.5 ps (1.2 V) | 308.3 ps (0.7 V) | | 125 / 350 ps |
-| LS3 | clk_l -> clk, VDDL 0.7 V | | 372.8 ps | | 400 ps |
-| LS4 | duty-cycle distortion at 500 MHz, VDDL 0.7 V | 1.81 % | 1.44 % | 3.39 % | 5 % |
-| LS5 | clk/clkb skew; margin in FF7's window | 7.0 ps; 8.8x | 10.8 ps; 8.9x | 7.3 ps; 5.4x | 15 ps; 2x |
-| LS6 | static current, worst state and VDDL | **0.82 nA** | | **176 nA** (125 °C) | 0.5 / 150 nA |
-| B1 | PRBS f_max | 3.17 GHz (1.2 V) | 2.01 GHz (0.7 V) | | 3.0 / 1.0 GHz |
-| B2 | setup / hold at the pins | hold **39 ps** | setup 118 ps, hold **80 ps** | hold 18.7 ps | 150 / 20 ps |
-| B3 | clk_l -> q | 236 ps (1.2 V) | 475 ps (0.7 V) | | 290 / 705 ps |
-| B4 | energy per cycle, 1 GHz, VDDL 0.9 V | 81.5 fJ | | | 105 fJ |
-| B5 | Monte Carlo, 30 seeded samples | | 0 failures, 23 σ | | 0, 4 σ |
+`make check CORNERS=all FORM=long` (8 min 39 s on 8 cores, flip-flop and block benches; full table in
+`docs/reports/check_all_long.md`), and the same direct rows through CACE (`make cace`, 67 s on 8 jobs,
+`docs/cace/summary.md`): CACE and the fallback agree to the printed digit on every row.
+
+| row | figure | typical | slow | fast | sf | fs | limit |
+|---|---|---|---|---|---|---|---|
+| LS1 | function, VDDL 0.7/0.9/1.2 V at −40/27/125 °C | pass | pass | pass | pass | pass | pass |
+| LS2 | data shifter delay | 121.5 ps (1.2 V) | 308.3 ps (0.7 V) | | | | 125 / 350 ps |
+| LS3 | clk_l -> clk, VDDL 0.7 V | | 372.8 ps | | | | 400 ps |
+| LS4 | duty-cycle distortion at 500 MHz, VDDL 0.7 V | 1.81 % | 1.44 % | 3.39 % | 1.65 % | 2.34 % | 5 % |
+| LS5 | clk/clkb skew | 7.0 ps | 10.8 ps | 7.3 ps | 7.9 ps | 11.0 ps | 15 ps |
+| LS5 | margin inside FF7's window | 8.9x | 9.0x | 5.5x | 7.9x | 5.7x | 2x |
+| LS6 | static current, worst state and VDDL | **0.82 nA** | | **176 nA** (125 °C) | | | 0.5 / 150 nA |
+| B1 | PRBS f_max | 3.17 GHz (1.2 V) | 2.01 GHz (0.7 V) | | | | 3.0 / 1.0 GHz |
+| B2 | setup at the pins, VDDL 0.7 V | | 118.2 ps | | | | 150 ps |
+| B2 | hold at the pins, worst of VDDL 0.7 / 1.2 V | **39.3 ps** | **80.3 ps** | 18.7 ps | **41.8 ps** | **37.1 ps** | 20 ps |
+| B3 | clk_l -> q | 236.4 ps (1.2 V) | 474.9 ps (0.7 V) | | | | 290 / 705 ps |
+| B4 | energy per cycle, 1 GHz, data toggling, VDDL 0.9 V | 81.5 fJ | | | | | 105 fJ |
+| B5 | Monte Carlo, 30 seeded samples (check) | | 0 failures, 23 σ | | | | 0, ≥ 4 σ |
+
+**Monte Carlo, long run** (`make mc-long`): 3000 samples at mos_ss_mismatch, 125 °C, VDD 1.08 V,
+VDDL 0.7 V, PRBS7 (24 bits) at the B1 clock (1 GHz), seeds 1000-3999: **0 failures**, yield 100 %
+(95 % lower bound 99.90 %), clk_l -> q 478.5 ps mean, 12.26 ps σ, 533.9 ps worst, **18.5 σ** to the B3
+limit of 705 ps. 2110 s on 6 cores. The same seed gives the same sample (tested).
+
+**Shmoo** (`make shmoo`, `docs/plots/shmoo.png`, PRBS7 24 bits): every point from VDDL 0.7 to 1.2 V passes
+up to 3 GHz at typical and fast and up to 1.5 GHz at slow. Below the specified range, VDDL 0.6 V fails at
+every clock at fast (the limiter, at V_sg = 0.72 V with fast pmos, beats the pull-down) and above 0.75 GHz
+at typical. One oddity to chase: at slow, 2 GHz passes at VDDL 0.7-0.9 V and fails at 1.0-1.2 V, the same
+VDDL dependence of the data edges that breaks B2's hold at 1.2 V.
+
+![shmoo](plots/shmoo.png)
 
 ## Open problems (why issue 3 is not closed)
 
