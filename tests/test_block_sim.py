@@ -41,7 +41,7 @@ def test_prbs_capture_and_its_failure(cn):
 
 
 def test_static_current_is_leakage_only():
-    r = template.run(block.STATIC, block.conditions(corner("typical"), vddl=0.7, d_state=1, clk_state=0),
+    r = template.run(block.STATIC, block.conditions(corner("typical"), vddl=0.7, d_state=1, clk_state=0, q_state=0),
                      block.VARIABLES[block.STATIC])
     assert 1e-12 < r["static_current"] < 10e-9        # nA: no static path, only leakage
 

@@ -45,6 +45,11 @@ C {lab_pin.sym} 520 0 0 0 {name=l29 sig_type=std_logic lab=b}
 C {lab_pin.sym} 680 0 0 0 {name=l30 sig_type=std_logic lab=out}
 C {lab_pin.sym} 600 -40 0 0 {name=l31 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 600 40 0 0 {name=l32 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 240 0 0 {name=MUB l=0.13u w=\{wub\} ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 210 0 0 {name=l40 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 580 240 0 0 {name=l41 sig_type=std_logic lab=in_l}
+C {lab_pin.sym} 620 270 0 0 {name=l42 sig_type=std_logic lab=b}
+C {lab_pin.sym} 620 240 0 0 {name=l43 sig_type=std_logic lab=vss}
 C {ipin.sym} -400 -300 0 0 {name=p33 lab=in_l}
 C {opin.sym} -400 -280 0 0 {name=p34 lab=out}
 C {iopin.sym} -400 -260 0 0 {name=p35 lab=vddl}

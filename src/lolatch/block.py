@@ -72,9 +72,11 @@ DIRECT = {d.figure: d for d in [
     Direct("block.clk_to_q_vddl12_s", TIMING, "clk_to_q", (_g(vddl=1.2, freq=F_CLK_HZ),)),
     Direct("block.energy_per_cycle_j", TIMING, "energy", (_g(vddl=0.9, freq=1e9),), scale=1e-15),   # bench: fJ
     Direct("shifter.static_current_a", STATIC, "static_current",
-           tuple(_g(vddl=v, d_state=d, clk_state=k) for v in (0.7, 1.2) for d in (0, 1) for k in (0, 1))),
+           tuple(_g(vddl=v, d_state=d, clk_state=k, q_state=q) for v in (0.7, 1.2) for d in (0, 1) for k in (0, 1)
+                 for q in (0, 1))),
     Direct("shifter.static_current_125c_a", STATIC, "static_current",
-           tuple(_g(vddl=v, d_state=d, clk_state=k) for v in (0.7, 1.2) for d in (0, 1) for k in (0, 1)),
+           tuple(_g(vddl=v, d_state=d, clk_state=k, q_state=q) for v in (0.7, 1.2) for d in (0, 1) for k in (0, 1)
+                 for q in (0, 1)),
            fixed={"temperature": 125.0}),
     Direct("shifter.function_ok", PRBS, "errors",
            tuple(_g(vddl=v, temperature=t, freq=F_CLK_HZ) for v in (0.7, 0.9, 1.2) for t in (-40.0, 27.0, 125.0)),

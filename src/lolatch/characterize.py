@@ -46,8 +46,8 @@ def form(name: str) -> Form:
         raise LolatchError(f"unknown bench form {name!r}: use short or long") from None
 
 
-def results_path() -> os.PathLike:
-    return build_dir() / "results" / "ff.json"
+def results_path(name: str = "ff") -> os.PathLike:
+    return build_dir() / "results" / f"{name}.json"
 
 
 # --- tasks (module-level functions so that worker processes can run them) ---------------------
@@ -299,8 +299,8 @@ def derive_block(rc: dict, fm: Form) -> None:
             rc[who] = {"figures": {k: v for k, v in f.items() if k != "summary"}, **({"summary": f["summary"]} if "summary" in f else {})}
 
 
-def write(res: dict) -> None:
-    p = results_path()
+def write(res: dict, name: str = "ff") -> None:
+    p = results_path(name)
     p.parent.mkdir(parents=True, exist_ok=True)
     p.write_text(json.dumps(res, indent=1))
 

@@ -4,7 +4,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from .spec import BUILT, UNITS, Limit, Row
+from .spec import BUILT, SIMULATED, UNITS, Limit, Row
 
 
 @dataclass
@@ -49,7 +49,7 @@ def figure_value(results: dict, corner: str, figure: str):
     return results.get(corner, {}).get(who, {}).get("figures", {}).get(name)
 
 
-def evaluate(rows: list[Row], results: dict | None, corners: list[str], benches: tuple[str, ...] = BUILT) -> list[Line]:
+def evaluate(rows: list[Row], results: dict | None, corners: list[str], benches: tuple[str, ...] = SIMULATED) -> list[Line]:
     """Lines of the table. results: {corner: {...}} from the benches; corners: those this run asked for;
     benches: the benches this run ran (rows of other benches print PENDING)."""
     lines = []

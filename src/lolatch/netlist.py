@@ -66,16 +66,68 @@ def strip_wrapper(text: str) -> str:
     return "\n".join(out) + "\n"
 
 
+EXTRACTED_ENV = "LOLATCH_EXTRACTED"
+
+
+def extracted_cells() -> dict[str, Path]:
+    """Cells whose extracted (post-layout) netlist replaces the schematic one: `<cell>.spice` files in
+    the folder named by $LOLATCH_EXTRACTED (set by the post-layout check; unset for schematic runs)."""
+    folder = os.environ.get(EXTRACTED_ENV)
+    if not folder:
+        return {}
+    d = Path(folder)
+    if not d.is_dir():
+        raise LolatchError(f"${EXTRACTED_ENV}={folder} is not a folder: run `make pex` first")
+    return {p.stem: p for p in sorted(d.glob("*.spice"))}
+
+
+def _replace_extracted(text: str, cells: tuple[str, ...], extracted: dict[str, Path]) -> str:
+    """Drop the schematic .subckt of every top cell that has an extracted netlist and include that one
+    instead (a flat subckt of the same name and port order, devices with pre_layout=0)."""
+    out = text
+    for c in cells:
+        if c not in extracted:
+            continue
+        sub = re.search(rf"^\.subckt\s+{c}\s+([^\n]*)\n", text, re.M | re.I)
+        ext = extracted[c].read_text()
+        esub = re.search(rf"^\.subckt\s+{c}\s+([^\n]*)", ext, re.M | re.I)
+        if not esub:
+            raise LolatchError(f"{extracted[c]} has no .subckt {c}: re-run `make pex`")
+        ports = [p for p in sub.group(1).split() if "=" not in p]
+        eports = [p for p in esub.group(1).split() if "=" not in p]
+        if [p.lower() for p in ports] != [p.lower() for p in eports]:
+            raise LolatchError(f"extracted {c} has ports {' '.join(eports)}, the schematic {' '.join(ports)}: "
+                               "the extraction must keep the schematic's port order")
+        out = re.sub(rf"^\.subckt\s+{c}\s.*?^\.ends\b[^\n]*\n", "", out, flags=re.M | re.S | re.I)
+        out += f"* post-layout {c}\n.include {extracted[c]}\n"
+    return out
+
+
 def netlist_cells(cells: list[str] | tuple[str, ...], *, lvs: bool = False,
-                  xschem_dir: Path = XSCHEM) -> Path:
+                  xschem_dir: Path = XSCHEM, schematic: bool = False) -> Path:
     """Netlist `cells` (symbol names without .sym) and their sub-cells; return the .spice path.
 
     lvs=True gives the LVS form (M devices). Results are cached by the content of the sources.
+    With $LOLATCH_EXTRACTED set (simulation form only), a top cell with an extracted netlist there is
+    simulated from it instead of its schematic (schematic=True ignores it).
     """
     cells = tuple(cells)
     for c in cells:
         if not (xschem_dir / f"{c}.sym").is_file():
             raise LolatchError(f"no xschem symbol {c}.sym in {xschem_dir}")
+    extracted = {} if (lvs or schematic) else {c: p for c, p in extracted_cells().items() if c in cells}
+    if extracted:
+        base = netlist_cells(cells, xschem_dir=xschem_dir, schematic=True)
+        h = hashlib.sha256(base.read_bytes())
+        for c, p in sorted(extracted.items()):
+            h.update(c.encode() + p.read_bytes())
+        out = build_dir() / "netlist" / f"pex-{h.hexdigest()[:16]}" / "cells.spice"
+        if not out.is_file():
+            out.parent.mkdir(parents=True, exist_ok=True)
+            tmp = out.with_name(f"cells-{os.getpid()}.spice")
+            tmp.write_text(_replace_extracted(base.read_text(), cells, extracted))
+            tmp.replace(out)
+        return out
     key = _digest(xschem_dir, cells, lvs)
     out_dir = build_dir() / "netlist" / key
     out = out_dir / "cells.spice"

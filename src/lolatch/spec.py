@@ -15,7 +15,8 @@ from .paths import SPEC, SPEC_LOCK
 UNITS = {"ps": 1e-12, "ns": 1e-9, "GHz": 1e9, "x": 1.0, "um2": 1.0, "fJ": 1e-15, "nA": 1e-9,
          "%": 1e-2, "bool": 1.0, "sigma": 1.0, "count": 1.0}
 BENCHES = ("ff", "shifter", "block", "mc", "layout", "pex")
-BUILT = ("ff", "shifter", "block", "mc")   # benches that exist: their rows must have every figure
+BUILT = ("ff", "shifter", "block", "mc", "layout", "pex")   # benches that exist: a row of a bench that ran must have every figure
+SIMULATED = ("ff", "shifter", "block", "mc")                # the schematic benches of `make check`
 ROW_KEYS = {"id", "parameter", "conditions", "bench", "unit", "paper", "brief", "hand_estimate",
             "decision", "reason", "frozen", "limits"}
 

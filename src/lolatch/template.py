@@ -75,9 +75,9 @@ def dut_netlist(xschem_dir: Path = XSCHEM) -> Path:
 
 
 def run(template: str, conds: dict, variables: list[str], *, tag: str | None = None,
-        xschem_dir: Path = XSCHEM, keep: bool | None = None) -> dict[str, float]:
+        xschem_dir: Path = XSCHEM, keep: bool | None = None, templates: Path = TEMPLATES) -> dict[str, float]:
     """Run one condition set of a template; returns {variable: value} from its .data file."""
-    src = TEMPLATES / f"{template}.sch"
+    src = templates / f"{template}.sch"
     if not src.is_file():
         raise LolatchError(f"no testbench template {src}")
     keep = bool(int(os.environ.get("LOLATCH_KEEP_RUNS", "0"))) if keep is None else keep
