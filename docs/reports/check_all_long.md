@@ -1,43 +1,43 @@
 # lolatch spec check
 
-2026-12-16, form long, corners typical (mos_tt, 27 °C, VDD 1.2 V), slow (mos_ss, 125 °C, VDD 1.08 V), fast (mos_ff, -40 °C, VDD 1.32 V), sf (mos_sf, 27 °C, VDD 1.2 V), fs (mos_fs, 27 °C, VDD 1.2 V); benches 519 s on 8 jobs.
+2026-12-16, form long, corners typical (mos_tt, 27 °C, VDD 1.2 V), slow (mos_ss, 125 °C, VDD 1.08 V), fast (mos_ff, -40 °C, VDD 1.32 V), sf (mos_sf, 27 °C, VDD 1.2 V), fs (mos_fs, 27 °C, VDD 1.2 V); benches 937 s on 8 jobs.
 
 ```
 id    corner   figure                         measured  limit       brief       paper                                      status
 ----  -------  -----------------------------  --------  ----------  ----------  -----------------------------------------  ------
-FF1   typical  dffa.ts_plus_td_s              125.2     <= 150 ps   <= 120 ps   1.61 ns                                    PASS
-FF1   slow     dffa.ts_plus_td_s              202.3     <= 220 ps   <= 220 ps   1.61 ns                                    PASS
+FF1   typical  dffa.ts_plus_td_s              129.9     <= 150 ps   <= 120 ps   1.61 ns                                    PASS
+FF1   slow     dffa.ts_plus_td_s              209.2     <= 220 ps   <= 220 ps   1.61 ns                                    PASS
 FF2   typical  dffb.ts_plus_td_s              127.3     <= 130 ps   <= 130 ps   1.71 ns                                    PASS
 FF2   slow     dffb.ts_plus_td_s              204       <= 240 ps   <= 240 ps   1.71 ns                                    PASS
-FF3   typical  dffa.t_d_s                     68.54     <= 110 ps   <= 70 ps    A t_s 0.8 / t_d 0.81 ns; B 0.84 / 0.87 ns  PASS
+FF3   typical  dffa.t_d_s                     69.83     <= 110 ps   <= 70 ps    A t_s 0.8 / t_d 0.81 ns; B 0.84 / 0.87 ns  PASS
 FF3   typical  dffb.t_d_s                     50.36     <= 70 ps    <= 70 ps    A t_s 0.8 / t_d 0.81 ns; B 0.84 / 0.87 ns  PASS
-FF3   typical  dffa.t_s_s                     56.67     reported    reported    A t_s 0.8 / t_d 0.81 ns; B 0.84 / 0.87 ns  REPORT
+FF3   typical  dffa.t_s_s                     60.1      reported    reported    A t_s 0.8 / t_d 0.81 ns; B 0.84 / 0.87 ns  REPORT
 FF3   typical  dffb.t_s_s                     76.96     reported    reported    A t_s 0.8 / t_d 0.81 ns; B 0.84 / 0.87 ns  REPORT
-FF3   typical  dffa.t_setup_10pct_s           62.34     reported    reported    A t_s 0.8 / t_d 0.81 ns; B 0.84 / 0.87 ns  REPORT
+FF3   typical  dffa.t_setup_10pct_s           77.26     reported    reported    A t_s 0.8 / t_d 0.81 ns; B 0.84 / 0.87 ns  REPORT
 FF3   typical  dffb.t_setup_10pct_s           93.19     reported    reported    A t_s 0.8 / t_d 0.81 ns; B 0.84 / 0.87 ns  REPORT
-FF3   typical  dffa.t_setup_min_dq_s          57.17     reported    reported    A t_s 0.8 / t_d 0.81 ns; B 0.84 / 0.87 ns  REPORT
+FF3   typical  dffa.t_setup_min_dq_s          68.61     reported    reported    A t_s 0.8 / t_d 0.81 ns; B 0.84 / 0.87 ns  REPORT
 FF3   typical  dffb.t_setup_min_dq_s          84.21     reported    reported    A t_s 0.8 / t_d 0.81 ns; B 0.84 / 0.87 ns  REPORT
-FF4   typical  dffa.f_max_hz                  4.855     >= 4 GHz    >= 4 GHz    -                                          PASS
-FF4   slow     dffa.f_max_hz                  3.015     >= 2.5 GHz  >= 2.5 GHz  -                                          PASS
-FF4   fast     dffa.f_max_hz                  7.426     >= 5 GHz    >= 5 GHz    -                                          PASS
+FF4   typical  dffa.f_max_hz                  4.746     >= 4 GHz    >= 4 GHz    -                                          PASS
+FF4   slow     dffa.f_max_hz                  2.953     >= 2.5 GHz  >= 2.5 GHz  -                                          PASS
+FF4   fast     dffa.f_max_hz                  7.302     >= 5 GHz    >= 5 GHz    -                                          PASS
 FF4   typical  dffb.f_max_hz                  4.805     >= 4 GHz    >= 4 GHz    -                                          PASS
 FF4   slow     dffb.f_max_hz                  2.999     >= 2.5 GHz  >= 2.5 GHz  -                                          PASS
 FF4   fast     dffb.f_max_hz                  7.332     >= 5 GHz    >= 5 GHz    -                                          PASS
 FF4   typical  dfrbp_1.f_max_hz               2.529     reported    reported    -                                          REPORT
 FF4   slow     dfrbp_1.f_max_hz               1.566     reported    reported    -                                          REPORT
 FF4   fast     dfrbp_1.f_max_hz               3.916     reported    reported    -                                          REPORT
-FF5   typical  dffa.f_max_ratio_to_dfrbp      1.92      >= 1.8 x    >= 1.8 x    -                                          PASS
+FF5   typical  dffa.f_max_ratio_to_dfrbp      1.877     >= 1.8 x    >= 1.8 x    -                                          PASS
 FF5   typical  dffb.f_max_ratio_to_dfrbp      1.9       >= 1.8 x    >= 1.8 x    -                                          PASS
-FF6   typical  dffa.t_skr_fmax_s              2.75      >= 0 ps     >= 0 ps     B 0.4 / 0.3 ns (A unreadable in the OCR)   PASS
-FF6   slow     dffa.t_skr_fmax_s              3.312     >= 0 ps     >= 0 ps     B 0.4 / 0.3 ns (A unreadable in the OCR)   PASS
-FF6   fast     dffa.t_skr_fmax_s              1.688     >= 0 ps     >= 0 ps     B 0.4 / 0.3 ns (A unreadable in the OCR)   PASS
-FF6   sf       dffa.t_skr_fmax_s              0.375     >= 0 ps     >= 0 ps     B 0.4 / 0.3 ns (A unreadable in the OCR)   PASS
-FF6   fs       dffa.t_skr_fmax_s              12        >= 0 ps     >= 0 ps     B 0.4 / 0.3 ns (A unreadable in the OCR)   PASS
-FF6   typical  dffa.t_skl_fmax_s              12        >= 0 ps     >= 0 ps     B 0.4 / 0.3 ns (A unreadable in the OCR)   PASS
-FF6   slow     dffa.t_skl_fmax_s              16.5      >= 0 ps     >= 0 ps     B 0.4 / 0.3 ns (A unreadable in the OCR)   PASS
-FF6   fast     dffa.t_skl_fmax_s              6.562     >= 0 ps     >= 0 ps     B 0.4 / 0.3 ns (A unreadable in the OCR)   PASS
-FF6   sf       dffa.t_skl_fmax_s              15.44     >= 0 ps     >= 0 ps     B 0.4 / 0.3 ns (A unreadable in the OCR)   PASS
-FF6   fs       dffa.t_skl_fmax_s              5.562     >= 0 ps     >= 0 ps     B 0.4 / 0.3 ns (A unreadable in the OCR)   PASS
+FF6   typical  dffa.t_skr_fmax_s              5.375     >= 0 ps     >= 0 ps     B 0.4 / 0.3 ns (A unreadable in the OCR)   PASS
+FF6   slow     dffa.t_skr_fmax_s              2.125     >= 0 ps     >= 0 ps     B 0.4 / 0.3 ns (A unreadable in the OCR)   PASS
+FF6   fast     dffa.t_skr_fmax_s              3         >= 0 ps     >= 0 ps     B 0.4 / 0.3 ns (A unreadable in the OCR)   PASS
+FF6   sf       dffa.t_skr_fmax_s              1.937     >= 0 ps     >= 0 ps     B 0.4 / 0.3 ns (A unreadable in the OCR)   PASS
+FF6   fs       dffa.t_skr_fmax_s              10.5      >= 0 ps     >= 0 ps     B 0.4 / 0.3 ns (A unreadable in the OCR)   PASS
+FF6   typical  dffa.t_skl_fmax_s              15.19     >= 0 ps     >= 0 ps     B 0.4 / 0.3 ns (A unreadable in the OCR)   PASS
+FF6   slow     dffa.t_skl_fmax_s              16.38     >= 0 ps     >= 0 ps     B 0.4 / 0.3 ns (A unreadable in the OCR)   PASS
+FF6   fast     dffa.t_skl_fmax_s              1.25      >= 0 ps     >= 0 ps     B 0.4 / 0.3 ns (A unreadable in the OCR)   PASS
+FF6   sf       dffa.t_skl_fmax_s              26.31     >= 0 ps     >= 0 ps     B 0.4 / 0.3 ns (A unreadable in the OCR)   PASS
+FF6   fs       dffa.t_skl_fmax_s              1.313     >= 0 ps     >= 0 ps     B 0.4 / 0.3 ns (A unreadable in the OCR)   PASS
 FF6   typical  dffb.t_skr_fmax_s              0.8125    >= 0 ps     >= 0 ps     B 0.4 / 0.3 ns (A unreadable in the OCR)   PASS
 FF6   slow     dffb.t_skr_fmax_s              1.375     >= 0 ps     >= 0 ps     B 0.4 / 0.3 ns (A unreadable in the OCR)   PASS
 FF6   fast     dffb.t_skr_fmax_s              0.875     >= 0 ps     >= 0 ps     B 0.4 / 0.3 ns (A unreadable in the OCR)   PASS
@@ -48,16 +48,16 @@ FF6   slow     dffb.t_skl_fmax_s              45.12     >= 0 ps     >= 0 ps     
 FF6   fast     dffb.t_skl_fmax_s              11.56     >= 0 ps     >= 0 ps     B 0.4 / 0.3 ns (A unreadable in the OCR)   PASS
 FF6   sf       dffb.t_skl_fmax_s              21.13     >= 0 ps     >= 0 ps     B 0.4 / 0.3 ns (A unreadable in the OCR)   PASS
 FF6   fs       dffb.t_skl_fmax_s              30.56     >= 0 ps     >= 0 ps     B 0.4 / 0.3 ns (A unreadable in the OCR)   PASS
-FF7   typical  dffa.t_skr_09_s                59.44     >= 10 ps    >= 10 ps    -                                          PASS
-FF7   slow     dffa.t_skr_09_s                97.06     >= 10 ps    >= 10 ps    -                                          PASS
-FF7   fast     dffa.t_skr_09_s                40.06     >= 10 ps    >= 10 ps    -                                          PASS
-FF7   sf       dffa.t_skr_09_s                59        >= 10 ps    >= 10 ps    -                                          PASS
-FF7   fs       dffa.t_skr_09_s                61.12     >= 10 ps    >= 10 ps    -                                          PASS
-FF7   typical  dffa.t_skl_09_s                62.44     >= 10 ps    >= 10 ps    -                                          PASS
-FF7   slow     dffa.t_skl_09_s                99.38     >= 10 ps    >= 10 ps    -                                          PASS
-FF7   fast     dffa.t_skl_09_s                40.06     >= 10 ps    >= 10 ps    -                                          PASS
-FF7   sf       dffa.t_skl_09_s                62.37     >= 10 ps    >= 10 ps    -                                          PASS
-FF7   fs       dffa.t_skl_09_s                62.12     >= 10 ps    >= 10 ps    -                                          PASS
+FF7   typical  dffa.t_skr_09_s                55.94     >= 10 ps    >= 10 ps    -                                          PASS
+FF7   slow     dffa.t_skr_09_s                89.94     >= 10 ps    >= 10 ps    -                                          PASS
+FF7   fast     dffa.t_skr_09_s                37.12     >= 10 ps    >= 10 ps    -                                          PASS
+FF7   sf       dffa.t_skr_09_s                54.69     >= 10 ps    >= 10 ps    -                                          PASS
+FF7   fs       dffa.t_skr_09_s                58.06     >= 10 ps    >= 10 ps    -                                          PASS
+FF7   typical  dffa.t_skl_09_s                64        >= 10 ps    >= 10 ps    -                                          PASS
+FF7   slow     dffa.t_skl_09_s                111.1     >= 10 ps    >= 10 ps    -                                          PASS
+FF7   fast     dffa.t_skl_09_s                43.75     >= 10 ps    >= 10 ps    -                                          PASS
+FF7   sf       dffa.t_skl_09_s                64        >= 10 ps    >= 10 ps    -                                          PASS
+FF7   fs       dffa.t_skl_09_s                64        >= 10 ps    >= 10 ps    -                                          PASS
 FF7   typical  dffb.t_skr_09_s                31.31     >= 10 ps    >= 10 ps    -                                          PASS
 FF7   slow     dffb.t_skr_09_s                56.75     >= 10 ps    >= 10 ps    -                                          PASS
 FF7   fast     dffb.t_skr_09_s                20.31     >= 10 ps    >= 10 ps    -                                          PASS
@@ -68,19 +68,19 @@ FF7   slow     dffb.t_skl_09_s                85.63     >= 10 ps    >= 10 ps    
 FF7   fast     dffb.t_skl_09_s                27.19     >= 10 ps    >= 10 ps    -                                          PASS
 FF7   sf       dffb.t_skl_09_s                45.19     >= 10 ps    >= 10 ps    -                                          PASS
 FF7   fs       dffb.t_skl_09_s                57.06     >= 10 ps    >= 10 ps    -                                          PASS
-FF8   typical  dffa.race_break_s              162.2     reported    reported    A fails at 2.6 ns skew @ 100 MHz; B none   REPORT
+FF8   typical  dffa.race_break_s              158       reported    reported    A fails at 2.6 ns skew @ 100 MHz; B none   REPORT
 FF8   typical  dffb.race_break_s              158       >= 70 ps    >= 70 ps    A fails at 2.6 ns skew @ 100 MHz; B none   PASS
 FF8   slow     dffb.race_break_s              250.8     >= 70 ps    >= 70 ps    A fails at 2.6 ns skew @ 100 MHz; B none   PASS
 FF8   fast     dffb.race_break_s              106.1     >= 70 ps    >= 70 ps    A fails at 2.6 ns skew @ 100 MHz; B none   PASS
 FF8   sf       dffb.race_break_s              157.5     >= 70 ps    >= 70 ps    A fails at 2.6 ns skew @ 100 MHz; B none   PASS
 FF8   fs       dffb.race_break_s              156.5     >= 70 ps    >= 70 ps    A fails at 2.6 ns skew @ 100 MHz; B none   PASS
-FF8   typical  dffa.div2_break_s              162.2     reported    reported    A fails at 2.6 ns skew @ 100 MHz; B none   REPORT
+FF8   typical  dffa.div2_break_s              158       reported    reported    A fails at 2.6 ns skew @ 100 MHz; B none   REPORT
 FF8   typical  dffb.div2_break_s              153.1     reported    reported    A fails at 2.6 ns skew @ 100 MHz; B none   REPORT
-FF9   typical  dffa.t_hold_s                  -3.977    <= 0 ps     <= 0 ps     0 (by definition)                          PASS
-FF9   slow     dffa.t_hold_s                  -0.685    <= 0 ps     <= 0 ps     0 (by definition)                          PASS
-FF9   fast     dffa.t_hold_s                  -4.555    <= 0 ps     <= 0 ps     0 (by definition)                          PASS
-FF9   sf       dffa.t_hold_s                  -1.104    <= 0 ps     <= 0 ps     0 (by definition)                          PASS
-FF9   fs       dffa.t_hold_s                  -2.177    <= 0 ps     <= 0 ps     0 (by definition)                          PASS
+FF9   typical  dffa.t_hold_s                  -6.868    <= 0 ps     <= 0 ps     0 (by definition)                          PASS
+FF9   slow     dffa.t_hold_s                  -7.249    <= 0 ps     <= 0 ps     0 (by definition)                          PASS
+FF9   fast     dffa.t_hold_s                  -6.41     <= 0 ps     <= 0 ps     0 (by definition)                          PASS
+FF9   sf       dffa.t_hold_s                  -5.042    <= 0 ps     <= 0 ps     0 (by definition)                          PASS
+FF9   fs       dffa.t_hold_s                  -4.571    <= 0 ps     <= 0 ps     0 (by definition)                          PASS
 FF9   typical  dffb.t_hold_s                  -32.74    <= 0 ps     <= 0 ps     0 (by definition)                          PASS
 FF9   slow     dffb.t_hold_s                  -44.58    <= 0 ps     <= 0 ps     0 (by definition)                          PASS
 FF9   fast     dffb.t_hold_s                  -22.94    <= 0 ps     <= 0 ps     0 (by definition)                          PASS
@@ -92,39 +92,39 @@ LS1   slow     shifter.function_ok            yes       yes         yes         
 LS1   fast     shifter.function_ok            yes       yes         yes         -                                          PASS
 LS1   sf       shifter.function_ok            yes       yes         yes         -                                          PASS
 LS1   fs       shifter.function_ok            yes       yes         yes         -                                          PASS
-LS2   slow     shifter.data_delay_vddl07_s    308.3     <= 350 ps   <= 350 ps   -                                          PASS
-LS2   typical  shifter.data_delay_vddl12_s    121.5     <= 125 ps   <= 60 ps    -                                          PASS
-LS3   slow     shifter.clk_path_vddl07_s      372.8     <= 400 ps   <= 400 ps   -                                          PASS
-LS4   typical  shifter.dcd_vddl07             1.81      <= 5 %      <= 5 %      -                                          PASS
-LS4   slow     shifter.dcd_vddl07             1.436     <= 5 %      <= 5 %      -                                          PASS
-LS4   fast     shifter.dcd_vddl07             3.393     <= 5 %      <= 5 %      -                                          PASS
-LS4   sf       shifter.dcd_vddl07             1.648     <= 5 %      <= 5 %      -                                          PASS
-LS4   fs       shifter.dcd_vddl07             2.343     <= 5 %      <= 5 %      -                                          PASS
-LS5   typical  block.clk_skew_s               6.992     <= 15 ps    <= 15 ps    -                                          PASS
-LS5   slow     block.clk_skew_s               10.83     <= 15 ps    <= 15 ps    -                                          PASS
-LS5   fast     block.clk_skew_s               7.306     <= 15 ps    <= 15 ps    -                                          PASS
-LS5   sf       block.clk_skew_s               7.933     <= 15 ps    <= 15 ps    -                                          PASS
-LS5   fs       block.clk_skew_s               10.99     <= 15 ps    <= 15 ps    -                                          PASS
-LS5   typical  block.skew_window_margin       8.93      >= 2 x      >= 2 x      -                                          PASS
-LS5   slow     block.skew_window_margin       8.965     >= 2 x      >= 2 x      -                                          PASS
-LS5   fast     block.skew_window_margin       5.483     >= 2 x      >= 2 x      -                                          PASS
-LS5   sf       block.skew_window_margin       7.863     >= 2 x      >= 2 x      -                                          PASS
-LS5   fs       block.skew_window_margin       5.653     >= 2 x      >= 2 x      -                                          PASS
-LS6   typical  shifter.static_current_a       0.8214    <= 0.5 nA   <= 0.5 nA   -                                          FAIL
-LS6   fast     shifter.static_current_125c_a  176.3     <= 150 nA   <= 50 nA    -                                          FAIL
-B1    slow     block.f_max_vddl07_hz          2.008     >= 1 GHz    >= 1 GHz    -                                          PASS
-B1    typical  block.f_max_vddl12_hz          3.172     >= 3 GHz    >= 3 GHz    -                                          PASS
-B2    slow     block.setup_s                  118.2     <= 150 ps   <= 150 ps   -                                          PASS
-B2    typical  block.hold_s                   39.25     <= 20 ps    <= 20 ps    -                                          FAIL
-B2    slow     block.hold_s                   80.32     <= 20 ps    <= 20 ps    -                                          FAIL
-B2    fast     block.hold_s                   18.68     <= 20 ps    <= 20 ps    -                                          PASS
-B2    sf       block.hold_s                   41.75     <= 20 ps    <= 20 ps    -                                          FAIL
-B2    fs       block.hold_s                   37.11     <= 20 ps    <= 20 ps    -                                          FAIL
-B3    slow     block.clk_to_q_vddl07_s        474.9     <= 705 ps   <= 500 ps   -                                          PASS
-B3    typical  block.clk_to_q_vddl12_s        236.4     <= 290 ps   <= 120 ps   -                                          PASS
-B4    typical  block.energy_per_cycle_j       81.49     <= 105 fJ   <= 60 fJ    -                                          PASS
+LS2   slow     shifter.data_delay_vddl07_s    328       <= 350 ps   <= 350 ps   -                                          PASS
+LS2   typical  shifter.data_delay_vddl12_s    107.7     <= 125 ps   <= 60 ps    -                                          PASS
+LS3   slow     shifter.clk_path_vddl07_s      423.2     <= 400 ps   <= 400 ps   -                                          FAIL
+LS4   typical  shifter.dcd_vddl07             2.516     <= 5 %      <= 5 %      -                                          PASS
+LS4   slow     shifter.dcd_vddl07             0.3733    <= 5 %      <= 5 %      -                                          PASS
+LS4   fast     shifter.dcd_vddl07             3.531     <= 5 %      <= 5 %      -                                          PASS
+LS4   sf       shifter.dcd_vddl07             1.445     <= 5 %      <= 5 %      -                                          PASS
+LS4   fs       shifter.dcd_vddl07             3.684     <= 5 %      <= 5 %      -                                          PASS
+LS5   typical  block.clk_skew_s               8.695     <= 15 ps    <= 15 ps    -                                          PASS
+LS5   slow     block.clk_skew_s               11.94     <= 15 ps    <= 15 ps    -                                          PASS
+LS5   fast     block.clk_skew_s               9.434     <= 15 ps    <= 15 ps    -                                          PASS
+LS5   sf       block.clk_skew_s               13.17     <= 15 ps    <= 15 ps    -                                          PASS
+LS5   fs       block.clk_skew_s               12.98     <= 15 ps    <= 15 ps    -                                          PASS
+LS5   typical  block.skew_window_margin       7.36      >= 2 x      >= 2 x      -                                          PASS
+LS5   slow     block.skew_window_margin       9.304     >= 2 x      >= 2 x      -                                          PASS
+LS5   fast     block.skew_window_margin       4.637     >= 2 x      >= 2 x      -                                          PASS
+LS5   sf       block.skew_window_margin       4.858     >= 2 x      >= 2 x      -                                          PASS
+LS5   fs       block.skew_window_margin       4.931     >= 2 x      >= 2 x      -                                          PASS
+LS6   typical  shifter.static_current_a       0.4778    <= 0.5 nA   <= 0.5 nA   -                                          PASS
+LS6   fast     shifter.static_current_125c_a  108.6     <= 150 nA   <= 50 nA    -                                          PASS
+B1    slow     block.f_max_vddl07_hz          1.891     >= 1 GHz    >= 1 GHz    -                                          PASS
+B1    typical  block.f_max_vddl12_hz          3.406     >= 3 GHz    >= 3 GHz    -                                          PASS
+B2    slow     block.setup_s                  132.1     <= 150 ps   <= 150 ps   -                                          PASS
+B2    typical  block.hold_s                   3.723     <= 20 ps    <= 20 ps    -                                          PASS
+B2    slow     block.hold_s                   10.44     <= 20 ps    <= 20 ps    -                                          PASS
+B2    fast     block.hold_s                   1.282     <= 20 ps    <= 20 ps    -                                          PASS
+B2    sf       block.hold_s                   13.37     <= 20 ps    <= 20 ps    -                                          PASS
+B2    fs       block.hold_s                   -5.981    <= 20 ps    <= 20 ps    -                                          PASS
+B3    slow     block.clk_to_q_vddl07_s        522.4     <= 705 ps   <= 500 ps   -                                          PASS
+B3    typical  block.clk_to_q_vddl12_s        228.1     <= 290 ps   <= 120 ps   -                                          PASS
+B4    typical  block.energy_per_cycle_j       64.02     <= 105 fJ   <= 60 fJ    -                                          PASS
 B5    slow     mc.failures                    0         <= 0 count  <= 0 count  -                                          PASS
-B5    slow     mc.sigma_margin                23.24     >= 4 sigma  >= 4 sigma  -                                          PASS
+B5    slow     mc.sigma_margin                13.29     >= 4 sigma  >= 4 sigma  -                                          PASS
 B6    typical  layout.block_area_um2          -         <= 105 um2  <= 60 um2   -                                          PENDING
 B7    typical  pex.rows_hold                  -         yes         yes         extracted sims                             PENDING
 B7    slow     pex.rows_hold                  -         yes         yes         extracted sims                             PENDING
@@ -142,5 +142,5 @@ B7    fast     pex.clk_to_q_degradation       -         <= 20 %     <= 20 %     
 B7    sf       pex.clk_to_q_degradation       -         <= 20 %     <= 20 %     extracted sims                             PENDING
 B7    fs       pex.clk_to_q_degradation       -         <= 20 %     <= 20 %     extracted sims                             PENDING
 
-PASS 101  FAIL 6  PENDING 17  REPORT 12
+PASS 106  FAIL 1  PENDING 17  REPORT 12
 ```
