@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {lolatch_ls: VDDL -> VDD level shifter, out = not in_l. Cross-coupled pair whose pull-ups are current-limited by a series pmos gated by the same side's low-domain input; b read by an inverter} -400 -400 0 0 0.4 0.4 {}
+T {lolatch_ls: VDDL -> VDD level shifter, out = not in_l. Cross-coupled pair whose pull-ups are current-limited by a series pmos gated by the same side's low-domain input (MLA by in_l, MLB by inb2); the b side's pull-down MNB and its limiter MLB have separate VDDL inverters (xil, xil2), each sized for the edge it must make fast; MUB boosts the rise of b at high VDDL; b read by an inverter} -400 -400 0 0 0.4 0.4 {}
 C {lolatch_inv.sym} -300 0 0 0 {name=xil wp=\{wilp\} wn=\{wiln\} lp=\{lilp\}}
 C {lab_pin.sym} -380 0 0 0 {name=l1 sig_type=std_logic lab=in_l}
 C {lab_pin.sym} -220 0 0 0 {name=l2 sig_type=std_logic lab=inb}
@@ -32,7 +32,7 @@ C {lab_pin.sym} 20 -150 0 0 {name=l19 sig_type=std_logic lab=pa}
 C {lab_pin.sym} 20 -120 0 0 {name=l20 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -240 0 0 {name=MLB l=\{lp\} w=\{wlb\} ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -210 0 0 {name=l21 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 280 -240 0 0 {name=l22 sig_type=std_logic lab=inb}
+C {lab_pin.sym} 280 -240 0 0 {name=l22 sig_type=std_logic lab=inb2}
 C {lab_pin.sym} 320 -270 0 0 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 -240 0 0 {name=l24 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -120 0 0 {name=MXB l=\{lp\} w=\{wxb\} ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -50,6 +50,11 @@ C {lab_pin.sym} 620 210 0 0 {name=l40 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 580 240 0 0 {name=l41 sig_type=std_logic lab=in_l}
 C {lab_pin.sym} 620 270 0 0 {name=l42 sig_type=std_logic lab=b}
 C {lab_pin.sym} 620 240 0 0 {name=l43 sig_type=std_logic lab=vss}
+C {lolatch_inv.sym} -300 -200 0 0 {name=xil2 wp=\{wilp2\} wn=\{wiln2\} lp=\{lilp2\}}
+C {lab_pin.sym} -380 -200 0 0 {name=l44 sig_type=std_logic lab=in_l}
+C {lab_pin.sym} -220 -200 0 0 {name=l45 sig_type=std_logic lab=inb2}
+C {lab_pin.sym} -300 -240 0 0 {name=l46 sig_type=std_logic lab=vddl}
+C {lab_pin.sym} -300 -160 0 0 {name=l47 sig_type=std_logic lab=vss}
 C {ipin.sym} -400 -300 0 0 {name=p33 lab=in_l}
 C {opin.sym} -400 -280 0 0 {name=p34 lab=out}
 C {iopin.sym} -400 -260 0 0 {name=p35 lab=vddl}

@@ -1,6 +1,6 @@
 # lolatch spec check
 
-2026-12-16, form long, corners typical (mos_tt, 27 °C, VDD 1.2 V), slow (mos_ss, 125 °C, VDD 1.08 V), fast (mos_ff, -40 °C, VDD 1.32 V), sf (mos_sf, 27 °C, VDD 1.2 V), fs (mos_fs, 27 °C, VDD 1.2 V); benches 937 s on 8 jobs.
+2026-12-16, form long, corners typical (mos_tt, 27 °C, VDD 1.2 V), slow (mos_ss, 125 °C, VDD 1.08 V), fast (mos_ff, -40 °C, VDD 1.32 V), sf (mos_sf, 27 °C, VDD 1.2 V), fs (mos_fs, 27 °C, VDD 1.2 V); benches 701 s on 8 jobs.
 
 ```
 id    corner   figure                         measured  limit       brief       paper                                      status
@@ -92,39 +92,39 @@ LS1   slow     shifter.function_ok            yes       yes         yes         
 LS1   fast     shifter.function_ok            yes       yes         yes         -                                          PASS
 LS1   sf       shifter.function_ok            yes       yes         yes         -                                          PASS
 LS1   fs       shifter.function_ok            yes       yes         yes         -                                          PASS
-LS2   slow     shifter.data_delay_vddl07_s    328       <= 350 ps   <= 350 ps   -                                          PASS
-LS2   typical  shifter.data_delay_vddl12_s    107.7     <= 125 ps   <= 60 ps    -                                          PASS
-LS3   slow     shifter.clk_path_vddl07_s      423.2     <= 400 ps   <= 400 ps   -                                          FAIL
-LS4   typical  shifter.dcd_vddl07             2.516     <= 5 %      <= 5 %      -                                          PASS
-LS4   slow     shifter.dcd_vddl07             0.3733    <= 5 %      <= 5 %      -                                          PASS
-LS4   fast     shifter.dcd_vddl07             3.531     <= 5 %      <= 5 %      -                                          PASS
-LS4   sf       shifter.dcd_vddl07             1.445     <= 5 %      <= 5 %      -                                          PASS
-LS4   fs       shifter.dcd_vddl07             3.684     <= 5 %      <= 5 %      -                                          PASS
-LS5   typical  block.clk_skew_s               8.695     <= 15 ps    <= 15 ps    -                                          PASS
-LS5   slow     block.clk_skew_s               11.94     <= 15 ps    <= 15 ps    -                                          PASS
-LS5   fast     block.clk_skew_s               9.434     <= 15 ps    <= 15 ps    -                                          PASS
-LS5   sf       block.clk_skew_s               13.17     <= 15 ps    <= 15 ps    -                                          PASS
-LS5   fs       block.clk_skew_s               12.98     <= 15 ps    <= 15 ps    -                                          PASS
-LS5   typical  block.skew_window_margin       7.36      >= 2 x      >= 2 x      -                                          PASS
-LS5   slow     block.skew_window_margin       9.304     >= 2 x      >= 2 x      -                                          PASS
-LS5   fast     block.skew_window_margin       4.637     >= 2 x      >= 2 x      -                                          PASS
-LS5   sf       block.skew_window_margin       4.858     >= 2 x      >= 2 x      -                                          PASS
-LS5   fs       block.skew_window_margin       4.931     >= 2 x      >= 2 x      -                                          PASS
-LS6   typical  shifter.static_current_a       0.4778    <= 0.5 nA   <= 0.5 nA   -                                          PASS
-LS6   fast     shifter.static_current_125c_a  108.6     <= 150 nA   <= 50 nA    -                                          PASS
-B1    slow     block.f_max_vddl07_hz          1.891     >= 1 GHz    >= 1 GHz    -                                          PASS
-B1    typical  block.f_max_vddl12_hz          3.406     >= 3 GHz    >= 3 GHz    -                                          PASS
-B2    slow     block.setup_s                  132.1     <= 150 ps   <= 150 ps   -                                          PASS
-B2    typical  block.hold_s                   3.723     <= 20 ps    <= 20 ps    -                                          PASS
-B2    slow     block.hold_s                   10.44     <= 20 ps    <= 20 ps    -                                          PASS
-B2    fast     block.hold_s                   1.282     <= 20 ps    <= 20 ps    -                                          PASS
-B2    sf       block.hold_s                   13.37     <= 20 ps    <= 20 ps    -                                          PASS
-B2    fs       block.hold_s                   -5.981    <= 20 ps    <= 20 ps    -                                          PASS
-B3    slow     block.clk_to_q_vddl07_s        522.4     <= 705 ps   <= 500 ps   -                                          PASS
-B3    typical  block.clk_to_q_vddl12_s        228.1     <= 290 ps   <= 120 ps   -                                          PASS
-B4    typical  block.energy_per_cycle_j       64.02     <= 105 fJ   <= 60 fJ    -                                          PASS
+LS2   slow     shifter.data_delay_vddl07_s    302.7     <= 350 ps   <= 350 ps   -                                          PASS
+LS2   typical  shifter.data_delay_vddl12_s    103.6     <= 125 ps   <= 60 ps    -                                          PASS
+LS3   slow     shifter.clk_path_vddl07_s      381.3     <= 400 ps   <= 400 ps   -                                          PASS
+LS4   typical  shifter.dcd_vddl07             2.333     <= 5 %      <= 5 %      -                                          PASS
+LS4   slow     shifter.dcd_vddl07             0.16      <= 5 %      <= 5 %      -                                          PASS
+LS4   fast     shifter.dcd_vddl07             3.311     <= 5 %      <= 5 %      -                                          PASS
+LS4   sf       shifter.dcd_vddl07             1.527     <= 5 %      <= 5 %      -                                          PASS
+LS4   fs       shifter.dcd_vddl07             3.361     <= 5 %      <= 5 %      -                                          PASS
+LS5   typical  block.clk_skew_s               6.913     <= 15 ps    <= 15 ps    -                                          PASS
+LS5   slow     block.clk_skew_s               8.931     <= 15 ps    <= 15 ps    -                                          PASS
+LS5   fast     block.clk_skew_s               6.376     <= 15 ps    <= 15 ps    -                                          PASS
+LS5   sf       block.clk_skew_s               5.639     <= 15 ps    <= 15 ps    -                                          PASS
+LS5   fs       block.clk_skew_s               10.99     <= 15 ps    <= 15 ps    -                                          PASS
+LS5   typical  block.skew_window_margin       9.257     >= 2 x      >= 2 x      -                                          PASS
+LS5   slow     block.skew_window_margin       12.19     >= 2 x      >= 2 x      -                                          PASS
+LS5   fast     block.skew_window_margin       6.861     >= 2 x      >= 2 x      -                                          PASS
+LS5   sf       block.skew_window_margin       11.35     >= 2 x      >= 2 x      -                                          PASS
+LS5   fs       block.skew_window_margin       5.823     >= 2 x      >= 2 x      -                                          PASS
+LS6   typical  shifter.static_current_a       0.4851    <= 0.5 nA   <= 0.5 nA   -                                          PASS
+LS6   fast     shifter.static_current_125c_a  115.6     <= 150 nA   <= 50 nA    -                                          PASS
+B1    slow     block.f_max_vddl07_hz          1.969     >= 1 GHz    >= 1 GHz    -                                          PASS
+B1    typical  block.f_max_vddl12_hz          3.562     >= 3 GHz    >= 3 GHz    -                                          PASS
+B2    slow     block.setup_s                  141.4     <= 150 ps   <= 150 ps   -                                          PASS
+B2    typical  block.hold_s                   3.174     <= 20 ps    <= 20 ps    -                                          PASS
+B2    slow     block.hold_s                   10.31     <= 20 ps    <= 20 ps    -                                          PASS
+B2    fast     block.hold_s                   -0.1831   <= 20 ps    <= 20 ps    -                                          PASS
+B2    sf       block.hold_s                   10.13     <= 20 ps    <= 20 ps    -                                          PASS
+B2    fs       block.hold_s                   -4.333    <= 20 ps    <= 20 ps    -                                          PASS
+B3    slow     block.clk_to_q_vddl07_s        478.8     <= 705 ps   <= 500 ps   -                                          PASS
+B3    typical  block.clk_to_q_vddl12_s        216.4     <= 290 ps   <= 120 ps   -                                          PASS
+B4    typical  block.energy_per_cycle_j       61.64     <= 105 fJ   <= 60 fJ    -                                          PASS
 B5    slow     mc.failures                    0         <= 0 count  <= 0 count  -                                          PASS
-B5    slow     mc.sigma_margin                13.29     >= 4 sigma  >= 4 sigma  -                                          PASS
+B5    slow     mc.sigma_margin                14.08     >= 4 sigma  >= 4 sigma  -                                          PASS
 B6    typical  layout.block_area_um2          -         <= 105 um2  <= 60 um2   -                                          PENDING
 B7    typical  pex.rows_hold                  -         yes         yes         extracted sims                             PENDING
 B7    slow     pex.rows_hold                  -         yes         yes         extracted sims                             PENDING
@@ -142,5 +142,5 @@ B7    fast     pex.clk_to_q_degradation       -         <= 20 %     <= 20 %     
 B7    sf       pex.clk_to_q_degradation       -         <= 20 %     <= 20 %     extracted sims                             PENDING
 B7    fs       pex.clk_to_q_degradation       -         <= 20 %     <= 20 %     extracted sims                             PENDING
 
-PASS 106  FAIL 1  PENDING 17  REPORT 12
+PASS 107  PENDING 17  REPORT 12
 ```
