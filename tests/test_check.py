@@ -71,3 +71,24 @@ def test_render_counts():
 def test_rows_of_a_bench_not_run_are_pending():
     lines = check.evaluate(ROWS, _res(), ["typical", "slow"], benches=("shifter",))
     assert _status(lines, "T1") == ["PENDING"] and not check.failed(lines)
+
+
+def test_known_failure_is_xfail_and_a_passing_one_is_xpass():
+    lines = check.evaluate(ROWS, _res(td=101e-12), ["typical", "slow"])
+    marked = check.mark_known(lines, {"T1": "issue 9: too slow"})
+    assert _status(marked, "T1") == ["XFAIL"] and not check.failed(marked)
+    marked = check.mark_known(check.evaluate(ROWS, _res(), ["typical", "slow"]), {"T1": "issue 9"})
+    assert any(x.status == "XPASS" and x.id == "T1" for x in marked) and check.failed(marked)
+
+
+def test_known_failures_file_is_checked(tmp_path):
+    import pytest
+    from lolatch.errors import LolatchError
+    bad = tmp_path / "k.yaml"
+    bad.write_text("NOPE: reason\n")
+    with pytest.raises(LolatchError, match="does not have"):
+        spec.load_known_failures(bad)
+    bad.write_text("LS3: ''\n")
+    with pytest.raises(LolatchError, match="non-empty reason"):
+        spec.load_known_failures(bad)
+    assert isinstance(spec.load_known_failures(Path(__file__).resolve().parents[1] / "spec" / "known_failures.yaml"), dict)

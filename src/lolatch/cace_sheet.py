@@ -163,6 +163,10 @@ def run(params: list[str] | None = None, jobs: int = 4, mc_samples: int = 30,
     new = sorted(set(run_path.glob("RUN_*")) - before)
     if not new:
         raise LolatchError(f"cace wrote no run folder (exit {r.returncode}): {r.stdout[-600:]}{r.stderr[-600:]}")
+    summary = new[-1] / "summary.md"
+    if summary.is_file() and not params:      # a full run's summary goes beside CACE's datasheet
+        (ROOT / docs).mkdir(parents=True, exist_ok=True)
+        shutil.copy(summary, ROOT / docs / "summary.md")
     return {"run": str(new[-1]), "exit": r.returncode, "values": read_run(new[-1]), "log": r.stdout[-3000:]}
 
 
