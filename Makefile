@@ -12,8 +12,13 @@ REFS    ?= ../shared/reference
 export PDK := ihp-sg13g2
 
 JOBS_ARG = $(if $(JOBS),--jobs $(JOBS),)
+CORNERS_SIGNOFF ?= all
+TIMES   := build/reports/stage_times.txt
+# $(call stage,name,command): run a stage, record its wall time (printed at the end of test / signoff)
+stage = @mkdir -p build/reports; s=$$(date +%s); $(2) || { echo "lolatch: stage '$(1)' failed"; cat $(TIMES) 2>/dev/null; exit 1; }; \
+	printf '  %-72s %5d s\n' "$(1)" $$(( $$(date +%s) - s )) >> $(TIMES)
 
-.PHONY: help venv tools refs netlist hand check signoff test test-unit cace shmoo mc-long clean
+.PHONY: help venv tools refs netlist hand check signoff test test-unit cace shmoo mc-long faults clean
 
 help: ## list the targets
 	@grep -hE '^[a-zA-Z_-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | awk -F'\t' '{printf "  %-10s %s\n", $$1, $$2}'
@@ -47,9 +52,12 @@ hand: tools ## hand analysis: device parameters, RC model, estimates -> docs/han
 check: tools ## run the benches at CORNERS in FORM and print the spec table (non-zero exit on a failure)
 	$(BIN)/lolatch check --corners $(CORNERS) --form $(FORM) $(JOBS_ARG)
 
-signoff: tools refs ## sign off what exists: every bench, long form, all corners, with the report
-	$(BIN)/lolatch check --corners all --form long $(JOBS_ARG)
-	@echo "lolatch: report in build/reports/check.md"
+signoff: tools refs ## the block's sign-off: layout, DRC, LVS, PEX, then every bench (long, five corners) before and after layout
+	@rm -f $(TIMES)
+	$(call stage,layout + DRC + LVS + PEX,$(PHYS) all $(JOBS_ARG))
+	$(call stage,spec check + post-layout (long; $(CORNERS_SIGNOFF)),$(BIN)/lolatch check --corners $(CORNERS_SIGNOFF) --form long --post-layout $(JOBS_ARG))
+	@cat $(TIMES)
+	@echo "lolatch: report in build/reports/check.md (post-layout table: build/reports/check_post_layout.md)"
 
 cace: tools ## run the block's CACE datasheet (generated from the spec table) into build/cace/runs
 	$(BIN)/lolatch cace $(JOBS_ARG)
@@ -63,9 +71,19 @@ mc-long: tools ## Monte Carlo B5: 3000 seeded samples at VDDL 0.7 V, slow (paral
 test-unit: venv ## unit tests only (no simulator)
 	$(BIN)/pytest -q -m "not sim"
 
-test: tools refs ## the CI command: unit + short simulation tests, then the spec check at the extreme corners
-	$(BIN)/pytest -q
-	$(BIN)/lolatch check --corners extremes --form short --benches ff $(JOBS_ARG)
+test: tools refs ## the CI command: tests, layout/DRC/LVS/PEX, the short spec check (typical/slow/fast) pre and post layout, the faults
+	@rm -f $(TIMES)
+	$(call stage,pytest (unit + short simulation benches),$(BIN)/pytest -q)
+	$(call stage,layout + DRC + LVS + PEX,$(PHYS) all $(JOBS_ARG))
+	$(call stage,spec check (short: typical/slow/fast + 30-sample MC) + post-layout (typical),$(BIN)/lolatch check --corners extremes --form short --post-layout --post-layout-corners typical --known-failures spec/known_failures.yaml $(JOBS_ARG))
+	$(call stage,planted faults,$(BIN)/lolatch faults $(JOBS_ARG))
+	@cat $(TIMES)
+
+faults: tools ## plant the issue-5 faults in scratch copies; the real checks must catch every one
+	$(BIN)/lolatch faults $(JOBS_ARG)
 
 clean: ## remove build/ (netlists, runs, results, reports)
 	rm -rf build
+
+# layout and physical sign-off (issue 4), hand-over views (issue 6)
+include mk/layout.mk mk/views.mk

@@ -8,6 +8,7 @@ Times in s, frequencies in Hz, currents in A, energies in J.
 """
 from __future__ import annotations
 
+import hashlib
 import json
 import math
 import os
@@ -20,6 +21,7 @@ import numpy as np
 from . import spec, template
 from .corners import CORNERS, Corner
 from .errors import LolatchError, MeasurementError
+from .netlist import netlist_cells
 from .paths import XSCHEM, build_dir
 from .search import bisect_boundary, monotonic_boundary
 
@@ -201,10 +203,13 @@ def mc_run(c: Corner, n: int, seed0: int, jobs: int, folder: Path, nbits: int, l
     folder.mkdir(parents=True, exist_ok=True)
     store = folder / "samples.jsonl"
     meta = {"corner": c.name, "mos": c.mos + "_mismatch", "temp_c": c.temp_c, "vdd_v": c.vdd_v,
-            "vddl_v": 0.7, "freq_hz": spec_limit("block.f_max_vddl07_hz", "slow"), "seed0": seed0, "nbits": nbits}
+            "vddl_v": 0.7, "freq_hz": spec_limit("block.f_max_vddl07_hz", "slow"), "seed0": seed0, "nbits": nbits,
+            # samples are resumed only onto the netlist they were simulated on
+            "netlist_sha256": hashlib.sha256(netlist_cells(["lolatch"], xschem_dir=xschem_dir).read_bytes()).hexdigest()[:16]}
     mfile = folder / "meta.json"
     if mfile.is_file() and json.loads(mfile.read_text()) != meta:
-        raise LolatchError(f"{folder} holds a Monte Carlo run with other conditions: use another folder")
+        raise LolatchError(f"{folder} holds a Monte Carlo run with other conditions or another netlist: remove it "
+                           f"or use another folder")
     mfile.write_text(json.dumps(meta, indent=1))
     done = {}
     if store.is_file():

@@ -94,7 +94,24 @@ def evaluate(rows: list[Row], results: dict | None, corners: list[str], benches:
 
 
 def failed(lines: list[Line]) -> bool:
-    return any(x.status in ("FAIL", "MISSING") for x in lines)
+    return any(x.status in ("FAIL", "MISSING", "XPASS") for x in lines)
+
+
+def mark_known(lines: list[Line], known: dict[str, str]) -> list[Line]:
+    """The CI gate's view: a FAIL of a row listed as a known failure (with its reason and issue) becomes
+    XFAIL, which does not fail the run; a listed row none of whose lines fails any more becomes XPASS,
+    which does (take it off the list). A MISSING figure is never excused."""
+    out = []
+    for ln in lines:
+        if ln.id in known and ln.status == "FAIL":
+            ln = Line(**{**ln.__dict__, "status": "XFAIL", "note": known[ln.id][:60]})
+        out.append(ln)
+    for rid in known:
+        mine = [ln for ln in out if ln.id == rid and ln.status not in ("PENDING", "SKIPPED", "REPORT")]
+        if mine and not any(ln.status == "XFAIL" for ln in mine):
+            out.append(Line(rid, "-", "(known failure)", "-", "-", "-", "-", "XPASS",
+                            "listed as a known failure but passes: take it off spec/known_failures.yaml"))
+    return out
 
 
 def render(lines: list[Line]) -> str:
@@ -108,7 +125,8 @@ def render(lines: list[Line]) -> str:
         out.append("  ".join(r[j].ljust(w[j]) for j in range(len(head) - 1)) + "  " + r[-1])
         if i == 0:
             out.append("  ".join("-" * w[j] for j in range(len(head) - 1)) + "  ------")
-    counts = {s: sum(x.status == s for x in lines) for s in ("PASS", "FAIL", "MISSING", "PENDING", "REPORT", "SKIPPED")}
+    counts = {s: sum(x.status == s for x in lines)
+              for s in ("PASS", "FAIL", "XFAIL", "XPASS", "MISSING", "PENDING", "REPORT", "SKIPPED")}
     out.append("")
     out.append("  ".join(f"{k} {v}" for k, v in counts.items() if v))
     return "\n".join(out)

@@ -5,13 +5,15 @@ Bad input and missing tools end with one line naming the fix (exit 2), never a t
 from __future__ import annotations
 
 import argparse
+import os
 import sys
 import time
 from pathlib import Path
 
 from . import characterize, check, spec
 from .corners import parse_corners
-from .errors import LolatchError
+from .errors import LolatchError, guarded
+from .netlist import EXTRACTED_ENV
 from .paths import build_dir
 
 
@@ -44,6 +46,8 @@ def cmd_check(args) -> int:
     corners = parse_corners(args.corners)
     fm = characterize.form(args.form)
     rows = spec.load()
+    if args.post_layout and (not args.run or args.benches != "all"):
+        raise LolatchError("--post-layout needs the full schematic run to compare with: drop --no-run / --benches ff")
     if args.run:
         print(f"lolatch: {fm.name} benches at {', '.join(c.name for c in corners)} ...", flush=True)
         res = characterize.run(corners, fm, jobs=args.jobs, blocks=(args.benches == "all"))
@@ -54,8 +58,40 @@ def cmd_check(args) -> int:
         missing = [c.name for c in corners if c.name not in res]
         if missing:
             raise LolatchError(f"results have no corner {', '.join(missing)}: run without --no-run")
-    ran = spec.BUILT if args.benches == "all" else ("ff",)
+    ran = spec.SIMULATED if args.benches == "all" else ("ff",)
+    if args.layout or args.post_layout:
+        from . import postlayout
+        postlayout.merge(res, postlayout.layout_figures())
+        ran += ("layout",)
+    if args.post_layout:
+        from . import postlayout
+        folder = postlayout.extract_all()
+        jobs = args.jobs or len(os.sched_getaffinity(0))
+        print(f"lolatch: post-layout benches on the extracted netlists in {folder} ...", flush=True)
+        post_corners = parse_corners(args.post_layout_corners) if args.post_layout_corners else corners
+        if any(c.name not in {x.name for x in corners} for c in post_corners):
+            raise LolatchError("--post-layout-corners must be among --corners (the schematic run to compare with)")
+        os.environ[EXTRACTED_ENV] = folder
+        try:
+            post = characterize.run(post_corners, fm, jobs=args.jobs, blocks=True, reference=True)
+        finally:
+            os.environ.pop(EXTRACTED_ENV, None)
+        characterize.write(post, "pex")
+        cq_pre = postlayout.clk_to_q_s(post_corners, jobs, None)
+        cq_post = postlayout.clk_to_q_s(post_corners, jobs, folder)
+        postlayout.merge(res, postlayout.pex_figures(rows, res, post, [c.name for c in post_corners], cq_pre, cq_post))
+        print(f"lolatch: post-layout benches done in {post['_meta']['runtime_s']:.0f} s")
+        post_lines = check.evaluate(rows, post, [c.name for c in post_corners], spec.SIMULATED)
+        (build_dir() / "reports").mkdir(parents=True, exist_ok=True)
+        (build_dir() / "reports" / "check_post_layout.md").write_text(
+            "# lolatch spec check on the extracted netlists\n\n```\n" + check.render(post_lines) + "\n```\n")
     lines = check.evaluate(rows, res, [c.name for c in corners], ran)
+    if args.post_layout:       # B7's rows at the corners the post-layout run covered
+        pex_rows = [r for r in rows if r.bench == "pex"]
+        pex_lines = check.evaluate(pex_rows, res, [c.name for c in post_corners], ("pex",))
+        lines = [ln for ln in lines if ln.id not in {r.id for r in pex_rows}] + pex_lines
+    if args.known_failures:
+        lines = check.mark_known(lines, spec.load_known_failures(Path(args.known_failures)))
     table = check.render(lines)
     print(table)
     out = build_dir() / "reports" / "check.md"
@@ -117,6 +153,25 @@ def cmd_cace(args) -> int:
     return 0
 
 
+def cmd_faults(args) -> int:
+    from . import faults
+    import os
+    jobs = args.jobs or len(os.sched_getaffinity(0))
+    chosen = faults.all_faults(jobs=jobs)
+    if args.only:
+        want = {int(x) for x in args.only.split(",")}
+        chosen = [f for i, f in enumerate(chosen, 1) if i in want]
+    print(f"lolatch: planting {len(chosen)} faults (each check runs clean, then planted) ...", flush=True)
+    t0 = time.time()
+    rows = faults.run_all(chosen)
+    text = faults.render(rows)
+    print(text)
+    out = build_dir() / "reports" / "faults.md"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(f"# lolatch planted faults\n\n{time.strftime('%Y-%m-%d')}, {time.time() - t0:.0f} s\n\n```\n{text}\n```\n")
+    return 0 if all(r["caught"] for r in rows) else 1
+
+
 def cmd_spec_lock(args) -> int:
     rows = spec.load()
     spec.write_lock(rows)
@@ -134,6 +189,12 @@ def main(argv: list[str] | None = None) -> int:
     c.add_argument("--form", default="long", help="short (CI) or long")
     c.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: all cores)")
     c.add_argument("--no-run", dest="run", action="store_false", help="check the last results only")
+    c.add_argument("--known-failures", default="", metavar="FILE",
+                   help="CI gate: rows listed there (with their reason) fail as XFAIL; a listed row that passes fails")
+    c.add_argument("--layout", action="store_true", help="also the layout rows (areas, FF10 and B6) from `make layout`")
+    c.add_argument("--post-layout", action="store_true",
+                   help="also extract the layout and re-run every bench on it (row B7); implies --layout")
+    c.add_argument("--post-layout-corners", default="", help="corners of the post-layout run (default: --corners)")
     c.add_argument("--benches", default="all", choices=("all", "ff"),
                    help="all benches, or the flip-flop benches only (the CI gate while the block issue is open)")
     c.set_defaults(fn=cmd_check)
@@ -160,14 +221,12 @@ def main(argv: list[str] | None = None) -> int:
     k.add_argument("--jobs", type=int, default=None)
     k.add_argument("--mc-samples", type=int, default=30)
     k.set_defaults(fn=cmd_cace)
+    f = sub.add_parser("faults", help="plant the issue-5 faults; every one must be caught by its real check")
+    f.add_argument("--jobs", type=int, default=None)
+    f.add_argument("--only", default="", help="comma-separated fault numbers (1-8), default all")
+    f.set_defaults(fn=cmd_faults)
     args = p.parse_args(argv)
-    try:
-        return args.fn(args)
-    except LolatchError as e:
-        print(f"lolatch: error: {e}", file=sys.stderr)
-        return 2
-    except KeyboardInterrupt:
-        return 130
+    return guarded(lambda: args.fn(args))
 
 
 if __name__ == "__main__":

@@ -15,3 +15,15 @@ class NonMonotonicError(MeasurementError):
     def __init__(self, message: str, points: list[tuple[float, bool]]):
         super().__init__(message)
         self.points = points
+
+
+def guarded(call) -> int:
+    """Run a command line's `call()`: a LolatchError prints one line naming the fix and exits 2."""
+    import sys
+    try:
+        return call()
+    except LolatchError as e:
+        print(f"lolatch: error: {e}", file=sys.stderr)
+        return 2
+    except KeyboardInterrupt:
+        return 130

@@ -120,7 +120,7 @@ def netlist_cells(cells: list[str] | tuple[str, ...], *, lvs: bool = False,
         base = netlist_cells(cells, xschem_dir=xschem_dir, schematic=True)
         h = hashlib.sha256(base.read_bytes())
         for c, p in sorted(extracted.items()):
-            h.update(c.encode() + p.read_bytes())
+            h.update(c.encode() + str(p).encode() + p.read_bytes())
         out = build_dir() / "netlist" / f"pex-{h.hexdigest()[:16]}" / "cells.spice"
         if not out.is_file():
             out.parent.mkdir(parents=True, exist_ok=True)

@@ -157,3 +157,20 @@ def frozen_changes(rows: list[Row], lock_path: Path = SPEC_LOCK) -> list[str]:
 def write_lock(rows: list[Row], lock_path: Path = SPEC_LOCK) -> None:
     """Record the digest of every frozen row (done once, when milestone 1 freezes the table)."""
     lock_path.write_text(json.dumps({r.id: digest(r) for r in rows if r.frozen}, indent=1) + "\n")
+
+
+def load_known_failures(path: Path) -> dict[str, str]:
+    """{row id: reason} of the rows that fail today (the CI gate's list, spec/known_failures.yaml)."""
+    if not path.is_file():
+        raise LolatchError(f"no known-failures file {path}")
+    try:
+        d = yaml.safe_load(path.read_text()) or {}
+    except yaml.YAMLError as e:
+        raise LolatchError(f"{path.name} is not valid YAML: {e}") from None
+    if not isinstance(d, dict) or not all(isinstance(k, str) and isinstance(v, str) and v.strip() for k, v in d.items()):
+        raise LolatchError(f"{path.name}: each entry must be `ROW_ID: reason (issue)` with a non-empty reason")
+    ids = {r.id for r in load()}
+    unknown = sorted(set(d) - ids)
+    if unknown:
+        raise LolatchError(f"{path.name} names rows the spec table does not have: {', '.join(unknown)}")
+    return d

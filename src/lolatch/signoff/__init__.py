@@ -1,0 +1,98 @@
+"""Physical sign-off of lolatch: layout generation, the kit's DRC and LVS, parasitic extraction.
+
+    from lolatch import signoff
+    gds = signoff.build_layout("lolatch")                 # build/layout/<key>/lolatch.gds
+    signoff.run_drc(gds, "lolatch")                       # {'count': 0, 'by_rule': {}, 'runtime_s': ...}
+    signoff.run_lvs(gds, "lolatch", signoff.cdl_path("lolatch"))   # {'match': True, ...}
+    signoff.extract(gds, "lolatch")                       # build/pex/extracted/lolatch.spice
+    signoff.area_um2(gds, "lolatch")
+
+The extracted netlists land in one folder, `extracted_dir()`, as `<cell>.spice`: point
+$LOLATCH_EXTRACTED at it and `lolatch.netlist.netlist_cells` simulates those cells from them.
+Everything is written under build/; nothing here writes into the source tree except
+`write_record()` (the committed text record layout/lolatch.layout.txt).
+"""
+from __future__ import annotations
+
+import json
+from pathlib import Path
+
+from ..errors import LolatchError
+from ..paths import build_dir
+from . import kit, layout, pex, spice
+
+BLOCK = layout.BLOCK
+CELLS = layout.CELLS
+
+
+def build_layout(cell: str = BLOCK, force: bool = False) -> Path:
+    """Generate the layout (every cell and the block, one GDS) and return its path; `cell` must be one
+    of them. Rebuilt only when the xschem sources or the generator change (or force)."""
+    _check_cell(cell)
+    return layout.build(force=force)["gds"]
+
+
+def _check_cell(cell: str) -> None:
+    if cell not in (*CELLS, BLOCK):
+        raise LolatchError(f"no layout for {cell!r}: the generator makes {', '.join((*CELLS, BLOCK))}")
+
+
+def _subckts() -> dict:
+    return spice.parse(layout.lvs_netlist().read_text())
+
+
+def ports(cell: str) -> list[str]:
+    """The schematic's port order of `cell`."""
+    _check_cell(cell)
+    return list(_subckts()[cell].ports)
+
+
+def cdl_path(cell: str) -> Path:
+    """The flat CDL (from the xschem LVS netlist, sizes resolved per instance) that LVS compares."""
+    _check_cell(cell)
+    return layout.build()["cdl"][cell]
+
+
+def run_drc(gds: Path, top: str, run_dir: Path | None = None) -> dict:
+    """The kit's DRC deck in full (deep mode, density off): {'count', 'by_rule', 'runtime_s', 'lyrdb'}."""
+    return kit.run_drc(Path(gds), top, run_dir or build_dir() / "drc" / top)
+
+
+def run_lvs(gds: Path, top: str, cdl: Path | None = None, run_dir: Path | None = None) -> dict:
+    """The kit's LVS deck (deep mode) against the flat CDL of `top`, with the port names compared:
+    {'match': bool, 'port_mismatch': [...], 'property_errors': [...], 'unmatched_devices': [...],
+    'unmatched_nets': [...], 'runtime_s', 'lvsdb'}."""
+    cdl = Path(cdl) if cdl else cdl_path(top)
+    return kit.run_lvs(Path(gds), top, cdl, run_dir or build_dir() / "lvs" / top, ports(top))
+
+
+def extracted_dir() -> Path:
+    return build_dir() / "pex" / "extracted"
+
+
+def extract(gds: Path, top: str = BLOCK, out: Path | None = None) -> Path:
+    """Magic R+C extraction of `top` as a drop-in subckt `top` (schematic port order, for the block
+    d_l clk_l q vddl vdd vss; devices X... sg13_lv_nmos/pmos with w, l, ng, pre_layout=0).
+    Returns the netlist path (default extracted_dir()/<top>.spice); a summary beside it (.json)."""
+    out = Path(out) if out else extracted_dir() / f"{top}.spice"
+    summary = pex.extract(Path(gds), top, ports(top), build_dir() / "pex" / "run" / top, out)
+    out.with_suffix(".json").write_text(json.dumps(summary, indent=1))
+    return out
+
+
+def area_um2(gds: Path, top: str) -> float:
+    """Bounding-box area of `top` (all layers) in um2, from the generator's report of that GDS."""
+    rep = Path(gds).parent / "report.json"
+    if not rep.is_file():
+        raise LolatchError(f"no layout report beside {gds}: run `make layout`")
+    cells = json.loads(rep.read_text())["cells"]
+    if top not in cells:
+        raise LolatchError(f"{top} is not in {gds}")
+    return float(cells[top]["area_um2"])
+
+
+def write_record() -> Path:
+    """Write the committed text record of the current layout (layout/lolatch.layout.txt)."""
+    res = layout.build()
+    layout.RECORD.write_text(layout.record_text(layout.report(res)))
+    return layout.RECORD

@@ -1,0 +1,107 @@
+# lolatch sign-off: layout, DRC, LVS, extraction, post-layout check, planted faults
+
+## The flow
+
+`make signoff` runs, in order, and prints each stage's time:
+
+1. **Layout** (`make layout`, `layout/README.md`): KLayout Python builds every cell and the block from
+   the xschem LVS netlist (sizes resolved per instance, never typed in the generator) into
+   `build/layout/<hash>/`; the committed record `layout/lolatch.layout.txt` (bounding box, area, polygons
+   per layer) shows any change of the generator's output in review.
+2. **DRC** (`make drc`): the kit's KLayout deck in full, `run_drc.py --run_mode=deep --no_density`
+   (density and fill belong to a finished tile; no other rule is switched off), on each cell and the
+   block; the error count is read from the report database, not from the exit code.
+3. **LVS** (`make lvs`): the kit's KLayout deck, deep mode, against the flat CDL of the xschem LVS
+   netlist; `run_lvs.py` exits 0 on a mismatch, so the verdict is read from the log and the lvsdb, device
+   sizes must match without a property error, and every schematic port must be a layout pin of the same
+   net (a swapped label pair fails).
+4. **PEX** (`make pex`): Magic R+C (`extresist`) of the block, DFFA and DFFB into `build/pex/extracted/`,
+   each a drop-in `.subckt` with the schematic's port order and `pre_layout=0` on every device (the
+   model's own layout estimate would otherwise count the parasitics twice). Magic's R+C recipe counts
+   coupling twice; the flow rescales the ground capacitance so that the total equals Magic's C-only
+   extraction, and checks it.
+5. **The spec check, schematic and extracted** (`lolatch check --post-layout`): every bench runs on the
+   schematic, then again with `$LOLATCH_EXTRACTED` pointing at the extracted netlists (the netlister swaps
+   the block and the flip-flop cells for their layouts; the benches' own inverter chains stay schematic).
+   Row B7: `pex.rows_hold` (every row the benches measure passes on the extracted netlist at that corner),
+   `pex.ts_td_degradation` (DFFA's t_s + t_d) and `pex.clk_to_q_degradation` (the worse of VDDL 0.7 and
+   1.2 V). The extracted run's own table goes to `build/reports/check_post_layout.md`. Rows FF10 and B6
+   are the bounding-box areas of the generated DFFA cell and block.
+
+## Results (2026-12-16)
+
+| | DFFA | block |
+|---|---|---|
+| area | 15.82 µm² (FF10 ≤ 20) | 103.26 µm², 26.9 × 3.84 µm (B6 ≤ 105) |
+| DRC, full deck | 0, 16 s | 0, 20 s |
+| LVS | match, 5 s | match, 6 s |
+| PEX (Magic R+C) | 8 devices, 5.5 fF, 0.6 s | 47 devices, 197 R, 330 C, 28.2 fF, 0.6 s |
+
+All eight layouts (inv, tg, c2inv, clkgen, ls, dffa, dffb and the block) are DRC 0 and LVS match;
+`make physical` takes 81 s on 3 jobs. The post-layout figures are in `docs/block.md`: DFFA degrades
+5-9 %, the block's clk_l -> q 22-27 %, and on the extracted netlist LS2, LS3, LS5, LS6, B1, B2 setup,
+FF1 slow and FF5 fail at one corner or more. The block is therefore **not signed off**; CI lists B7 as a
+known failure (`spec/known_failures.yaml`) so that everything else stays gated.
+
+## Post-layout: what dominates the degradation (2026-12-16, sizes of commit 075d975)
+
+Measured on the extracted block (Magic R+C) against its schematic; proxies of the spec benches
+(`clk_l` square wave at 500 MHz, 20 ps edges, q unloaded).
+
+**Wiring, not devices.** At typical, VDDL 0.9 V (the `make pex` smoke test) clk_l -> q is 252 ps on the
+schematic and 302 ps extracted. With the extracted wiring capacitance removed but the layout's own
+diffusion areas kept it is 196 ps; with the wiring kept and the model's pre-layout diffusion estimate
+instead, 364 ps. The layout's shared diffusions are smaller than the model's estimate; the 28 fF of
+wiring (about 2 fF on each clock-path node against 0.5 to 1 fF of gate load) is what costs.
+
+**Where, stage by stage** (clk_l edge to each node, schematic / extracted, ps):
+
+| node | slow, VDDL 0.7 V, clk_l rising | falling | typical, VDDL 1.2 V, rising | falling |
+|---|---|---|---|---|
+| shifter a | 96 / 117 | 444 / 514 | 15 / 17 | 155 / 185 |
+| shifter b | 251 / 300 | 210 / 245 | 77 / 85 | 39 / 43 |
+| cs (shifter out) | 334 / 405 | 324 / 386 | 127 / 147 | 78 / 90 |
+| clk (row LS3) | 381 / 473 | 379 / 463 | 157 / 188 | 110 / 135 |
+| clkb | 372 / 478 | 370 / 482 | 150 / 189 | 104 / 147 |
+
+Every stage of the clock path adds 20 to 30 ps at slow; clkb (the generator's transmission gate, 2.9 fF
+of wire to both DFFA gates) loses more than clk, which turns the schematic's -9 ps skew into +5 to
++19 ps (LS5). Largest wiring loads: clkb 2.9 fF, xff.m 2.7, clk 2.4, shifter b 2.1 (both shifters),
+cs 1.9, the shifter's inb/inb2 1.8 each; clk and clkb each couple 0.7 fF to the master's output m.
+
+**Static current (LS6) is set by the dynamic nodes.** With the clock stopped, the floating node of the
+opaque latch settles where the transmission gate's off current balances the junction and gate currents
+of the node, not at the rail: y at 1.18 V (q = 0, clk = 0) and x at 1.16 V (clk = 1) on the extracted
+block, and the inverter it drives then leaks more. Which diffusion strip a node shares changes that
+balance: two routings of the same devices gave 0.55 and 0.87 nA (typical) for the same schematic.
+
+**Tried today, not enough.** Router variants on the same sizes (`layout/lolatch_floorplan.py`): keeping
+clk/clkb away from the master's x and m cuts the extracted skew from 23 to 15 ps but raises the static
+current to 0.87 nA; three band heights per channel, or a fourth channel row, change nothing; doubling the
+clock nets' weights changes nothing. Re-sizing with the real layout, extraction and benches in the loop
+(90 s a candidate) moved LS3 from 472 to 463 ps in an hour. Closing B7 needs less wire on the clock path
+(the shifter and generator placed against the flip-flop's clock gates, clk/clkb on Metal2 over the
+cells) or a clock path with fewer, larger stages; LS6 needs the dynamic nodes' rest level under control in
+the layout (their diffusion sharing), or a keeper, which the paper's flip-flops do not have; see issue 4.
+
+## Planted faults (`make faults`, issue 5)
+
+Each fault is planted in a scratch copy under `build/faults/` (a copy of xschem/, of a bench template,
+or of the generated GDS; never the sources), and the project's own check runs twice in the same call: on
+the clean design, where it must pass, and on the planted one, where it must fail. A fault counts as
+caught only when both hold.
+
+| # | fault | planted by | check |
+|---|---|---|---|
+| 1 | data shifter's pull-downs (wna, wnb) cut to 0.15 µm | instance parameters in a copy of `lolatch.sch` | B5: 30-sample seeded Monte Carlo at VDDL 0.7 V, slow |
+| 2 | DFFB's slave clocked pmos cut to 0.15 µm | bench override of the device size | FF4: divide-by-two f_max at typical |
+| 3 | clk net opened in the layout | a 0.4 µm gap across a routed wire of clk, chosen so that the net's metal falls apart | LVS of the block |
+| 4 | Metal1 of one net moved to 0.10 µm from another's | a Metal1 extension (rule M1.b is 0.18 µm) | DRC of the block |
+| 5 | one transistor's W cut by 0.1 µm in the GDS | the active area trimmed along the gate | LVS (size) |
+| 6 | two nets shorted | a Metal1 patch between two labelled nets | LVS |
+| 7 | pin labels d_l and clk_l swapped | the label strings exchanged | LVS (port names) |
+| 8 | a `.meas` that cannot trigger | its target edge count raised past the simulated edges in a template copy | LS2 row |
+
+The nets of the Metal1 shapes (faults 4 and 6) and of the clk wire (fault 3) are found from the layout's
+labels by following metal and vias, so the harness picks a real pair of nets and a real cut, not a shape
+it knows in advance; the planting script is `src/lolatch/data/plant_gds.py` (KLayout Python).
