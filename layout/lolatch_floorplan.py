@@ -79,7 +79,7 @@ VARIANTS: dict[str, list] = {        # alternatives for exploration (lolatch_gen
 WEIGHTS: dict[str, dict[str, float]] = {
     "lolatch": {"xlsc.inb": 3.3, "xlsc.inb2": 2.5, "xlsc.b": 6.4, "xlsc.pb": 3.2, "xlsc.a": 2.2,
                 "xlsc.pa": 1.8, "cs": 3.4, "clk": 2.6, "clkb": 3.7, "xff.y": 4.3, "q": 2.7},
-    "lolatch_dffa": {"x": 2.0, "m": 2.0, "y": 3.0, "q": 2.0, "clk": 1.5, "clkb": 1.5},
+    "lolatch_dffa": {"x": 2.0, "m": 2.0, "y": 3.0, "q": 2.0, "clk": 3.0, "clkb": 3.0},
     "lolatch_dffb": {"x": 2.0, "xc2m.np": 1.5, "m": 2.0, "xc2s.np": 1.5, "q": 2.0},
     "lolatch_clkgen": {"clk": 2.0, "clkb": 2.0, "s": 1.5},
     "lolatch_ls": {"inb": 2.0, "inb2": 1.5, "b": 2.5, "a": 1.5, "out": 1.5},
@@ -99,5 +99,9 @@ AVOID: dict[str, dict[tuple[str, str], float]] = {
 }
 TEMPLATE_TRIES = 1     # band-height choices (smallest rows first) routed per channel size; least C wins
 MAX_CHANNEL = 4        # channel rows tried: 2 .. MAX_CHANNEL
+# DFFA alone (long benches on its extracted netlist, 16 Dec): with 3 channel rows (15.8 um2) t_s + t_d is
+# 227 ps at slow (FF1, limit 220) and f_max 1.798x the kit's (FF5, 1.8); with 4 rows and clk/clkb weighted
+# 3.0 (17.5 um2) 218.5 ps and 1.848x, hold +1.0 ps at slow (FF9, limit 0); clk/clkb at 1.5 put a non-
+# monotonic skew limit at slow (FF6), at 5.0 the router falls back to 3 rows.
 AREA_LIMIT = {"lolatch": 105.0, "lolatch_dffa": 20.0}   # um2 (rows B6, FF10): larger rows are not tried
 AREA_WEIGHT = 0.002    # per um2: how much a larger row counts against its capacitance

@@ -101,21 +101,28 @@ VDDL 0.6 V fails at every clock at fast and above 1 GHz at typical and slow.
 
 ![shmoo](plots/shmoo.png)
 
-**Monte Carlo, long run** (`make mc-long`, mos_ss_mismatch, 125 °C, VDD 1.08 V, VDDL 0.7 V, PRBS7 at 1 GHz):
-see the issue's closing note; the run is resumable in `build/mc/slow-seed1000/`.
+**Monte Carlo, long run** (`make mc-long`, mos_ss_mismatch, 125 °C, VDD 1.08 V, VDDL 0.7 V, PRBS 24 bits at
+1 GHz, seeds 1000-3999, block netlist 83beff327580a376, 2026-12-16): 3000 samples, 0 failures (bit errors,
+or clk_l -> q over its limit); yield 100 %, 95 % lower bound 99.90 %; clk_l -> q mean 474.2 ps, sigma
+12.9 ps, max 531.8 ps: 17.9 sigma to B3's 705 ps. About 70 min on 4 jobs (resumed once; the run folder
+`build/mc/slow-seed1000/` is keyed by the netlist it was simulated on). Histogram: `docs/plots/mc_hist.png`.
 
 ## After layout (rows B6, B7)
 
 The layout (`layout/README.md`, `docs/signoff.md`) puts the block in 103.3 µm² (limit 105) and DFFA in
-15.8 µm² (limit 20), DRC 0 and LVS match. Extracted with Magic (R and C, 28.2 fF of which about 1.5 fF
-per internal net), the block degrades more than B7 allows. Short form at typical / slow / fast
-(`make check CORNERS=extremes FORM=short` with `--post-layout`):
+17.5 µm² (limit 20), DRC 0 and LVS match. Extracted with Magic (R and C, 28.2 fF of which about 1.5 fF
+per internal net), the block degrades more than B7 allows. Long form, five corners (`make signoff`,
+`docs/reports/signoff_long.md`):
 
-| post-layout | typical | slow | fast | limit |
-|---|---|---|---|---|
-| DFFA t_s + t_d degradation | +7.3 % | +8.9 % | +5.5 % | 20 % |
-| clk_l -> q degradation (worse of VDDL 0.7 / 1.2 V) | +25.0 % | +27.1 % | +22.0 % | 20 % |
-| rows failing on the extracted netlist | LS5 (22.6 ps), LS6 (0.529 nA), B1 (2.85 GHz), FF5 (1.798) | FF1 (226.7 ps), LS2 (378 ps), LS3 (473 ps), LS5 (39.5 ps), B2 setup (206 ps) | none | |
+| post-layout | typical | slow | fast | sf | fs | limit |
+|---|---|---|---|---|---|---|
+| DFFA t_s + t_d degradation | +2.5 % | +4.5 % | +0.8 % | +2.5 % | +2.4 % | 20 % |
+| clk_l -> q degradation (worse of VDDL 0.7 / 1.2 V) | +25.0 % | +27.1 % | +22.0 % | +25.0 % | +24.6 % | 20 % |
+| rows failing on the extracted netlist | LS5 (22.6 ps), LS6 (0.529 nA), B1 (2.85 GHz) | FF9 (+1.0 ps), LS2 (378 ps), LS3 (473 ps), LS5 (39.5 ps), B2 setup (206 ps) | none | none | FF9 (+0.05 ps), LS5 (27.7 ps) | |
+
+DFFA's own cell is routed with four channel rows (17.5 µm²): with three (15.8 µm²) its extracted t_s + t_d
+was 227 ps at slow and its f_max 1.798x the kit's (FF1, FF5 failing); with four both pass and its hold
+becomes +1.0 ps at slow (`layout/lolatch_floorplan.py` gives the numbers of each choice).
 
 What dominates (helper measurements, typical, VDDL 0.9 V, one net's capacitance removed at a time): the
 clock shifter's node b (about 17 points of the clk_l -> q degradation), clkb (6-14), the flip-flop's

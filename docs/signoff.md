@@ -32,16 +32,20 @@
 
 | | DFFA | block |
 |---|---|---|
-| area | 15.82 µm² (FF10 ≤ 20) | 103.26 µm², 26.9 × 3.84 µm (B6 ≤ 105) |
-| DRC, full deck | 0, 16 s | 0, 20 s |
-| LVS | match, 5 s | match, 6 s |
-| PEX (Magic R+C) | 8 devices, 5.5 fF, 0.6 s | 47 devices, 197 R, 330 C, 28.2 fF, 0.6 s |
+| area | 17.55 µm² (FF10 ≤ 20) | 103.26 µm², 26.9 × 3.84 µm (B6 ≤ 105) |
+| DRC, full deck | 0, 17 s | 0, 18 s |
+| LVS | match, 4 s | match, 4 s |
+| PEX (Magic R+C) | 8 devices, 4.9 fF, 0.4 s | 47 devices, 197 R, 330 C, 28.2 fF, 0.6 s |
 
 All eight layouts (inv, tg, c2inv, clkgen, ls, dffa, dffb and the block) are DRC 0 and LVS match;
-`make physical` takes 81 s on 3 jobs. The post-layout figures are in `docs/block.md`: DFFA degrades
-5-9 %, the block's clk_l -> q 22-27 %, and on the extracted netlist LS2, LS3, LS5, LS6, B1, B2 setup,
-FF1 slow and FF5 fail at one corner or more. The block is therefore **not signed off**; CI lists B7 as a
-known failure (`spec/known_failures.yaml`) so that everything else stays gated.
+`make physical` takes 187 s on 6 jobs (the layout build is most of it: every cell is routed with 2, 3
+and 4 channel rows). The long sign-off run, five corners, schematic and extracted, is in
+`docs/reports/signoff_long.md` (schematic 824 s, extracted 1379 s on 6 jobs): every row passes on the
+schematic; on the extracted netlists DFFA's t_s + t_d degrades 0.8-4.5 % and passes, but the block's
+clk_l -> q degrades 22-27 % (B7, limit 20 %) and LS2, LS3 (slow), LS5 (typical, slow, fs), LS6 and B1
+(typical), B2 setup (slow) and DFFA's hold (FF9: +1.0 ps slow, +0.05 ps fs) fail. The block is therefore
+**not signed off**; CI lists B7 as a known failure (`spec/known_failures.yaml`) so that everything else
+stays gated.
 
 ## Post-layout: what dominates the degradation (2026-12-16, sizes of commit 075d975)
 
