@@ -374,3 +374,12 @@ def test_extracted_block_is_a_dropin_that_simulates(built):
     assert s["c_total_f"] == pytest.approx(s["c_only_total_f"], rel=0.02)
     res = pex.smoke(out)
     assert res["ok"], res["q_v"]
+
+
+def test_each_klayout_run_gets_its_own_temporary_folder():
+    # the kit's PCell library writes a fixed /tmp file name: KLayout runs started together must not share it
+    from lolatch.signoff import kit
+    a, b = kit.klayout_env(), kit.klayout_env()
+    assert a["TMPDIR"] != b["TMPDIR"]
+    assert Path(a["TMPDIR"]).is_dir() and Path(b["TMPDIR"]).is_dir()
+    assert a["KLAYOUT_PATH"].endswith("libs.tech/klayout") and a["PDK"] == "ihp-sg13g2"

@@ -16,7 +16,7 @@ import time
 from pathlib import Path
 
 from ..errors import LolatchError
-from ..paths import ROOT
+from ..paths import ROOT, build_dir
 from ..tools import kit_root
 
 READER = ROOT / "layout" / "lolatch_dbread.py"
@@ -39,11 +39,22 @@ def _tech() -> Path:
     return kit_root() / "libs.tech" / "klayout" / "tech"
 
 
-def _env() -> dict[str, str]:
+def klayout_env() -> dict[str, str]:
+    """The environment of one KLayout run with the kit: PDK, KLAYOUT_PATH (its PCells and decks), and a
+    TMPDIR of its own. The kit's PCell library writes its pre-processed module to a fixed name in the
+    temporary folder and deletes it after loading, so KLayout runs sharing /tmp fail at random
+    (FileNotFoundError: /tmp/via_stack_code_pre.py) when they start together."""
+    import tempfile
     env = dict(os.environ)
     env["PDK"] = "ihp-sg13g2"
     env["KLAYOUT_PATH"] = str(kit_root() / "libs.tech" / "klayout")
+    tmp = build_dir() / "tmp"
+    tmp.mkdir(parents=True, exist_ok=True)
+    env["TMPDIR"] = tempfile.mkdtemp(prefix="klayout-", dir=tmp)
     return env
+
+
+_env = klayout_env
 
 
 def _read(kind: str, *args: str) -> dict:

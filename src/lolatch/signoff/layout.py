@@ -7,7 +7,6 @@ from __future__ import annotations
 
 import hashlib
 import json
-import os
 import subprocess
 import time
 from pathlib import Path
@@ -15,8 +14,9 @@ from pathlib import Path
 from ..errors import LolatchError
 from ..netlist import netlist_cells
 from ..paths import ROOT, build_dir
-from ..tools import kit_root, require
+from ..tools import require
 from . import spice
+from .kit import klayout_env  # re-exported: one place for the KLayout environment
 
 LAYOUT_DIR = ROOT / "layout"
 GENERATOR = LAYOUT_DIR / "lolatch_gen.py"
@@ -66,13 +66,6 @@ def _key(netlist_text: str) -> str:
         h.update(p.name.encode())
         h.update(p.read_bytes())
     return h.hexdigest()[:16]
-
-
-def klayout_env() -> dict[str, str]:
-    env = dict(os.environ)
-    env["PDK"] = "ihp-sg13g2"
-    env["KLAYOUT_PATH"] = str(kit_root() / "libs.tech" / "klayout")
-    return env
 
 
 def build(force: bool = False) -> dict:

@@ -480,7 +480,8 @@ def render_layout_png(gds: Path, cell: str, path: Path, width_px: int = 1400, he
     rep = work_dir() / "layout_png.json"
     rep.unlink(missing_ok=True)
     path.parent.mkdir(parents=True, exist_ok=True)
-    env = dict(os.environ, PDK="ihp-sg13g2", KLAYOUT_PATH=str(kit_root() / "libs.tech" / "klayout"))
+    from ..signoff.kit import klayout_env
+    env = klayout_env()
     r = subprocess.run([require("klayout"), "-zz", "-r", str(RENDER_SCRIPT), "-rd", f"gds={gds}", "-rd", f"cell={cell}",
                         "-rd", f"out={path}", "-rd", f"lyp={lyp if lyp.is_file() else ''}", "-rd", f"width={width_px}",
                         "-rd", f"height={height_px}", "-rd", f"report={rep}"],
