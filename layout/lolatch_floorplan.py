@@ -102,6 +102,7 @@ MAX_CHANNEL = 4        # channel rows tried: 2 .. MAX_CHANNEL
 # DFFA alone (long benches on its extracted netlist, 16 Dec): with 3 channel rows (15.8 um2) t_s + t_d is
 # 227 ps at slow (FF1, limit 220) and f_max 1.798x the kit's (FF5, 1.8); with 4 rows and clk/clkb weighted
 # 3.0 (17.5 um2) 218.5 ps and 1.848x, hold +1.0 ps at slow (FF9, limit 0); clk/clkb at 1.5 put a non-
-# monotonic skew limit at slow (FF6), at 5.0 the router falls back to 3 rows.
+# monotonic skew limit at slow (FF6); at 4.0 or 5.0 the router falls back to 3 rows (FF1 237 ps, hold
+# -1.8 ps).
 AREA_LIMIT = {"lolatch": 105.0, "lolatch_dffa": 20.0}   # um2 (rows B6, FF10): larger rows are not tried
 AREA_WEIGHT = 0.002    # per um2: how much a larger row counts against its capacitance
