@@ -29,6 +29,9 @@ $(BIN)/lolatch: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(BIN)/pip install --quiet --upgrade pip
 	$(BIN)/pip install --quiet -e '.[test,cace]'
+	@# numpy ships its old build driver numpy.distutils, whose 'native' flags are -march=native (gcc 12.2
+	@# miscompiles under it); the project compiles nothing and nothing it uses imports it: removed
+	rm -rf $(VENV)/lib/python*/site-packages/numpy/distutils
 	@touch $@
 
 venv: $(BIN)/lolatch ## create .venv and install the package and its test tools

@@ -175,3 +175,18 @@ def test_views_cli_page_reports_missing_results(tmp_path, monkeypatch, capsys):
     rc = views_cli.main(["page", "--no-sim", "--no-layout"])
     err = capsys.readouterr().err
     assert rc == 2 and "ff.json" in err and "make check" in err and "Traceback" not in err
+
+
+def test_b7_clk_to_q_comes_from_the_post_layout_run(tmp_path):
+    # the pair `lolatch check --post-layout` keeps in pex.json's _meta; without it, nothing is made up
+    post = _results()
+    post["_meta"]["clk_to_q_s"] = {"schematic": {"typical": 200e-12, "slow": 400e-12},
+                                   "extracted": {"typical": 230e-12, "slow": 520e-12}}
+    res = page.load_results(_write(tmp_path, _results(), post))
+    assert page.b7_clk_to_q_s(res, log=lambda *_: None) == (post["_meta"]["clk_to_q_s"]["schematic"],
+                                                            post["_meta"]["clk_to_q_s"]["extracted"])
+    lines = page.spec_lines(ROWS, res, None, *page.b7_clk_to_q_s(res, log=lambda *_: None))
+    assert _line(lines, "B7", "typical", "pex.clk_to_q_degradation").post.status == "PASS"    # +15 %
+    assert _line(lines, "B7", "slow", "pex.clk_to_q_degradation").post.status == "FAIL"       # +30 %
+    res2 = page.load_results(_write(tmp_path / "old", _results(), _results()))
+    assert page.b7_clk_to_q_s(res2, log=lambda *_: None) is None

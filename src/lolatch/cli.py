@@ -64,7 +64,6 @@ def cmd_check(args) -> int:
         postlayout.merge(res, postlayout.layout_figures())
         ran += ("layout",)
     if args.post_layout:
-        from . import postlayout
         folder = postlayout.extract_all()
         jobs = args.jobs or len(os.sched_getaffinity(0))
         print(f"lolatch: post-layout benches on the extracted netlists in {folder} ...", flush=True)
@@ -76,9 +75,10 @@ def cmd_check(args) -> int:
             post = characterize.run(post_corners, fm, jobs=args.jobs, blocks=True, reference=True)
         finally:
             os.environ.pop(EXTRACTED_ENV, None)
-        characterize.write(post, "pex")
         cq_pre = postlayout.clk_to_q_s(post_corners, jobs, None)
         cq_post = postlayout.clk_to_q_s(post_corners, jobs, folder)
+        post["_meta"]["clk_to_q_s"] = {"schematic": cq_pre, "extracted": cq_post}   # B7's pair, kept for the datasheet
+        characterize.write(post, "pex")
         postlayout.merge(res, postlayout.pex_figures(rows, res, post, [c.name for c in post_corners], cq_pre, cq_post))
         print(f"lolatch: post-layout benches done in {post['_meta']['runtime_s']:.0f} s")
         post_lines = check.evaluate(rows, post, [c.name for c in post_corners], spec.SIMULATED)
@@ -155,7 +155,6 @@ def cmd_cace(args) -> int:
 
 def cmd_faults(args) -> int:
     from . import faults
-    import os
     jobs = args.jobs or len(os.sched_getaffinity(0))
     chosen = faults.all_faults(jobs=jobs)
     if args.only:

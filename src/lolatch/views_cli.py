@@ -72,7 +72,7 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("--jobs", type=int, default=None, help="ngspice jobs (at most 4)")
     p.add_argument("--force", action="store_true", help="re-simulate even if the record is current")
     p.add_argument("--no-dropin", action="store_true", help="skip the OpenROAD drop-in test")
-    p.add_argument("--no-sim", action="store_true", help="page: no ngspice (no div-2 plot, no B7 clk_l->q)")
+    p.add_argument("--no-sim", action="store_true", help="page: no ngspice (no div-2 plot)")
     p.add_argument("--no-layout", action="store_true", help="page: no GDS (no layout rows or picture)")
     args = p.parse_args(argv)
     return guarded(lambda: {"all": _all, "check": _check, "dropin": _dropin, "verilog-test": _vtest,

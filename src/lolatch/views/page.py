@@ -4,8 +4,8 @@ Every number on the page comes from a results file or from a simulation this mod
 - the spec table: spec/lolatch_spec.yaml judged by `lolatch.check.evaluate` against
   build/results/ff.json (schematic, `make check`) and build/results/pex.json (the same benches on the
   extracted netlists, `lolatch check --post-layout`), side by side; rows FF10/B6 from the layout report,
-  row B7 from `lolatch.postlayout.pex_figures` (its clk_l -> q pair is simulated here, one ngspice at a
-  time, and cached under build/datasheet/);
+  row B7 from `lolatch.postlayout.pex_figures` (its clk_l -> q pair as `lolatch check --post-layout`
+  measured it, kept in pex.json's _meta);
 - plots: divide-by-two waveforms of DFFA (one transient, run here), the long Monte Carlo's histogram
   (build/mc/slow-seed1000/), the skew windows (ff.json), the layout (KLayout, data/render_gds.py); the
   shmoo (docs/plots/shmoo.png, `make shmoo`) is linked with a caption from build/results/shmoo.json;
@@ -246,37 +246,15 @@ def status_text(lines: list[SpecLine], res: Results) -> str:
 
 
 # ------------------------------------------------------------------------------ B7's clk_l -> q
-def _digest(paths: list[Path], extra: str) -> str:
-    h = hashlib.sha256(extra.encode())
-    for p in paths:
-        h.update(Path(p).read_bytes())
-    return h.hexdigest()[:16]
-
-
 def b7_clk_to_q_s(res: Results, log=print) -> tuple[dict, dict] | None:
-    """clk_l -> q before and after layout at the post-layout run's corners (the worse of VDDL 0.7 and
-    1.2 V, as `lolatch check --post-layout` measures it), one ngspice at a time, cached by the extracted
-    netlists and the schematic results; None if the extracted netlists are missing."""
-    from .. import postlayout, signoff
-    folder = signoff.extracted_dir()
-    try:
-        postlayout.require_extracted(str(folder))
-    except LolatchError as e:
-        log(f"lolatch datasheet: B7 clk_l -> q not measured ({e})")
+    """clk_l -> q before and after layout at the post-layout run's corners, as `lolatch check
+    --post-layout` measured them (pex.json's _meta); None if that run did not keep them."""
+    pair = res.post.get("_meta", {}).get("clk_to_q_s") if res.post else None
+    if not pair:
+        log(f"lolatch datasheet: B7 clk_l -> q not in {_rel(res.post_path)}: "
+            f"re-run `lolatch check --post-layout` (or `make signoff`)")
         return None
-    corners = [corner_of(res.post, c) for c in result_corners(res.post)]
-    key = _digest([folder / f"{c}.spice" for c in postlayout.EXTRACTED_CELLS] + [res.sch_path],
-                  repr([(c.name, c.mos, c.temp_c, c.vdd_v) for c in corners]))
-    cache = work_dir() / f"b7_clk_to_q-{key}.json"
-    if cache.is_file():
-        d = json.loads(cache.read_text())
-        return d["pre"], d["post"]
-    log(f"lolatch datasheet: B7 clk_l -> q on the schematic and the extracted block at "
-        f"{', '.join(c.name for c in corners)} (1 job) ...")
-    pre = postlayout.clk_to_q_s(corners, 1, None)
-    post = postlayout.clk_to_q_s(corners, 1, str(folder))
-    cache.write_text(json.dumps({"pre": pre, "post": post}, indent=1))
-    return pre, post
+    return pair["schematic"], pair["extracted"]
 
 
 # ------------------------------------------------------------------------------------- plots
@@ -665,7 +643,7 @@ def build(out: Path = PAGE, plots: Path = PLOTS, *, results: Path | None = None,
         from .. import postlayout, signoff
         gds = Path(signoff.build_layout(signoff.BLOCK))
         layout_figs = postlayout.layout_figures()
-    cq = b7_clk_to_q_s(res, log) if (simulate and res.post is not None) else None
+    cq = b7_clk_to_q_s(res, log) if res.post is not None else None
     lines = spec_lines(rows, res, layout_figs, *(cq or (None, None)))
 
     plots.mkdir(parents=True, exist_ok=True)

@@ -202,7 +202,7 @@ Divide-by-two skew window of each flip-flop (clkb moved against clk until the be
 
 ![layout of lolatch](plots/layout.png)
 
-lolatch: 26.89 x 3.84 µm, 103.26 µm² (bounding box; DFFA 17.55 µm²), from `build/layout/ba78f1c07c0a7080/lolatch.gds`, KLayout with the kit's layer properties.
+lolatch: 26.89 x 3.84 µm, 103.26 µm² (bounding box; DFFA 17.55 µm²), from `build/layout/fae85a819c741435/lolatch.gds`, KLayout with the kit's layer properties.
 Sign-off of this GDS (`build/reports/physical.json`): DRC 0 errors (kit deck, full), LVS match, Magic R+C: 47 devices, 197 R, 330 C, 28.2 fF.
 
 ## How to instantiate
