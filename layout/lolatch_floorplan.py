@@ -52,10 +52,13 @@ FF_GEN = {
     # the slave next to the generator (y, q short, the output inverter's cs strip shared with the
     # transmission gate's); the master next to the data inverter (dff short)
     "slave": ["xgen.xt", "xgen.xi", "xff.xtgs", "xff.xinvs", "xff.xinvm", "xff.xtgm", "xdi"],
+    # both transmission gates against the generator (clk/clkb span two columns), the master gate
+    # nearer; x and m run back across the slave gate to the inverters, the data inverter at the end
+    "tg": ["xgen.xt", "xgen.xi", "xff.xtgm", "xff.xtgs", "xff.xinvs", "xff.xinvm", "xdi"],
 }
 
 
-def block(core: str = "mixed", ff: str = "slave", data_core: str = "gap") -> list:
+def block(core: str = "mixed", ff: str = "tg", data_core: str = "gap") -> list:
     """The block in signal order: clock shifter, clock generator and flip-flop, data inverter, data
     shifter mirrored; a tap column at each end (each VDDL well) and one in the VDD well."""
     cols = [T, *shifter("xlsc.", core)]
@@ -67,9 +70,13 @@ def block(core: str = "mixed", ff: str = "slave", data_core: str = "gap") -> lis
 COLUMNS["lolatch_ls"] = [T, *shifter("", "gap"), T]
 # Measured (sizes of 16 Dec, typical, VDDL 0.9 V, 2 fF, Magic R+C): clk_l -> q +13 % for the mixed
 # clock shifter with the slave order, +24 % gap/slave, +44 % gap/std.
-COLUMNS["lolatch"] = block("mixed", "slave", "gap")
+# B7's clk_l -> q (worse of VDDL 0.7 / 1.2 V, extracted over schematic, sizes of 075d975, five corners
+# typical/slow/fast/sf/fs), mixed clock shifter, eight orders of the generator and flip-flop tried:
+# 'slave' +25.0/+27.1/+22.0/+25.0/+24.6 %, 'tg' +23.0/+24.1/+20.6/+23.4/+22.5 % (the best of the eight;
+# the generator's inverter first: +26.7..+29.2 %; table in docs/signoff.md).
+COLUMNS["lolatch"] = block("mixed", "tg", "gap")
 VARIANTS: dict[str, list] = {        # alternatives for exploration (lolatch_gen -rd variant=K)
-    "lolatch": [block(c, f, "gap") for c in ("gap", "mixed") for f in ("std", "slave")],
+    "lolatch": [block(c, f, "gap") for c in ("gap", "mixed") for f in ("std", "slave", "tg")],
 }
 
 # Router weights: the cost of a net's capacitance relative to an ordinary net, 1 + the percentage by

@@ -88,6 +88,30 @@ clock nets' weights changes nothing. Re-sizing with the real layout, extraction 
 cells) or a clock path with fewer, larger stages; LS6 needs the dynamic nodes' rest level under control in
 the layout (their diffusion sharing), or a keeper, which the paper's flip-flops do not have; see issue 4.
 
+## Floorplan of the generator and flip-flop (2026-12-16, later)
+
+B7's clk_l -> q (`postlayout.clk_to_q_s`: the worse of VDDL 0.7 and 1.2 V; extracted over schematic;
+sizes of 075d975; schematic 338.9 / 478.8 / 250.1 / 377.4 / 310.7 ps at typical / slow / fast / sf / fs),
+eight orders of the generator's two devices and the flip-flop's four columns, each built, extracted
+and simulated (block only, same router):
+
+| order (left to right after the clock shifter) | typical | slow | fast | sf | fs |
+|---|---|---|---|---|---|
+| xt xi tgs invs invm tgm (`slave`, before) | +25.0 % | +27.1 % | +22.0 % | +25.0 % | +24.6 % |
+| xt xi tgm tgs invs invm (`tg`, now) | +23.0 % | +24.1 % | +20.6 % | +23.4 % | +22.5 % |
+| xt tgm xi tgs invs invm | +23.3 % | +24.3 % | +20.9 % | +23.8 % | +22.6 % |
+| xt xi tgs tgm invm invs | +25.6 % | +27.2 % | +22.8 % | +26.0 % | +24.9 % |
+| xt tgs xi tgm invm invs | +25.8 % | +28.1 % | +22.6 % | +25.7 % | +25.6 % |
+| xi xt tgs tgm invm invs | +26.9 % | +29.2 % | +23.3 % | +26.3 % | +27.1 % |
+| xi xt tgm tgs invs invm | +26.7 % | +29.1 % | +23.4 % | +26.3 % | +26.8 % |
+| xi tgs xt tgm invm invs | +33.5 % | +36.9 % | +29.0 % | +32.4 % | +34.1 % |
+
+Both transmission gates against the generator shorten clk and clkb (their coupling to the master's m
+was 0.7 fF each) and gain 2 to 3 points at every corner; area, DRC (0) and LVS (match) unchanged. It is
+not enough: B7 still fails by 0.6 (fast) to 4.1 (slow) points, i.e. slow needs about 20 ps less. The rest
+of the wire is inside the clock shifter (b 1.9 fF, inb 1.6, inb2 1.5, a 1.4, cs 1.7 fF), which the
+floorplan of the flip-flop does not touch.
+
 ## Planted faults (`make faults`, issue 5)
 
 Each fault is planted in a scratch copy under `build/faults/` (a copy of xschem/, of a bench template,

@@ -37,8 +37,10 @@ are joined by a Metal2 strap over the VDD rail.
 The block's order follows the clock path: clock shifter (VDDL input inverter; NA alone in the well gap;
 UB under LA on one poly line; the cross-coupled pmos back to back, vdd-LA-pa-XA-a | b-XB-pb-LB-vdd, so a
 and b stay within two columns; NB under XB), its output inverter sharing its cs strip with the clock
-generator's transmission gate, the generator's inverter, the slave gate and inverter (y, q short), the
-master inverter and gate, the data inverter, then the data shifter mirrored with its nmos in the gap.
+generator's transmission gate, the generator's inverter, then both of the flip-flop's transmission gates
+(master, then slave: clk and clkb span two columns), the slave and master inverters, the data inverter,
+then the data shifter mirrored with its nmos in the gap. Of eight orders of the generator and flip-flop
+this one gave the least clk_l -> q degradation on the extracted block (`lolatch_floorplan.py`).
 
 Sign-off (`mk/layout.mk`): `make drc` (kit deck, deep, density off, count from the lyrdb), `make lvs`
 (kit deck, deep, against the flat CDL, port names compared), `make pex` (Magic R+C of the block and DFFA
