@@ -42,7 +42,7 @@ All eight layouts (inv, tg, c2inv, clkgen, ls, dffa, dffb and the block) are DRC
 and 4 channel rows). The long sign-off run, five corners, schematic and extracted, is in
 `docs/reports/signoff_long.md` (schematic 824 s, extracted 1379 s on 6 jobs): every row passes on the
 schematic; on the extracted netlists DFFA's t_s + t_d degrades 0.8-4.5 % and passes, but the block's
-clk_l -> q degrades 22-27 % (B7, limit 20 %) and LS2, LS3 (slow), LS5 (typical, slow, fs), LS6 and B1
+clk_l -> q degrades 22-27 % (B7, limit 20 %; floorplan `slave`, see below for `tg`) and LS2, LS3 (slow), LS5 (typical, slow, fs), LS6 and B1
 (typical), B2 setup (slow) and DFFA's hold (FF9: +1.0 ps slow, +0.05 ps fs) fail. The block is therefore
 **not signed off**; CI lists B7 as a known failure (`spec/known_failures.yaml`) so that everything else
 stays gated.
