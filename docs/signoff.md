@@ -108,7 +108,13 @@ and simulated (block only, same router):
 
 Both transmission gates against the generator shorten clk and clkb (their coupling to the master's m
 was 0.7 fF each) and gain 2 to 3 points at every corner; area, DRC (0) and LVS (match) unchanged. It is
-not enough: B7 still fails by 0.6 (fast) to 4.1 (slow) points, i.e. slow needs about 20 ps less. The rest
+not enough, and it is a trade: B7 still fails by 0.6 (fast) to 4.1 (slow) points, i.e. slow needs about 20 ps less. The other
+rows, short benches on the extracted block (`lolatch check --corners typical,slow --form short
+--post-layout`, 8 jobs): LS5 now passes at typical and slow (was 22.6 / 39.5 ps), B1 typical 2.97 GHz (was
+2.85; limit 3.0); unchanged LS2 378 ps and LS3 472 ps slow, FF9 +0.99 ps slow; worse: LS6 typical
+3.79 nA (was 0.53; limit 0.5; x and m now run back across the slave gate, which moves the floating
+nodes' rest level, as above) and B2 setup slow 252 ps (was 206; limit 150; d from the data inverter now
+crosses four columns to the master gate). The rest
 of the wire is inside the clock shifter (b 1.9 fF, inb 1.6, inb2 1.5, a 1.4, cs 1.7 fF), which the
 floorplan of the flip-flop does not touch.
 
