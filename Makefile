@@ -29,8 +29,9 @@ $(BIN)/lolatch: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(BIN)/pip install --quiet --upgrade pip
 	$(BIN)/pip install --quiet -e '.[test,cace]'
-	@# numpy ships its old build driver numpy.distutils, whose 'native' flags tune gcc for the build host's own CPU (gcc 12.2
-	@# miscompiles under it); the project compiles nothing and nothing it uses imports it: removed
+	@# numpy ships its old build driver numpy.distutils, whose 'native' flags tune gcc for the build
+	@# host's own CPU (gcc 12.2 miscompiles under them); the project compiles nothing and nothing it
+	@# uses imports it: removed
 	rm -rf $(VENV)/lib/python*/site-packages/numpy/distutils
 	@touch $@
 

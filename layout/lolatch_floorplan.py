@@ -70,10 +70,8 @@ def block(core: str = "mixed", ff: str = "tg", data_core: str = "gap") -> list:
 COLUMNS["lolatch_ls"] = [T, *shifter("", "gap"), T]
 # Measured (sizes of 16 Dec, typical, VDDL 0.9 V, 2 fF, Magic R+C): clk_l -> q +13 % for the mixed
 # clock shifter with the slave order, +24 % gap/slave, +44 % gap/std.
-# B7's clk_l -> q (worse of VDDL 0.7 / 1.2 V, extracted over schematic, sizes of 075d975, five corners
-# typical/slow/fast/sf/fs), mixed clock shifter, eight orders of the generator and flip-flop tried:
-# 'slave' +25.0/+27.1/+22.0/+25.0/+24.6 %, 'tg' +23.0/+24.1/+20.6/+23.4/+22.5 % (the best of the eight;
-# the generator's inverter first: +26.7..+29.2 %; table in docs/signoff.md).
+# 'tg': the least B7 clk_l -> q degradation of eight generator/flip-flop orders at five corners, but LS6
+# and B2 setup worse post-layout (figures and the trade: docs/signoff.md, 'Floorplan of the generator').
 COLUMNS["lolatch"] = block("mixed", "tg", "gap")
 VARIANTS: dict[str, list] = {        # alternatives for exploration (lolatch_gen -rd variant=K)
     "lolatch": [block(c, f, "gap") for c in ("gap", "mixed") for f in ("std", "slave", "tg")],
