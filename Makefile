@@ -18,7 +18,7 @@ TIMES   := build/reports/stage_times.txt
 stage = @mkdir -p build/reports; s=$$(date +%s); $(2) || { echo "lolatch: stage '$(1)' failed"; cat $(TIMES) 2>/dev/null; exit 1; }; \
 	printf '  %-72s %5d s\n' "$(1)" $$(( $$(date +%s) - s )) >> $(TIMES)
 
-.PHONY: help venv tools refs netlist hand check signoff test test-unit cace shmoo mc-long faults clean
+.PHONY: help venv tools refs netlist hand check signoff test test-unit cace shmoo mc-long faults release clean
 
 help: ## list the targets
 	@grep -hE '^[a-zA-Z_-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | awk -F'\t' '{printf "  %-10s %s\n", $$1, $$2}'
@@ -61,7 +61,7 @@ signoff: tools refs ## the block's sign-off: layout, DRC, LVS, PEX, then every b
 	$(call stage,layout + DRC + LVS + PEX,$(PHYS) all $(JOBS_ARG))
 	$(call stage,spec check + post-layout (long; $(CORNERS_SIGNOFF)),$(BIN)/lolatch check --corners $(CORNERS_SIGNOFF) --form long --post-layout $(JOBS_ARG))
 	@cat $(TIMES)
-	@echo "lolatch: report in build/reports/check.md (post-layout table: build/reports/check_post_layout.md)"
+	@echo "lolatch: report in build/reports/check.md (schematic and post-layout lines, column view)"
 
 cace: tools ## run the block's CACE datasheet (generated from the spec table) into build/cace/runs
 	$(BIN)/lolatch cace $(JOBS_ARG)
@@ -72,8 +72,8 @@ shmoo: tools ## block pass/fail over VDDL x clock at typical/slow/fast -> docs/p
 mc-long: tools ## Monte Carlo B5: 3000 seeded samples at VDDL 0.7 V, slow (parallel, resumable, build/mc/)
 	$(BIN)/lolatch mc --samples 3000 $(JOBS_ARG)
 
-test-unit: venv ## unit tests only (no simulator)
-	$(BIN)/pytest -q -m "not sim"
+test-unit: venv ## unit tests only (no simulator, no EDA tool)
+	$(BIN)/pytest -q -m "not sim and not tools"
 
 test: tools refs ## the CI command: tests, layout/DRC/LVS/PEX, the short spec check (typical/slow/fast) pre and post layout, the faults
 	@rm -f $(TIMES)
@@ -85,6 +85,9 @@ test: tools refs ## the CI command: tests, layout/DRC/LVS/PEX, the short spec ch
 
 faults: tools ## plant the issue-5 faults in scratch copies; the real checks must catch every one
 	$(BIN)/lolatch faults $(JOBS_ARG)
+
+release: tools ## archive the hand-over views (build/release); refused while spec/known_failures.yaml holds an entry
+	$(BIN)/lolatch release
 
 clean: ## remove build/ (netlists, runs, results, reports)
 	rm -rf build

@@ -3,14 +3,18 @@
 # Each row keeps the brief's limit, the paper's figure (2 um CMOS, Chao & Johnston, JSSC 1989) where
 # it has one, the hand-analysis estimate (docs/hand_analysis.md) and the decision: keep the brief's
 # limit, or revise it once, in milestone 1, with its engineering reason. After milestone 1 every row
-# is frozen: tests/test_spec.py fails if a frozen limit changes (spec/lolatch_spec.lock).
+# is frozen: tests/test_spec.py fails if a frozen limit changes (spec/lolatch_spec.lock), and `lolatch
+# check` refuses such a table before any run. A revised limit lies within 1/2x .. 2x of the brief's
+# figure (checked on load); the four beyond it were capped at 2x once in issue 11, recorded in the lock.
 #
 # limits: one entry per checked figure.
 #   corner   typical | slow | fast | sf | fs | all (every corner the run characterised)
 #   figure   <flip-flop>.<figure> in the results of the bench named by `bench`
 #   max/min  the limit in the row's unit; `report: true` = printed, no limit (a missing figure fails)
 #   equals   for a yes/no figure
-#   brief    the brief's number where the limit was revised
+#   brief    the brief's number where the limit was revised (within 1/2x .. 2x of the limit: the revision rule)
+#   period   a figure T of the same corner: max, min and brief are then fractions of T (FF8: T/8)
+#   brief_words  the brief's own words where its figure is not a plain number
 # bench: ff (built, milestone 1) | shifter | block | mc | layout | pex (PENDING until their issue)
 
 rows:
@@ -157,10 +161,14 @@ rows:
     like DFFA. The row keeps the race figure for both and bounds DFFB's from below at every corner:
     race skew >= 70 ps (the fast estimate 87 ps less 20 %), which is still more than four times the
     local generator's skew limit (LS5, 15 ps).
+    Issue 11 (after the freeze): 70 ps is 2.9-7.1x below the brief's T/4 (205-500 ps at f_max/6 over the
+    corners); the DFFB limit is capped at the factor-2 bound of the revision rule: no race for |skew| <= T/8, T = 6 / f_max of DFFB at the same corner
+    (the period of the race sweep), judged at every corner.
   frozen: true
   limits:
   - {corner: typical, figure: dffa.race_break_s, report: true}
-  - {corner: all, figure: dffb.race_break_s, min: 70}
+  - {corner: all, figure: dffb.race_break_s, min: 0.125, period: dffb.race_period_s, brief: 0.25,
+     brief_words: "no race for |skew| <= T/4"}
   - {corner: typical, figure: dffa.div2_break_s, report: true}
   - {corner: typical, figure: dffb.div2_break_s, report: true}
 - id: FF9
@@ -218,10 +226,11 @@ rows:
     NAND, 104 ps, and 114 ps with layout, 90 % over the brief's 60 ps (about two inverter delays, what a
     plain buffer takes when VDDL = VDD) and far outside the shifter model's 25 %. Limit set to the
     estimate + 20 %, rounded: 125 ps. The slow VDDL 0.7 V limit is kept (estimate 323 ps).
+    Issue 11 (after the freeze): 125 ps is 2.08x the brief's 60 ps; the typical limit is capped at the factor-2 bound of the revision rule: 120 ps.
   frozen: true
   limits:
   - {corner: slow, figure: shifter.data_delay_vddl07_s, max: 350}
-  - {corner: typical, figure: shifter.data_delay_vddl12_s, max: 125, brief: 60}
+  - {corner: typical, figure: shifter.data_delay_vddl12_s, max: 120, brief: 60}
 - id: LS3
   parameter: clock path delay clk_l -> clk at the flip-flop
   conditions: VDDL 0.7 slow
@@ -278,10 +287,11 @@ rows:
     shifters, latches, generator): 119 nA, 2.4x the brief's 50 nA, beyond the count's 30 % uncertainty.
     Only the lv devices are allowed, so leakage is a property of the kit, not of the design. Limit set
     to the estimate + 20 %, rounded: 150 nA. The typical limit is kept (estimate 0.39 nA).
+    Issue 11 (after the freeze): 150 nA is 3x the brief's 50 nA; the fast 125 C limit is capped at the factor-2 bound of the revision rule: 100 nA.
   frozen: true
   limits:
   - {corner: typical, figure: shifter.static_current_a, max: 0.5}
-  - {corner: fast, figure: shifter.static_current_125c_a, max: 150, brief: 50}
+  - {corner: fast, figure: shifter.static_current_125c_a, max: 100, brief: 50}
 - id: B1
   parameter: block max clock, PRBS data captured correctly
   conditions: VDDL 0.7 slow / VDDL 1.2 typical
@@ -325,10 +335,12 @@ rows:
     than the flip-flop and the generator alone. At VDDL 0.7 V slow the low-domain stages dominate: 587 ps,
     646 ps with layout, 29 % over 500 ps and outside the shifter model's 25 %. Limits set to the
     estimates + 20 %, rounded: 705 ps and 290 ps.
+    Issue 11 (after the freeze): 290 ps is 2.42x the brief's 120 ps; the typical limit is capped at the factor-2 bound of the revision rule: 240 ps.
+    The slow limit (705 ps, 1.41x) stands.
   frozen: true
   limits:
   - {corner: slow, figure: block.clk_to_q_vddl07_s, max: 705, brief: 500}
-  - {corner: typical, figure: block.clk_to_q_vddl12_s, max: 290, brief: 120}
+  - {corner: typical, figure: block.clk_to_q_vddl12_s, max: 240, brief: 120}
 - id: B4
   parameter: energy per clock cycle at 1 GHz, data toggling, both supplies
   conditions: typical, VDDL 0.9 V

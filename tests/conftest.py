@@ -1,31 +1,60 @@
-"""Shared helpers. Tests marked `sim` need ngspice, xschem and $PDK_ROOT/ihp-sg13g2: outside CI a
-missing tool skips them with the reason; in CI (CI=true) a missing tool is a failure."""
+"""Shared helpers. Tests marked `sim` need ngspice, xschem and $PDK_ROOT/ihp-sg13g2: without them each
+such test fails at its setup with a message naming the fix (it never runs); `pytest -m "not sim"` runs
+the unit tests on a machine without the tools."""
 from __future__ import annotations
 
 import json
-import os
-import shutil
+from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from lolatch.errors import LolatchError
+from lolatch.tools import kit_root, require
+
 CASES = Path(__file__).resolve().parent / "cases"
 
+SIM_TOOLS = ("ngspice", "xschem")
 
-def pytest_collection_modifyitems(config, items):
-    missing = [t for t in ("ngspice", "xschem") if shutil.which(t) is None]
-    kit = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2"
-    if not kit.is_dir():
-        missing.append("PDK_ROOT/ihp-sg13g2")
-    if not missing:
-        return
-    if os.environ.get("CI") == "true":
-        raise pytest.UsageError(f"CI needs {', '.join(missing)} for the simulation tests")
-    skip = pytest.mark.skip(reason=f"needs {', '.join(missing)}")
-    for item in items:
-        if "sim" in item.keywords:
-            item.add_marker(skip)
+
+def missing_tools(*tools: str, kit: bool = False) -> list[str]:
+    """One message per missing tool (and the kit, if asked), each naming its fix; empty: all there."""
+    out = []
+    for t in tools:
+        try:
+            require(t)
+        except LolatchError as e:
+            out.append(str(e))
+    if kit:
+        try:
+            kit_root()
+        except LolatchError as e:
+            out.append(str(e))
+    return out
+
+
+def need_tools(*tools: str, kit: bool = False, what: str = "this test") -> None:
+    """Fail the calling test when a tool or the kit is missing, naming the fix."""
+    missing = missing_tools(*tools, kit=kit)
+    if missing:
+        pytest.fail(f"{what} needs {', '.join(tools + (('PDK_ROOT/ihp-sg13g2',) if kit else ()))}: "
+                    + "; ".join(missing) + " (`make tools` checks the machine)", pytrace=False)
+
+
+@lru_cache(maxsize=1)
+def _sim_missing() -> tuple[str, ...]:
+    return tuple(missing_tools(*SIM_TOOLS, kit=True))
+
+
+@pytest.hookimpl(tryfirst=True)
+def pytest_runtest_setup(item):
+    """A `sim` test without ngspice, xschem or the kit fails here, naming the fix; it never runs and never
+    passes. Deselected items (`-m "not sim"`) never reach this point."""
+    if item.get_closest_marker("sim") is not None and _sim_missing():
+        pytest.fail("the simulation tests (marker sim) need ngspice, xschem and $PDK_ROOT/ihp-sg13g2: "
+                    + "; ".join(_sim_missing()) + " (`make tools` checks the machine; "
+                    '`pytest -m "not sim"` runs the unit tests without them)', pytrace=False)
 
 
 def load_case(name: str) -> tuple[dict, dict]:

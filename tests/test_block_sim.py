@@ -1,8 +1,7 @@
 """Short forms of the shifter and block benches (CACE templates run by the plain-ngspice fallback) at
 typical and the extreme corners, the failed-measurement guard, Monte Carlo reproducibility, and CACE
-against the fallback on one row. Needs ngspice, xschem and the kit; the CACE test needs PyPI cace."""
-import os
-
+against the fallback on one row. Needs ngspice, xschem and the kit; the CACE test needs PyPI cace
+(`make venv` installs it)."""
 import pytest
 
 from lolatch import block, cace_sheet, template
@@ -58,9 +57,8 @@ def test_monte_carlo_is_reproducible():
 
 def test_cace_agrees_with_the_fallback():
     if not cace_sheet.available():
-        if os.environ.get("CI") == "true":
-            pytest.fail("CI installs cace (make venv): it is missing")
-        pytest.skip("PyPI cace not installed")
+        pytest.fail("PyPI cace is not installed: `make venv` installs the [cace] extra "
+                    "(or `.venv/bin/pip install -e '.[cace]'`)", pytrace=False)
     name = "data_delay_vddl12_s_typical"
     r = cace_sheet.run(params=[name], jobs=2)
     via_cace = max(r["values"][name]["data_delay"])

@@ -73,22 +73,106 @@ def test_rows_of_a_bench_not_run_are_pending():
     assert _status(lines, "T1") == ["PENDING"] and not check.failed(lines)
 
 
-def test_known_failure_is_xfail_and_a_passing_one_is_xpass():
-    lines = check.evaluate(ROWS, _res(td=101e-12), ["typical", "slow"])
-    marked = check.mark_known(lines, {"T1": "issue 9: too slow"})
-    assert _status(marked, "T1") == ["XFAIL"] and not check.failed(marked)
-    marked = check.mark_known(check.evaluate(ROWS, _res(), ["typical", "slow"]), {"T1": "issue 9"})
-    assert any(x.status == "XPASS" and x.id == "T1" for x in marked) and check.failed(marked)
+def _t1_line(td_s: float) -> check.Line:
+    return next(x for x in check.evaluate(ROWS, _res(td=td_s), ["typical"]) if x.id == "T1")
 
 
-def test_known_failures_file_is_checked(tmp_path):
-    import pytest
-    from lolatch.errors import LolatchError
-    bad = tmp_path / "k.yaml"
-    bad.write_text("NOPE: reason\n")
-    with pytest.raises(LolatchError, match="does not have"):
-        spec.load_known_failures(bad)
-    bad.write_text("LS3: ''\n")
-    with pytest.raises(LolatchError, match="non-empty reason"):
-        spec.load_known_failures(bad)
-    assert isinstance(spec.load_known_failures(Path(__file__).resolve().parents[1] / "spec" / "known_failures.yaml"), dict)
+def test_a_max_limit_fails_just_past_it_and_passes_just_inside():
+    assert _t1_line(100.01e-12).status == "FAIL" and _t1_line(99.99e-12).status == "PASS"
+    assert _t1_line(100e-12).status == "PASS"                          # on the limit: met
+
+
+def test_a_min_limit_fails_just_past_it_and_passes_just_inside():
+    def t2(f):
+        return next(x for x in check.evaluate(ROWS, _res(fmax=(5e9, f)), ["slow"]) if x.id == "T2").status
+    assert t2(3.999e9) == "FAIL" and t2(4.001e9) == "PASS"
+
+
+def _race_rows(tmp_path):
+    import yaml
+    doc = {"rows": [{"id": "R1", "parameter": "race", "conditions": "all", "bench": "ff", "unit": "ps", "paper": "-",
+                     "brief": "none for T/4", "hand_estimate": "-", "decision": "revised", "reason": "capped",
+                     "frozen": False,
+                     "limits": [{"corner": "all", "figure": "dffb.race_break_s", "min": 0.125,
+                                 "period": "dffb.race_period_s", "brief": 0.25,
+                                 "brief_words": "no race for |skew| <= T/4"}]}]}
+    p = tmp_path / "race.yaml"
+    p.write_text(yaml.safe_dump(doc))
+    return spec.load(p)
+
+
+def _race(rows, brk, period=1.25e-9):
+    figs = {"race_break_s": brk} if period is None else {"race_break_s": brk, "race_period_s": period}
+    return check.evaluate(rows, {"fast": {"dffb": {"figures": figs}}}, ["fast"])[0]
+
+
+def test_a_period_relative_limit_is_t_over_8_of_that_corner_printed_in_ps(tmp_path):
+    rows = _race_rows(tmp_path)
+    ok, bad = _race(rows, 156.3e-12), _race(rows, 156.2e-12)          # T/8 = 156.25 ps
+    assert ok.status == "PASS" and bad.status == "FAIL"
+    assert ok.limit == ">= 156.2 ps (T/8, T = 1250 ps)" and ok.measured == "156.3"
+    assert ok.brief == "no race for |skew| <= T/4 (312.5 ps)"
+    assert _race(rows, 100e-12, period=0.8e-9).status == "PASS"        # a faster corner: T/8 = 100 ps
+    assert _race(rows, 99.9e-12, period=0.8e-9).status == "FAIL"
+    assert _race(rows, "none").status == "PASS"                       # no race in the sweep to T/2
+    assert _race(rows, 200e-12, period=None).status == "FAIL"         # T not measured: not judged as a pass
+    assert check.limit_text(rows[0].limits[0], "ps") == ">= T/8 (dffb.race_period_s)"
+
+
+def test_lines_carry_their_view_and_the_table_orders_rows_then_views():
+    sch = _res()
+    post = _res(td=101e-12)
+    lines = check.table(ROWS, sch, ["typical", "slow"], post=post, post_corners=["typical"])
+    t1 = [(x.view, x.status) for x in lines if x.id == "T1"]
+    assert t1 == [("schematic", "PASS"), ("post-layout", "FAIL")]
+    assert check.failed(lines)
+    assert "post-layout" in check.render(lines)
+
+
+def test_the_real_spec_table_has_no_figure_no_bench_produces_and_nothing_changed():
+    from lolatch import figures
+    figures.preflight(spec.load())           # raises on a problem
+
+
+def test_a_figure_no_bench_produces_is_refused_before_any_simulation(monkeypatch, capsys):
+    import dataclasses
+    from lolatch import characterize, cli
+    rows = spec.load()
+    bad = [dataclasses.replace(r, limits=(dataclasses.replace(r.limits[0], figure="dffa.t_nokit_s"), *r.limits[1:]))
+           if r.id == "FF1" else r for r in rows]
+    monkeypatch.setattr(spec, "load", lambda *a, **k: bad)
+    monkeypatch.setattr(characterize, "run", lambda *a, **k: (_ for _ in ()).throw(AssertionError("simulated")))
+    assert cli.main(["check", "--corners", "typical", "--form", "short"]) == 2
+    err = capsys.readouterr().err
+    assert "row FF1: dffa.t_nokit_s" in err and "no bench produces" in err and "Traceback" not in err
+
+
+def test_a_changed_frozen_limit_is_refused_before_any_simulation(monkeypatch, capsys):
+    import dataclasses
+    from lolatch import characterize, cli
+    rows = spec.load()
+    bad = [dataclasses.replace(r, limits=(dataclasses.replace(r.limits[0], max=r.limits[0].max + 1), *r.limits[1:]))
+           if r.id == "B3" else r for r in rows]
+    monkeypatch.setattr(spec, "load", lambda *a, **k: bad)
+    monkeypatch.setattr(characterize, "run", lambda *a, **k: (_ for _ in ()).throw(AssertionError("simulated")))
+    assert cli.main(["check", "--corners", "typical", "--form", "short"]) == 2
+    err = capsys.readouterr().err
+    assert "row B3: frozen limit changed" in err and "changes once" in err
+
+
+def test_derive_gives_exactly_the_declared_flip_flop_figures():
+    """The figure registry (what the preflight check trusts) is what derive really writes."""
+    from lolatch import characterize
+    setup = {"t_setup_10pct_s": 1e-12, "t_setup_min_dq_s": 1e-12, "t_hold_s": -1e-12, "t_cq_s": 1e-10}
+    ff = {"fmax": {"f_max_hz": 4e9, "t_dr_s": 1e-10}, "setup_rise": setup, "setup_fall": setup,
+          **{k: {"skew_s": 1e-12} for k in ("skew_r_fmax", "skew_l_fmax", "skew_r_09", "skew_l_09")},
+          "race": {"freq_hz": 4e9 / 6, "pos": {"race_break_s": 2e-10, "div2_break_s": 2e-10},
+                   "neg": {"race_break_s": None, "div2_break_s": None}}}
+    rc = {"_chain": {"t_osc_s": 2e-11}, "dffa": ff, "dfrbp_1": {"fmax": {"f_max_hz": 2e9}}}
+    characterize.derive(rc)
+    assert set(rc["dffa"]["figures"]) == set(characterize.FF_FIGURES)
+    assert set(rc["dfrbp_1"]["figures"]) == set(characterize.REFERENCE_FIGURES)
+    assert rc["dffa"]["figures"]["race_period_s"] == 6 / 4e9
+    broken = {"_chain": {"t_osc_s": 2e-11}, "dffb": {"fmax": {"error": "x"}}}
+    characterize.derive(broken)
+    assert set(broken["dffb"]["figures"]) == set(characterize.FF_FIGURES)

@@ -11,14 +11,14 @@ VDD, PER, T0, EDGE = 1.2, 200e-12, 100e-12, 10e-12
 T_CQ, T_CHAIN = 60e-12, 80e-12
 
 
-def _bench(n_cycles=14, skip_toggle_at=None, double_at=None, stuck_mid_at=None):
+def _bench(n_cycles=14, missed_toggle_at=None, double_at=None, stuck_mid_at=None):
     """q toggles T_CQ after each rising clk edge (50 % point); d = not q delayed by T_CHAIN."""
     t = np.linspace(0, T0 + (n_cycles + 0.5) * PER, 40001)
     clk = square_clock(t, PER, T0, EDGE, VDD)
     edges = T0 + EDGE / 2 + PER * np.arange(n_cycles)
     ev, level = [], 0.0
     for k, e in enumerate(edges):
-        if k == skip_toggle_at:
+        if k == missed_toggle_at:
             continue
         level = VDD - level
         ev.append((e + T_CQ - EDGE / 2, level if k != stuck_mid_at else 0.5 * VDD))
@@ -39,7 +39,7 @@ def test_clean_division_and_known_t_dr():
 
 
 def test_missed_toggle_fails():
-    t, clk, q, d = _bench(skip_toggle_at=7)
+    t, clk, q, d = _bench(missed_toggle_at=7)
     r = evaluate_div2(t, clk, q, d, VDD)
     assert not r.ok and "did not toggle" in r.reason
 

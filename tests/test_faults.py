@@ -1,7 +1,7 @@
 """The fault harness (issue 5): planting in scratch copies, and its verdict logic.
 
 The planted faults themselves run in `make faults` (CI); here: the harness's own pieces. Tests marked
-sim need KLayout and the kit."""
+sim need KLayout, xschem and the kit (a missing one fails them, naming the fix)."""
 import shutil
 
 import pytest
@@ -10,6 +10,8 @@ from lolatch import faults
 from lolatch.errors import LolatchError
 from lolatch.faults import Fault, Outcome
 from lolatch.paths import XSCHEM
+
+from conftest import need_tools
 
 
 def test_instance_parameter_is_set_in_a_copy(tmp_path):
@@ -43,6 +45,7 @@ def test_a_fault_that_cannot_be_planted_is_not_caught():
 @pytest.mark.sim
 def test_planting_reports_what_it_did_or_why_not(tmp_path):
     from lolatch import signoff
+    need_tools("klayout", kit=True, what="planting a fault in the GDS")
     gds = signoff.build_layout(signoff.BLOCK)
     said = faults.plant_gds(gds, signoff.BLOCK, tmp_path / "s.gds", "swap", a="d_l", b="clk_l")
     assert "swapped" in said and (tmp_path / "s.gds").is_file()

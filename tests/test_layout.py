@@ -2,8 +2,8 @@
 
 Unit tests (no tools): the netlist reader and flattener, the CDL writer, the text record, the grid
 router and the rewrite of Magic's netlist, on small inputs in tests/cases/.
-Tests marked `sim` need KLayout, Magic, ngspice, xschem and $PDK_ROOT/ihp-sg13g2: outside CI a missing
-tool skips them with the reason; in CI (CI=true) it is a failure. They build the layout under build/
+Tests marked `sim` need KLayout, Magic, ngspice, xschem and $PDK_ROOT/ihp-sg13g2: a missing tool fails
+them with a message naming the fix. They build the layout under build/
 (about 2 min: every cell is routed with 2 and 3 channel rows), run the kit's DRC on every cell (about
 20 s each, two at a time) and LVS (about 5 s each), plant faults in scratch copies under build/faults/,
 and extract the block with Magic.
@@ -11,8 +11,6 @@ and extract the block with Magic.
 from __future__ import annotations
 
 import json
-import os
-import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -29,6 +27,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(ROOT / "layout"))
 import lolatch_place as PL  # noqa: E402
 import lolatch_router as R  # noqa: E402
+from conftest import need_tools  # noqa: E402
 
 ALL_CELLS = [*L.CELLS, L.BLOCK]
 
@@ -181,7 +180,7 @@ def test_router_routes_without_conflicts_and_meets_min_length():
     assert R.score(g, nets) > 0
 
 
-def test_router_respects_fixed_nodes_and_skips_unused_rows():
+def test_router_respects_fixed_nodes_and_jumps_over_unused_rows():
     xs = [255 * k for k in range(1, 12)]
     g = R.Grid(xs, [0, 500, 1000, 1500], _layers(rows={0, 3}), [30.0])
     g.fixed_owner[(0, 5, 1)] = "a"               # a strip of a in a row Metal1 has no track in
@@ -250,19 +249,9 @@ def test_extresist_ground_caps_are_corrected_to_the_c_only_extraction():
 
 
 # ------------------------------------------------------------------------------------------- sim
-def _need_tools():
-    missing = [t for t in ("klayout", "magic", "ngspice", "xschem") if shutil.which(t) is None]
-    if not (Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2").is_dir():
-        missing.append("PDK_ROOT/ihp-sg13g2")
-    if missing:
-        if os.environ.get("CI") == "true":
-            pytest.fail(f"CI needs {', '.join(missing)} for the layout tests")
-        pytest.skip(f"needs {', '.join(missing)}")
-
-
 @pytest.fixture(scope="module")
 def built():
-    _need_tools()
+    need_tools("klayout", "magic", "ngspice", "xschem", kit=True, what="the layout tests")
     return L.build()
 
 

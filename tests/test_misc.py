@@ -19,8 +19,8 @@ def test_corner_names_are_checked():
     assert corner("slow").mos == "mos_ss" and corner("slow").temp_c == 125 and corner("slow").vdd_v == 1.08
     assert [c.name for c in parse_corners("extremes")] == ["typical", "slow", "fast"]
     assert len(parse_corners("all")) == 5
-    with pytest.raises(LolatchError, match="unknown corner 'tt'.*typical"):
-        parse_corners("typical,tt")
+    with pytest.raises(LolatchError, match="unknown corner 'nokit'.*typical"):
+        parse_corners("typical,nokit")
 
 
 def test_cross_corner_letters():
@@ -59,10 +59,10 @@ def test_liberty_table_lookup():
 
 
 def test_cli_bad_corner_is_one_line_not_a_traceback():
-    r = subprocess.run([sys.executable, "-m", "lolatch.cli", "check", "--corners", "typ", "--no-run"],
+    r = subprocess.run([sys.executable, "-m", "lolatch.cli", "check", "--corners", "nokit", "--no-run"],
                        capture_output=True, text=True)
     assert r.returncode == 2
-    assert r.stderr.strip().startswith("lolatch: error: unknown corner 'typ'")
+    assert r.stderr.strip().startswith("lolatch: error: unknown corner 'nokit'")
     assert "Traceback" not in r.stderr
 
 

@@ -35,12 +35,17 @@ def test_datasheet_limits_come_from_the_spec():
 
 def test_cace_units_are_ones_cace_scales():
     # a unit CACE does not know is compared raw, so the limit would always pass (fJ was such a case)
-    spiceunits = pytest.importorskip("cace.common.spiceunits")
-    for p in cace_sheet.datasheet()["parameters"].values():
-        for entry in p["spec"].values():
-            if "unit" in entry:
-                scaled = float(spiceunits.spice_unit_convert([entry["unit"], "1.0"]))
-                assert scaled != 1.0 and scaled < 1e-6, entry["unit"]
+    try:
+        from cace.common import spiceunits
+    except ImportError as e:
+        pytest.fail(f"PyPI cace is not installed ({e}): `make venv` installs the [cace] extra "
+                    "(or `.venv/bin/pip install -e '.[cace]'`)", pytrace=False)
+    units = [entry["unit"] for p in cace_sheet.datasheet()["parameters"].values()
+             for entry in p["spec"].values() if "unit" in entry]
+    assert units, "the datasheet gives no unit to check"
+    for unit in units:
+        scaled = float(spiceunits.spice_unit_convert([unit, "1.0"]))
+        assert scaled != 1.0 and scaled < 1e-6, unit
 
 
 def test_every_block_figure_of_the_spec_has_a_bench():

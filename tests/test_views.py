@@ -2,14 +2,14 @@
 the OpenROAD drop-in test.
 
 Needs: iverilog/vvp (model tests), klayout (LEF tests), yosys + openroad with $FLOW_HOME's ihp-sg13g2
-platform (drop-in), ngspice + xschem + the kit (tests marked `sim`). Outside CI a missing tool skips
-its tests with the reason; in CI (CI=true) it is a failure.
+platform (drop-in), ngspice + xschem + the kit (tests marked `sim`). A missing tool fails its tests with
+a message naming the fix; the committed views (lib/, verilog/, lef/) are read as they are, and a missing
+or stale one fails naming `make views`.
 """
 from __future__ import annotations
 
 import copy
 import os
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -20,15 +20,14 @@ from lolatch import liberty
 from lolatch.errors import LolatchError
 from lolatch.views import CHAR_JSON, LEF, LIB_DIR, VERILOG, build, charlib, check, datasheet, lef, libview, simv, verilog
 
+from conftest import need_tools
+
 PINS = {"d_l": "in", "clk_l": "in", "q": "out", "vddl": "inout", "vdd": "inout", "vss": "inout"}
 
 
 def need(*tools: str) -> None:
-    missing = [t for t in tools if shutil.which(t) is None]
-    if missing:
-        if os.environ.get("CI") == "true":
-            pytest.fail(f"CI needs {', '.join(missing)}")
-        pytest.skip(f"needs {', '.join(missing)}")
+    """Fail the test without the tools, naming the fix."""
+    need_tools(*tools)
 
 
 def need_platform() -> None:
@@ -37,9 +36,15 @@ def need_platform() -> None:
     try:
         dropin.platform()
     except LolatchError as e:
-        if os.environ.get("CI") == "true":
-            pytest.fail(str(e))
-        pytest.skip(str(e))
+        pytest.fail(f"the drop-in test needs OpenROAD-flow-scripts' ihp-sg13g2 platform: {e}", pytrace=False)
+
+
+def committed(path: Path) -> Path:
+    """A committed view, or a failure naming `make views`."""
+    if not path.is_file():
+        pytest.fail(f"{path.relative_to(path.parents[1])} is missing (it is committed): run `make views`",
+                    pytrace=False)
+    return path
 
 
 # ----------------------------------------------------------------------------- a synthetic record
@@ -178,6 +183,7 @@ def _model(tmp: Path, rec: dict | None = None) -> Path:
     return p
 
 
+@pytest.mark.tools
 def test_model_compiles_with_and_without_power_pins(tmp_path):
     need("iverilog", "vvp")
     m = _model(tmp_path)
@@ -185,6 +191,7 @@ def test_model_compiles_with_and_without_power_pins(tmp_path):
     simv.compile_model(m, tmp_path / "b", ("USE_POWER_PINS",))
 
 
+@pytest.mark.tools
 def test_testbench_passes_on_the_generated_model(tmp_path):
     need("iverilog", "vvp")
     out = simv.run_testbench(_model(tmp_path), tmp_path / "run")
@@ -202,6 +209,7 @@ def test_testbench_passes_on_the_generated_model(tmp_path):
     ("state kept over a supply loss", lambda v: v.replace("always @(negedge power_ok) q_state <= 1'bx;", "")),
     ("captures at the falling edge", lambda v: v.replace("always @(posedge clk_l)\n", "always @(negedge clk_l)\n")),
 ])
+@pytest.mark.tools
 def test_testbench_catches_a_broken_model(tmp_path, fault, edit):
     need("iverilog", "vvp")
     m = _model(tmp_path)
@@ -213,11 +221,10 @@ def test_testbench_catches_a_broken_model(tmp_path, fault, edit):
     assert not out["pass"], f"fault '{fault}' not caught:\n{out['log']}"
 
 
+@pytest.mark.tools
 def test_committed_model_passes_the_testbench(tmp_path):
     need("iverilog", "vvp")
-    if not VERILOG.is_file():
-        pytest.fail("verilog/lolatch.v is missing: run `make views`")
-    out = simv.run_testbench(VERILOG, tmp_path)
+    out = simv.run_testbench(committed(VERILOG), tmp_path)
     assert out["pass"], out["log"]
 
 
@@ -232,10 +239,10 @@ pins = [("vss", 8, db.Box(0, 0, 10000, 400)), ("vdd", 8, db.Box(0, 7600, 10000, 
         ("vddl", 8, db.Box(0, 3800, 3000, 4200)), ("d_l", 10, db.Box(500, 1000, 760, 1500)),
         ("clk_l", 10, db.Box(500, 2000, 760, 2500)),
         ("q", 10, db.Box(9200, 2000, 9460 + int(globals().get("offgrid", "0")), 2500))]
-skip = globals().get("skip", "")
+unpinned = globals().get("unpinned", "")
 for name, m, box in pins:
     top.shapes(L(m, 0)).insert(box)
-    if name != skip:
+    if name != unpinned:
         top.shapes(L(m, 2)).insert(box)
     top.shapes(L(m, 25)).insert(db.Text(name.upper() if name == globals().get("upper", "") else name,
                                         box.center().x, box.center().y))
@@ -276,7 +283,7 @@ def test_lef_from_gds_matches_the_gds(tmp_path):
 
 
 def test_lef_needs_every_pin_labelled_on_a_pin_shape(tmp_path):
-    g = lef.gds_geometry(fake_gds(tmp_path, skip="q"), "lolatch", tmp_path / "w")
+    g = lef.gds_geometry(fake_gds(tmp_path, unpinned="q"), "lolatch", tmp_path / "w")
     with pytest.raises(LolatchError, match="port labels that touch no pin shape"):
         lef.render(g, PINS)
     g = lef.gds_geometry(fake_gds(tmp_path / "b"), "lolatch", tmp_path / "w")
@@ -298,32 +305,28 @@ def test_lef_reports_a_missing_cell(tmp_path):
 
 
 # ----------------------------------------------------------------------------- drop-in (OpenROAD)
-def _dropin_inputs(tmp: Path) -> tuple[Path, Path]:
-    """The committed views if the LEF exists, else a synthetic LEF and a synthetic library."""
-    if LEF.is_file():
-        rec = charlib.load(CHAR_JSON)
-        return build.dropin_lib(LIB_DIR, rec), LEF
-    rec = fake_record()
-    t = write_views(tmp / "views", rec)
-    lf = tmp / "lolatch.lef"
-    lf.write_text(lef.render(lef.gds_geometry(fake_gds(tmp), "lolatch", tmp / "w"), PINS))
-    return t.lib_dir / "lolatch_typ_x.lib", lf
+def _dropin_inputs() -> tuple[Path, Path]:
+    """The committed views: the drop-in library picked from lib/ and lef/lolatch.lef."""
+    rec = charlib.load(committed(CHAR_JSON))
+    return build.dropin_lib(LIB_DIR, rec), committed(LEF)
 
 
+@pytest.mark.tools
 def test_dropin_places_and_connects_the_macro(tmp_path):
     need_platform()
     from lolatch.views import dropin
-    lib, lf = _dropin_inputs(tmp_path)
+    lib, lf = _dropin_inputs()
     r = dropin.run(lib, lf, tmp_path / "run")
     assert r["placed"]["status"] in ("FIRM", "PLACED", "LOCKED", "FIXED")
     assert r["iterms"] == {"d_l": "d", "clk_l": "clk", "q": "qm", "vddl": "VDDL", "vdd": "VDD", "vss": "VSS"}
     assert r["drc_violations"] == 0
 
 
+@pytest.mark.tools
 def test_dropin_fails_on_a_lef_without_a_pin(tmp_path):
     need_platform()
     from lolatch.views import dropin
-    lib, lf = _dropin_inputs(tmp_path)
+    lib, lf = _dropin_inputs()
     text = lf.read_text()
     start = text.index("  PIN q\n")
     end = text.index("  END q\n") + len("  END q\n")
@@ -335,16 +338,15 @@ def test_dropin_fails_on_a_lef_without_a_pin(tmp_path):
 
 # ----------------------------------------------------------------------------- the committed views
 def test_committed_views_are_consistent():
-    if not CHAR_JSON.is_file():
-        pytest.fail("lib/lolatch_char.json is missing: run `make views`")
-    rec = charlib.load(CHAR_JSON)
+    rec = charlib.load(committed(CHAR_JSON))
+    committed(LEF)
     t = build.targets("long")
-    assert check.consistency(t, build.symbol(), rec, lef_expected=LEF.is_file(), check_source=False) == []
+    assert check.consistency(t, build.symbol(), rec, lef_expected=True, check_source=False) == []
 
 
 @pytest.mark.sim
 def test_committed_views_are_from_the_current_block():
-    rec = charlib.load(CHAR_JSON)
+    rec = charlib.load(committed(CHAR_JSON))
     now = charlib.source_digest()
     assert rec["source"] == now, ("the views were characterised on another netlist or bench: run `make views` "
                                   f"(record {rec['source']}, now {now})")
@@ -354,14 +356,18 @@ def test_committed_views_are_from_the_current_block():
 def test_short_characterisation_agrees_with_the_committed_record():
     """The CI form re-simulates one library on points of the long grid: same numbers to the resolution.
     A current short record of this checkout (build/views/short, from `make views-test`) is used as is."""
-    long = charlib.load(CHAR_JSON)
+    long = charlib.load(committed(CHAR_JSON))
+    now = charlib.source_digest()
+    assert long["source"] == now, (      # checked before simulating: a stale record cannot be compared
+        "the committed views were characterised on another netlist or bench, so the short record cannot be "
+        f"compared with them: run `make views` (committed {long['source']}, now {now})")
     cached = build.targets("short").char
     short = charlib.load(cached) if cached.is_file() else None
-    if short is None or short["source"] != charlib.source_digest():
+    if short is None or short["source"] != now:
         short = charlib.characterise(charlib.form("short"), jobs=int(os.environ.get("LOLATCH_JOBS", "2")),
                                      log=lambda *_: None)
-    if long["source"] != short["source"]:
-        pytest.skip("committed views are from another netlist (see test_committed_views_are_from_the_current_block)")
+    assert short["source"] == now, f"the short record is of {short['source']}, the block is {now}"
+    assert short["libs"], "the short characterisation made no library"
     for key, lib in short["libs"].items():
         ref = long["libs"][key]
         for a in lib["arcs"]:
@@ -374,6 +380,7 @@ def test_short_characterisation_agrees_with_the_committed_record():
             assert a["p_vdd_w"] == pytest.approx(b["p_vdd_w"], rel=1e-3)
 
 
+@pytest.mark.tools
 def test_yosys_reads_the_model_as_a_black_box(tmp_path):
     need("yosys")
     m = _model(tmp_path)
@@ -383,10 +390,10 @@ def test_yosys_reads_the_model_as_a_black_box(tmp_path):
         assert r.returncode == 0, r.stderr
 
 
+@pytest.mark.tools
 def test_committed_lef_matches_the_current_layout(tmp_path):
     need("klayout")
-    if not LEF.is_file():
-        pytest.skip("no committed LEF yet (the layout flow came later): run `make views`")
+    committed(LEF)
     lay = build.layout()
     if lay is None:
         pytest.fail("lef/lolatch.lef is committed but the layout flow (lolatch.signoff) is missing")

@@ -86,6 +86,11 @@ DIRECT = {d.figure: d for d in [
 ]}
 
 
+# figures found by a search or a statistic around a template (characterize.block_tasks runs them)
+SEARCHED = ("block.f_max_vddl07_hz", "block.f_max_vddl12_hz", "block.setup_s", "block.hold_s",
+            "block.skew_window_margin", "mc.failures", "mc.sigma_margin")
+
+
 def reduce_direct(d: Direct, values: list[float]):
     if d.reduce == "zero":
         return all(v == 0 for v in values)

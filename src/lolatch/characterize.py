@@ -22,6 +22,11 @@ from .paths import build_dir
 
 OUR_FFS = ("dffa", "dffb")
 REFERENCE_FF = "dfrbp_1"
+# the figures `derive` gives each flip-flop (the spec's `ff` rows may name only these)
+FF_FIGURES = ("f_max_hz", "t_d_s", "t_s_s", "ts_plus_td_s", "f_max_ratio_to_dfrbp", "t_setup_10pct_s",
+              "t_setup_min_dq_s", "t_hold_s", "t_cq_s", "t_skr_fmax_s", "t_skl_fmax_s", "t_skr_09_s", "t_skl_09_s",
+              "race_break_s", "div2_break_s", "race_period_s")
+REFERENCE_FIGURES = ("f_max_hz",)
 
 
 @dataclass(frozen=True)
@@ -203,8 +208,9 @@ def _derive_ff(fig: dict, r: dict, fm: dict | None, chain: dict | None, ref: dic
         for what in ("race", "div2"):
             breaks = [race[k][f"{what}_break_s"] for k in ("pos", "neg") if race[k][f"{what}_break_s"] is not None]
             fig[f"{what}_break_s"] = min(breaks) if breaks else "none"
+        fig["race_period_s"] = 1.0 / race["freq_hz"]      # T of the race sweep (f_max / 6): FF8's limit is T/8
     else:
-        fig["race_break_s"] = fig["div2_break_s"] = {"error": e}
+        fig["race_break_s"] = fig["div2_break_s"] = fig["race_period_s"] = {"error": e}
 
 
 # ----------------------------------------------------------------------------- shifter, block, MC

@@ -1,10 +1,14 @@
-"""One table: every spec row against the measured figures; non-zero exit on a failure or a missing
-figure of a row whose bench exists. Rows whose bench is not built yet print PENDING."""
+"""One table: every spec row against the measured figures, on each view (schematic, post-layout);
+non-zero exit on a failure or a missing figure of a row whose bench exists. Rows whose bench is not
+built or not run here print PENDING."""
 from __future__ import annotations
 
 from dataclasses import dataclass
 
 from .spec import BUILT, SIMULATED, UNITS, Limit, Row
+
+VIEWS = ("schematic", "post-layout")
+FAILING = ("FAIL", "MISSING", "XPASS")
 
 
 @dataclass
@@ -16,8 +20,12 @@ class Line:
     limit: str
     brief: str
     paper: str
-    status: str       # PASS FAIL MISSING PENDING REPORT SKIPPED
+    status: str       # PASS FAIL MISSING PENDING REPORT SKIPPED (XFAIL XPASS from the gate's list)
     note: str = ""
+    view: str = "schematic"
+
+    def key(self) -> tuple[str, str, str, str]:
+        return self.id, self.corner, self.figure, self.view
 
 
 def _fmt(x: float, unit: str) -> str:
@@ -26,21 +34,32 @@ def _fmt(x: float, unit: str) -> str:
     return f"{x:.4g}"
 
 
-def _limit_text(l: Limit, unit: str) -> str:
-    if l.max is not None:
-        return f"<= {l.max:g} {unit}"
-    if l.min is not None:
-        return f">= {l.min:g} {unit}"
+def _fraction(f: float) -> str:
+    """0.125 -> 'T/8', 0.3 -> '0.3 T'."""
+    inv = 1 / f
+    return f"T/{round(inv)}" if abs(inv - round(inv)) < 1e-9 else f"{f:g} T"
+
+
+def limit_text(l: Limit, unit: str) -> str:
+    """The limit as the spec states it (a period-relative one as a fraction of T): the list's form."""
+    op = "<=" if l.max is not None else ">=" if l.min is not None else None
+    if op and l.period:
+        return f"{op} {_fraction(l.bound())} ({l.period})"
+    if op:
+        return f"{op} {l.bound():g} {unit}"
     if l.equals is not None:
         return "yes" if l.equals else "no"
     return "reported"
 
 
-def _brief_text(l: Limit, unit: str) -> str:
+def brief_text(l: Limit, unit: str) -> str:
+    """The brief's own figure or words (the limit itself where the row kept the brief's)."""
+    if l.brief_words:
+        return l.brief_words
     if l.brief is None:
-        return _limit_text(l, unit)
+        return limit_text(l, unit)
     op = "<=" if l.max is not None else ">="
-    return f"{op} {l.brief:g} {unit}"
+    return f"{op} {_fraction(l.brief)}" if l.period else f"{op} {l.brief:g} {unit}"
 
 
 def figure_value(results: dict, corner: str, figure: str):
@@ -49,17 +68,22 @@ def figure_value(results: dict, corner: str, figure: str):
     return results.get(corner, {}).get(who, {}).get("figures", {}).get(name)
 
 
-def evaluate(rows: list[Row], results: dict | None, corners: list[str], benches: tuple[str, ...] = SIMULATED) -> list[Line]:
-    """Lines of the table. results: {corner: {...}} from the benches; corners: those this run asked for;
-    benches: the benches this run ran (rows of other benches print PENDING)."""
+def _judge(l: Limit, v: float, bound: float) -> bool:
+    return v <= bound if l.max is not None else v >= bound
+
+
+def evaluate(rows: list[Row], results: dict | None, corners: list[str], benches: tuple[str, ...] = SIMULATED,
+             view: str = "schematic") -> list[Line]:
+    """Lines of the table on one view. results: {corner: {...}} from the benches; corners: those this
+    run asked for; benches: the benches this run ran (rows of other benches print PENDING)."""
     lines = []
     for row in rows:
         for l in row.limits:
             targets = corners if l.corner == "all" else [l.corner]
             for c in targets:
                 unit = row.unit_of(l)
-                base = dict(id=row.id, corner=c, figure=l.figure, limit=_limit_text(l, unit),
-                            brief=_brief_text(l, unit), paper=row.paper)
+                base = dict(id=row.id, corner=c, figure=l.figure, limit=limit_text(l, unit),
+                            brief=brief_text(l, unit), paper=row.paper, view=view)
                 if row.bench not in BUILT:
                     lines.append(Line(measured="-", status="PENDING", note=f"{row.bench} bench not built", **base))
                     continue
@@ -69,54 +93,72 @@ def evaluate(rows: list[Row], results: dict | None, corners: list[str], benches:
                 if c not in corners:
                     lines.append(Line(measured="-", status="SKIPPED", note="corner not in this run", **base))
                     continue
-                v = figure_value(results or {}, c, l.figure)
-                if v is None:
-                    lines.append(Line(measured="-", status="MISSING", note="figure not measured", **base))
-                    continue
-                if isinstance(v, dict):
-                    lines.append(Line(measured="-", status="FAIL", note=v.get("error", "error")[:160], **base))
-                    continue
-                if isinstance(v, str):   # a worded result, e.g. 'none' for a race sweep without a break
-                    lines.append(Line(measured=v, status="REPORT" if l.report else "FAIL",
-                                      note="" if l.report else "not a number", **base))
-                    continue
-                scaled = v / UNITS[unit] if not isinstance(v, bool) else v
-                ok = True
-                if l.max is not None:
-                    ok = scaled <= l.max
-                elif l.min is not None:
-                    ok = scaled >= l.min
-                elif l.equals is not None:
-                    ok = bool(v) == l.equals
-                status = "REPORT" if l.report else ("PASS" if ok else "FAIL")
-                lines.append(Line(measured=_fmt(scaled, unit), status=status, **base))
+                lines.append(_line(l, unit, figure_value(results or {}, c, l.figure),
+                                   figure_value(results or {}, c, l.period) if l.period else None, base))
     return lines
 
 
+def _line(l: Limit, unit: str, v, period, base: dict) -> Line:
+    if v is None:
+        return Line(measured="-", status="MISSING", note="figure not measured", **base)
+    if isinstance(v, dict):
+        return Line(measured="-", status="FAIL", note=v.get("error", "error"), **base)
+    if l.period:    # the limit is a fraction of T measured at the same corner: printed in the row's unit
+        if not isinstance(period, (int, float)) or isinstance(period, bool) or period <= 0:
+            note = period.get("error", "") if isinstance(period, dict) else "not measured"
+            return Line(measured=v if isinstance(v, str) else _fmt(v / UNITS[unit], unit), status="FAIL",
+                        note=f"period {l.period}: {note}", **base)
+        bound_si = l.bound() * period
+        base = {**base, "limit": f"{'<=' if l.max is not None else '>='} {bound_si / UNITS[unit]:.4g} {unit} "
+                                 f"({_fraction(l.bound())}, T = {period / UNITS[unit]:.4g} {unit})"}
+        if l.brief is not None:
+            base["brief"] = f"{base['brief']} ({l.brief * period / UNITS[unit]:.4g} {unit})"
+        if v == "none" and l.min is not None and l.bound() < 0.5:
+            # a sweep to T/2 without a break: the figure exceeds every bound below T/2
+            return Line(measured="none (> T/2)", status="PASS", **base)
+        if isinstance(v, str):
+            return Line(measured=v, status="FAIL", note="not a number", **base)
+        return Line(measured=_fmt(v / UNITS[unit], unit), status="PASS" if _judge(l, v, bound_si) else "FAIL", **base)
+    if isinstance(v, str):   # a worded result, e.g. 'none' for a race sweep without a break
+        return Line(measured=v, status="REPORT" if l.report else "FAIL", note="" if l.report else "not a number", **base)
+    scaled = v / UNITS[unit] if not isinstance(v, bool) else v
+    ok = True
+    if l.max is not None or l.min is not None:
+        ok = _judge(l, scaled, l.bound())
+    elif l.equals is not None:
+        ok = bool(v) == l.equals
+    status = "REPORT" if l.report else ("PASS" if ok else "FAIL")
+    return Line(measured=_fmt(scaled, unit), status=status, **base)
+
+
+def table(rows: list[Row], sch: dict | None, corners: list[str], benches: tuple[str, ...] = SIMULATED,
+          post: dict | None = None, post_corners: list[str] = (), phys: dict | None = None,
+          phys_corners: list[str] = (), phys_benches: tuple[str, ...] = ()) -> list[Line]:
+    """The whole table of a check run: the simulated rows on the schematic results (`sch`), again on the
+    post-layout results (`post`, if run) at `post_corners`, and the layout / extraction rows (FF10, B6,
+    B7) on `phys` ({corner: {'layout'|'pex': {'figures': ...}}}); every row on its own line per view."""
+    sim_rows = [r for r in rows if r.bench in SIMULATED]
+    phys_rows = [r for r in rows if r.bench not in SIMULATED]
+    lines = evaluate(sim_rows, sch, list(corners), benches)
+    if post is not None:
+        lines += evaluate(sim_rows, post, list(post_corners), SIMULATED, view="post-layout")
+    lines += evaluate(phys_rows, phys or {}, list(phys_corners), phys_benches, view="post-layout")
+    return order(lines, rows)
+
+
 def failed(lines: list[Line]) -> bool:
-    return any(x.status in ("FAIL", "MISSING", "XPASS") for x in lines)
+    return any(x.status in FAILING for x in lines)
 
 
-def mark_known(lines: list[Line], known: dict[str, str]) -> list[Line]:
-    """The CI gate's view: a FAIL of a row listed as a known failure (with its reason and issue) becomes
-    XFAIL, which does not fail the run; a listed row none of whose lines fails any more becomes XPASS,
-    which does (take it off the list). A MISSING figure is never excused."""
-    out = []
-    for ln in lines:
-        if ln.id in known and ln.status == "FAIL":
-            ln = Line(**{**ln.__dict__, "status": "XFAIL", "note": known[ln.id][:60]})
-        out.append(ln)
-    for rid in known:
-        mine = [ln for ln in out if ln.id == rid and ln.status not in ("PENDING", "SKIPPED", "REPORT")]
-        if mine and not any(ln.status == "XFAIL" for ln in mine):
-            out.append(Line(rid, "-", "(known failure)", "-", "-", "-", "-", "XPASS",
-                            "listed as a known failure but passes: take it off spec/known_failures.yaml"))
-    return out
+def order(lines: list[Line], rows: list[Row]) -> list[Line]:
+    """Row by row in the table's order; within a row the schematic lines, then the post-layout ones."""
+    rank = {r.id: i for i, r in enumerate(rows)}
+    return sorted(lines, key=lambda x: (rank.get(x.id, len(rank)), VIEWS.index(x.view) if x.view in VIEWS else 9))
 
 
 def render(lines: list[Line]) -> str:
-    head = ("id", "corner", "figure", "measured", "limit", "brief", "paper", "status")
-    rows = [head] + [(x.id, x.corner, x.figure, x.measured, x.limit, x.brief, x.paper,
+    head = ("id", "view", "corner", "figure", "measured", "limit", "brief", "paper", "status")
+    rows = [head] + [(x.id, x.view, x.corner, x.figure, x.measured, x.limit, x.brief, x.paper,
                       x.status + (f" ({x.note})" if x.note and x.status not in ("PENDING",) else ""))
                      for x in lines]
     w = [max(len(r[i]) for r in rows) for i in range(len(head) - 1)]

@@ -10,27 +10,17 @@ import sys
 import time
 from pathlib import Path
 
-from . import characterize, check, spec
-from .corners import parse_corners
+from . import characterize, check, release, spec
+from .corners import CORNERS, parse_corners
 from .errors import LolatchError, guarded
 from .netlist import EXTRACTED_ENV
-from .paths import build_dir
+from .paths import KNOWN_FAILURES, build_dir
 
 
 def cmd_tools(args) -> int:
-    from .tools import kit_root, require
-    missing = []
-    for t in ("ngspice", "xschem", "klayout", "magic", "netgen"):
-        try:
-            print(f"  {t:8s} {require(t)}")
-        except LolatchError as e:
-            missing.append(str(e))
-    try:
-        print(f"  kit      {kit_root()}")
-    except LolatchError as e:
-        missing.append(str(e))
-    if missing:
-        raise LolatchError("; ".join(missing))
+    from . import tools
+    for line in tools.check_all():
+        print(line)
     return 0
 
 
@@ -43,11 +33,17 @@ def cmd_netlist(args) -> int:
 
 
 def cmd_check(args) -> int:
+    from . import figures, known
     corners = parse_corners(args.corners)
     fm = characterize.form(args.form)
     rows = spec.load()
+    figures.preflight(rows)           # a figure no bench produces, a changed frozen limit: refused before any run
+    entries = known.load(Path(args.known_failures), rows) if args.known_failures else None
     if args.post_layout and (not args.run or args.benches != "all"):
         raise LolatchError("--post-layout needs the full schematic run to compare with: drop --no-run / --benches ff")
+    post_corners = parse_corners(args.post_layout_corners) if args.post_layout_corners else corners
+    if args.post_layout and any(c.name not in {x.name for x in corners} for c in post_corners):
+        raise LolatchError("--post-layout-corners must be among --corners (the schematic run to compare with)")
     if args.run:
         print(f"lolatch: {fm.name} benches at {', '.join(c.name for c in corners)} ...", flush=True)
         res = characterize.run(corners, fm, jobs=args.jobs, blocks=(args.benches == "all"))
@@ -59,17 +55,18 @@ def cmd_check(args) -> int:
         if missing:
             raise LolatchError(f"results have no corner {', '.join(missing)}: run without --no-run")
     ran = spec.SIMULATED if args.benches == "all" else ("ff",)
+    phys: dict = {}
+    phys_ran: tuple[str, ...] = ()
+    post = None
+    pcn = [c.name for c in corners]
     if args.layout or args.post_layout:
         from . import postlayout
-        postlayout.merge(res, postlayout.layout_figures())
-        ran += ("layout",)
+        postlayout.merge(phys, postlayout.layout_figures())
+        phys_ran += ("layout",)
     if args.post_layout:
         folder = postlayout.extract_all()
         jobs = args.jobs or len(os.sched_getaffinity(0))
         print(f"lolatch: post-layout benches on the extracted netlists in {folder} ...", flush=True)
-        post_corners = parse_corners(args.post_layout_corners) if args.post_layout_corners else corners
-        if any(c.name not in {x.name for x in corners} for c in post_corners):
-            raise LolatchError("--post-layout-corners must be among --corners (the schematic run to compare with)")
         os.environ[EXTRACTED_ENV] = folder
         try:
             post = characterize.run(post_corners, fm, jobs=args.jobs, blocks=True, reference=True)
@@ -79,32 +76,43 @@ def cmd_check(args) -> int:
         cq_post = postlayout.clk_to_q_s(post_corners, jobs, folder)
         post["_meta"]["clk_to_q_s"] = {"schematic": cq_pre, "extracted": cq_post}   # B7's pair, kept for the datasheet
         characterize.write(post, "pex")
-        postlayout.merge(res, postlayout.pex_figures(rows, res, post, [c.name for c in post_corners], cq_pre, cq_post))
+        pcn = [c.name for c in post_corners]
+        postlayout.merge(phys, postlayout.pex_figures(rows, res, post, pcn, cq_pre, cq_post))
         print(f"lolatch: post-layout benches done in {post['_meta']['runtime_s']:.0f} s")
-        post_lines = check.evaluate(rows, post, [c.name for c in post_corners], spec.SIMULATED)
-        (build_dir() / "reports").mkdir(parents=True, exist_ok=True)
-        (build_dir() / "reports" / "check_post_layout.md").write_text(
-            "# lolatch spec check on the extracted netlists\n\n```\n" + check.render(post_lines) + "\n```\n")
-    lines = check.evaluate(rows, res, [c.name for c in corners], ran)
-    if args.post_layout:       # B7's rows at the corners the post-layout run covered
-        pex_rows = [r for r in rows if r.bench == "pex"]
-        pex_lines = check.evaluate(pex_rows, res, [c.name for c in post_corners], ("pex",))
-        lines = [ln for ln in lines if ln.id not in {r.id for r in pex_rows}] + pex_lines
-    if args.known_failures:
-        lines = check.mark_known(lines, spec.load_known_failures(Path(args.known_failures)))
+        phys_ran += ("pex",)
+    phys_corners = sorted(set(pcn) | ({"typical"} if phys_ran else set()), key=list(CORNERS).index)
+    lines = check.table(rows, res, [c.name for c in corners], ran, post, pcn, phys, phys_corners, phys_ran)
+    if entries is not None:
+        lines = known.mark(lines, entries)
+        known.write_status(build_dir() / "reports" / "known_failures_status.json", lines, entries)
     table = check.render(lines)
     print(table)
     out = build_dir() / "reports" / "check.md"
     out.parent.mkdir(parents=True, exist_ok=True)
     meta = res.get("_meta", {})
     out.write_text(f"# lolatch spec check\n\n{time.strftime('%Y-%m-%d')}, form {meta.get('form')}, corners "
-                   f"{', '.join(c.label() for c in corners)}; benches {meta.get('runtime_s', 0):.0f} s on "
-                   f"{meta.get('jobs')} jobs.\n\n```\n{table}\n```\n")
-    problems = spec.frozen_changes(rows)
-    if problems:
-        print("frozen spec changed: " + "; ".join(problems))
-        return 1
-    return 1 if check.failed(lines) else 0
+                   f"{', '.join(c.label() for c in corners)}"
+                   + (f"; post-layout at {', '.join(pcn)}" if args.post_layout else "")
+                   + f"; benches {meta.get('runtime_s', 0):.0f} s on {meta.get('jobs')} jobs.\n\n```\n{table}\n```\n")
+    bad = check.failed(lines)
+    release.write_check_status(fm.name, [c.name for c in corners], pcn if args.post_layout else [], bad)
+    return 1 if bad else 0
+
+
+def cmd_known_failures(args) -> int:
+    """Print the whole list (every field), with each entry's verdict from the last gate run."""
+    import json
+    from . import known
+    entries = known.load(Path(args.file), spec.load())
+    sp = build_dir() / "reports" / "known_failures_status.json"
+    status = json.loads(sp.read_text()) if sp.is_file() else None
+    print(known.render(entries, status))
+    return 0
+
+
+def cmd_release(args) -> int:
+    print(f"lolatch: release {release.cut(Path(args.known_failures), Path(args.out) if args.out else None)}")
+    return 0
 
 
 def cmd_hand(args) -> int:
@@ -173,8 +181,15 @@ def cmd_faults(args) -> int:
 
 def cmd_spec_lock(args) -> int:
     rows = spec.load()
-    spec.write_lock(rows)
-    print(f"lolatch: locked {sum(r.frozen for r in rows)} frozen rows")
+    changed = sorted({p.split(":")[0] for p in spec.frozen_changes(rows)} - {spec.SPEC_LOCK.name})
+    if spec.SPEC_LOCK.is_file() and set(changed) != set(args.revise or []):
+        raise LolatchError(f"frozen rows changed: {', '.join(changed) or 'none'}; a frozen limit changes once, for a "
+                           "written reason: name each changed row with --revise ROW and give --why")
+    if args.revise and not (args.why or "").strip():
+        raise LolatchError("--revise needs --why: the written engineering reason of the revision")
+    spec.write_lock(rows, revised={r: args.why for r in args.revise or []} or None)
+    print(f"lolatch: locked {sum(r.frozen for r in rows)} frozen rows"
+          + (f"; revision of {', '.join(args.revise)} recorded" if args.revise else ""))
     return 0
 
 
@@ -189,7 +204,7 @@ def main(argv: list[str] | None = None) -> int:
     c.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: all cores)")
     c.add_argument("--no-run", dest="run", action="store_false", help="check the last results only")
     c.add_argument("--known-failures", default="", metavar="FILE",
-                   help="CI gate: rows listed there (with their reason) fail as XFAIL; a listed row that passes fails")
+                   help="CI gate: figures listed there (row, corner, figure, view) fail as XFAIL; a listed one that passes fails")
     c.add_argument("--layout", action="store_true", help="also the layout rows (areas, FF10 and B6) from `make layout`")
     c.add_argument("--post-layout", action="store_true",
                    help="also extract the layout and re-run every bench on it (row B7); implies --layout")
@@ -201,7 +216,17 @@ def main(argv: list[str] | None = None) -> int:
     h.add_argument("--corners", default="extremes")
     h.add_argument("--doc", default=str(Path(__file__).resolve().parents[2] / "docs" / "hand_analysis.md"))
     h.set_defaults(fn=cmd_hand)
-    sub.add_parser("spec-lock", help="record the frozen rows' limits (milestone 1 only)").set_defaults(fn=cmd_spec_lock)
+    sl = sub.add_parser("spec-lock", help="record the frozen rows' limits; a later change needs --revise ROW --why TEXT")
+    sl.add_argument("--revise", action="append", metavar="ROW", help="a frozen row whose limit changed (its one revision)")
+    sl.add_argument("--why", default="", help="the written engineering reason of the revision")
+    sl.set_defaults(fn=cmd_spec_lock)
+    kf = sub.add_parser("known-failures", help="print the whole list of figures not yet met (CI's last lines)")
+    kf.add_argument("--file", default=str(KNOWN_FAILURES))
+    kf.set_defaults(fn=cmd_known_failures)
+    rl = sub.add_parser("release", help="cut a release of the hand-over views; refused while the list holds an entry")
+    rl.add_argument("--known-failures", default=str(KNOWN_FAILURES))
+    rl.add_argument("--out", default="", help="folder of the release archive (default build/release)")
+    rl.set_defaults(fn=cmd_release)
     s = sub.add_parser("shmoo", help="block pass/fail over VDDL x clock at the corners, as a plot")
     s.add_argument("--corners", default="extremes")
     s.add_argument("--nbits", type=int, default=24)

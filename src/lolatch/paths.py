@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parents[2]
 XSCHEM = ROOT / "xschem"
 SPEC = ROOT / "spec" / "lolatch_spec.yaml"
 SPEC_LOCK = ROOT / "spec" / "lolatch_spec.lock"
+KNOWN_FAILURES = ROOT / "spec" / "known_failures.yaml"
 DOCS = ROOT / "docs"
 
 

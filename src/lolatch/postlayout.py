@@ -21,6 +21,8 @@ from .netlist import EXTRACTED_ENV
 
 EXTRACTED_CELLS = ("lolatch", "lolatch_dffa", "lolatch_dffb")   # simulated from their layouts post-layout
 SIM_BENCHES = ("ff", "shifter", "block", "mc")
+LAYOUT_FIGURES = ("layout.ff_area_um2", "layout.block_area_um2")
+PEX_FIGURES = ("pex.rows_hold", "pex.ts_td_degradation", "pex.clk_to_q_degradation")
 
 
 def layout_figures() -> dict:

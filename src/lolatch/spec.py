@@ -19,6 +19,8 @@ BUILT = ("ff", "shifter", "block", "mc", "layout", "pex")   # benches that exist
 SIMULATED = ("ff", "shifter", "block", "mc")                # the schematic benches of `make check`
 ROW_KEYS = {"id", "parameter", "conditions", "bench", "unit", "paper", "brief", "hand_estimate",
             "decision", "reason", "frozen", "limits"}
+LIMIT_KEYS = {"corner", "figure", "max", "min", "equals", "report", "brief", "unit", "period", "brief_words"}
+REVISION_FACTOR = 2.0     # the revision rule: a revised limit lies within 1/2x .. 2x of the brief's figure
 
 
 @dataclass(frozen=True)
@@ -31,11 +33,22 @@ class Limit:
     report: bool = False
     brief: float | None = None
     unit: str | None = None        # overrides the row's unit for this figure
-
+    period: str | None = None      # a figure T of the same corner: max/min/brief are fractions of T
+    brief_words: str | None = None # the brief's own words, where its figure is not a plain number
 
     def kind(self) -> str:
         return "max" if self.max is not None else "min" if self.min is not None else \
             "equals" if self.equals is not None else "report"
+
+    def bound(self) -> float | None:
+        """The max or min (a fraction of T for a period-relative limit), or None."""
+        return self.max if self.max is not None else self.min
+
+    def revision_factor(self) -> float | None:
+        """limit / brief of a revised numeric limit (None where the limit was not revised)."""
+        if self.brief is None or self.bound() is None:
+            return None
+        return self.bound() / self.brief if self.brief else float("inf")
 
 
 @dataclass(frozen=True)
@@ -65,7 +78,7 @@ def _limit(row_id: str, i: int, d: dict) -> Limit:
     where = f"row {row_id}, limit {i + 1}"
     if not isinstance(d, dict):
         raise _fail(where, "must be a mapping with corner, figure and max/min/equals/report")
-    unknown = set(d) - {"corner", "figure", "max", "min", "equals", "report", "brief", "unit"}
+    unknown = set(d) - LIMIT_KEYS
     if unknown:
         raise _fail(where, f"unknown keys {sorted(unknown)}")
     for k in ("corner", "figure"):
@@ -85,8 +98,21 @@ def _limit(row_id: str, i: int, d: dict) -> Limit:
         raise _fail(where, f"unit {d['unit']!r} is not one of {', '.join(UNITS)}")
     if "." not in d["figure"]:
         raise _fail(where, f"figure {d['figure']!r} must read <flip-flop or block>.<figure>")
-    return Limit(d["corner"], d["figure"], d.get("max"), d.get("min"), d.get("equals"),
-                 bool(d.get("report", False)), d.get("brief"), d.get("unit"))
+    if "period" in d:
+        if not (isinstance(d["period"], str) and d["period"].split(".")[0] == d["figure"].split(".")[0]):
+            raise _fail(where, f"period {d.get('period')!r} must name a figure of {d['figure'].split('.')[0]}")
+        if not any(k in d for k in ("max", "min")) or not 0 < d.get("max", d.get("min")) < 1:
+            raise _fail(where, "a period-relative limit is a max or min between 0 and 1 (a fraction of T)")
+    if "brief_words" in d and not (isinstance(d["brief_words"], str) and d["brief_words"].strip()):
+        raise _fail(where, "'brief_words' must be the brief's words (a non-empty string)")
+    lim = Limit(d["corner"], d["figure"], d.get("max"), d.get("min"), d.get("equals"),
+                bool(d.get("report", False)), d.get("brief"), d.get("unit"), d.get("period"), d.get("brief_words"))
+    f = lim.revision_factor()
+    if f is not None and not 1 / REVISION_FACTOR <= f <= REVISION_FACTOR:
+        raise _fail(where, f"{d['figure']} at {d['corner']}: limit {lim.bound():g} is {f:.3g}x the brief's "
+                           f"{lim.brief:g}, beyond the revision rule's factor {REVISION_FACTOR:g}: set it within "
+                           f"{lim.brief / REVISION_FACTOR:g} .. {lim.brief * REVISION_FACTOR:g}")
+    return lim
 
 
 def load(path: Path = SPEC) -> list[Row]:
@@ -132,18 +158,40 @@ def load(path: Path = SPEC) -> list[Row]:
     return rows
 
 
+_LATER_FIELDS = ("period", "brief_words")     # limit fields added after the freeze: hashed only when set
+
+
 def digest(row: Row) -> str:
     """What freezing a row freezes: its limits (and the decision that set them)."""
     payload = {"decision": row.decision, "unit": row.unit,
-               "limits": [l.__dict__ for l in row.limits]}
+               "limits": [{k: v for k, v in l.__dict__.items() if not (k in _LATER_FIELDS and v is None)}
+                          for l in row.limits]}
     return hashlib.sha256(json.dumps(payload, sort_keys=True).encode()).hexdigest()
+
+
+REVISIONS = "_revisions"    # the lock's record of the one revision each frozen row may have had since
+
+
+def _read_lock(lock_path: Path) -> dict:
+    try:
+        lock = json.loads(lock_path.read_text())
+    except json.JSONDecodeError as e:
+        raise LolatchError(f"{lock_path.name} is not valid JSON ({e}): restore it from git") from None
+    if not isinstance(lock, dict):
+        raise LolatchError(f"{lock_path.name} must map row ids to digests: restore it from git")
+    return lock
+
+
+def revisions(lock_path: Path = SPEC_LOCK) -> dict[str, str]:
+    """{row id: what changed, when and why} of the frozen rows revised after the freeze."""
+    return dict(_read_lock(lock_path).get(REVISIONS, {})) if lock_path.is_file() else {}
 
 
 def frozen_changes(rows: list[Row], lock_path: Path = SPEC_LOCK) -> list[str]:
     """Frozen rows whose limits differ from the lock, and locked rows that disappeared."""
     if not lock_path.is_file():
         return [f"{lock_path.name} is missing"]
-    lock = json.loads(lock_path.read_text())
+    lock = {k: v for k, v in _read_lock(lock_path).items() if not k.startswith("_")}
     have = {r.id: r for r in rows}
     problems = [f"{rid}: row removed (every row stays)" for rid in lock if rid not in have]
     for r in rows:
@@ -154,23 +202,15 @@ def frozen_changes(rows: list[Row], lock_path: Path = SPEC_LOCK) -> list[str]:
     return problems
 
 
-def write_lock(rows: list[Row], lock_path: Path = SPEC_LOCK) -> None:
-    """Record the digest of every frozen row (done once, when milestone 1 freezes the table)."""
-    lock_path.write_text(json.dumps({r.id: digest(r) for r in rows if r.frozen}, indent=1) + "\n")
-
-
-def load_known_failures(path: Path) -> dict[str, str]:
-    """{row id: reason} of the rows that fail today (the CI gate's list, spec/known_failures.yaml)."""
-    if not path.is_file():
-        raise LolatchError(f"no known-failures file {path}")
-    try:
-        d = yaml.safe_load(path.read_text()) or {}
-    except yaml.YAMLError as e:
-        raise LolatchError(f"{path.name} is not valid YAML: {e}") from None
-    if not isinstance(d, dict) or not all(isinstance(k, str) and isinstance(v, str) and v.strip() for k, v in d.items()):
-        raise LolatchError(f"{path.name}: each entry must be `ROW_ID: reason (issue)` with a non-empty reason")
-    ids = {r.id for r in load()}
-    unknown = sorted(set(d) - ids)
-    if unknown:
-        raise LolatchError(f"{path.name} names rows the spec table does not have: {', '.join(unknown)}")
-    return d
+def write_lock(rows: list[Row], lock_path: Path = SPEC_LOCK, revised: dict[str, str] | None = None) -> None:
+    """Record the digest of every frozen row (done once, when milestone 1 freezes the table). A later
+    revision of a frozen row is recorded with its reason in `revised` ({row id: text}): once per row."""
+    old = revisions(lock_path)
+    again = sorted(set(old) & set(revised or {}))
+    if again:
+        raise LolatchError(f"{', '.join(again)} already revised once after the freeze ({old[again[0]]}): "
+                           "a limit changes once")
+    doc: dict = {r.id: digest(r) for r in rows if r.frozen}
+    if old or revised:
+        doc[REVISIONS] = {**old, **(revised or {})}
+    lock_path.write_text(json.dumps(doc, indent=1) + "\n")

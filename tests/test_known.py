@@ -1,0 +1,173 @@
+"""The one list of figures not yet met (spec/known_failures.yaml): its format, the gate that reads it
+(figure by figure, view by view), `lolatch known-failures` and `make release`'s refusal."""
+from __future__ import annotations
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+import yaml
+
+from lolatch import check, known, release, spec
+from lolatch.errors import LolatchError
+from lolatch.paths import KNOWN_FAILURES, ROOT
+
+ROWS = spec.load(Path(__file__).resolve().parent / "cases" / "spec_check.yaml")
+GOOD = {"row": "LS6", "corner": "fast", "figure": "shifter.static_current_125c_a", "view": "schematic",
+        "measured": "115.6 nA", "limit": "<= 100 nA", "issue": 13}
+
+
+def _write(tmp_path, entries) -> Path:
+    p = tmp_path / "known.yaml"
+    p.write_text(yaml.safe_dump(entries, sort_keys=False))
+    return p
+
+
+def test_the_committed_list_is_valid_against_the_spec():
+    entries = known.load(KNOWN_FAILURES, spec.load())
+    for e in entries:
+        assert e.view in check.VIEWS and e.issue > 0 and e.measured.strip()
+
+
+def test_a_valid_entry_loads(tmp_path):
+    (e,) = known.load(_write(tmp_path, [GOOD]), spec.load())
+    assert e.key() == ("LS6", "fast", "shifter.static_current_125c_a", "schematic") and e.issue == 13
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"row": "NOKIT"}, "not in the spec table"),
+    ({"figure": "shifter.static_current_a"}, "no limit at fast"),
+    ({"figure": "shifter.nokit"}, "has no figure"),
+    ({"corner": "nokit"}, "unknown corner 'nokit'"),
+    ({"view": "extracted"}, "use schematic or post-layout"),
+    ({"limit": "<= 150 nA"}, "not the spec's '<= 100 nA'"),
+    ({"issue": "13"}, "number of the open issue"),
+    ({"issue": 0}, "number of the open issue"),
+    ({"measured": " "}, "as last measured"),
+    ({"reason": "x"}, "unknown keys"),
+    ({"row": "FF3", "figure": "dffa.t_s_s", "corner": "typical", "limit": "reported"}, "cannot fail"),
+    ({"row": "B7", "figure": "pex.rows_hold", "corner": "typical", "limit": "yes"}, "its view is post-layout"),
+])
+def test_a_malformed_entry_is_refused_naming_the_fix(tmp_path, change, message):
+    with pytest.raises(LolatchError, match=message):
+        known.load(_write(tmp_path, [{**GOOD, **change}]), spec.load())
+
+
+def test_a_missing_field_a_duplicate_and_a_non_list_are_refused(tmp_path):
+    with pytest.raises(LolatchError, match="missing issue"):
+        known.load(_write(tmp_path, [{k: v for k, v in GOOD.items() if k != "issue"}]), spec.load())
+    with pytest.raises(LolatchError, match="listed twice"):
+        known.load(_write(tmp_path, [GOOD, GOOD]), spec.load())
+    with pytest.raises(LolatchError, match="must be a list"):
+        known.load(_write(tmp_path, {"LS6": "reason"}), spec.load())
+    assert known.load(_write(tmp_path, []), spec.load()) == []
+
+
+def test_the_period_relative_limit_is_listed_in_the_specs_form(tmp_path):
+    e = {**GOOD, "row": "FF8", "figure": "dffb.race_break_s", "corner": "slow", "measured": "150 ps",
+         "limit": ">= T/8 (dffb.race_period_s)"}
+    assert known.load(_write(tmp_path, [e]), spec.load())[0].limit == ">= T/8 (dffb.race_period_s)"
+
+
+# ----------------------------------------------------------------------------- the gate
+def _res(td_s=80e-12):
+    return {"typical": {"dffa": {"figures": {"t_d_s": td_s, "f_max_hz": 5e9, "race_break_s": 1e-10}},
+                        "dffb": {"figures": {"race_free_quarter": True}}}}
+
+
+def _gate(sch_td, post_td, entries):
+    lines = check.table(ROWS, _res(sch_td), ["typical"], post=_res(post_td), post_corners=["typical"])
+    lines = known.mark(lines, entries)
+    return lines, check.failed(lines)
+
+
+def _entry(view, corner="typical"):
+    return known.Entry("T1", corner, "dffa.t_d_s", view, "101 ps", "<= 100 ps", 13)
+
+
+def test_a_failing_figure_not_on_the_list_fails_the_gate_on_either_view():
+    assert _gate(80e-12, 80e-12, [])[1] is False
+    assert _gate(101e-12, 80e-12, [])[1] is True                       # schematic view
+    assert _gate(80e-12, 101e-12, [])[1] is True                       # post-layout view
+    assert _gate(80e-12, 101e-12, [_entry("schematic")])[1] is True    # listed on the other view: no excuse
+    assert _gate(101e-12, 80e-12, [_entry("post-layout")])[1] is True
+    assert _gate(80e-12, 101e-12, [_entry("post-layout", "slow")])[1] is True   # another corner: no excuse
+
+
+def test_a_listed_figure_that_fails_is_xfail_and_excuses_only_itself():
+    lines, bad = _gate(80e-12, 101e-12, [_entry("post-layout")])
+    assert not bad
+    t1 = {x.view: x for x in lines if x.id == "T1"}
+    assert t1["post-layout"].status == "XFAIL" and "issue 13" in t1["post-layout"].note
+    assert t1["schematic"].status == "PASS"
+    lines, bad = _gate(101e-12, 101e-12, [_entry("post-layout")])
+    assert bad and {x.view: x.status for x in lines if x.id == "T1"} == {"schematic": "FAIL", "post-layout": "XFAIL"}
+
+
+def test_a_listed_figure_that_passes_fails_the_gate_as_xpass():
+    lines, bad = _gate(80e-12, 99e-12, [_entry("post-layout")])
+    assert bad and any(x.status == "XPASS" and x.view == "post-layout" for x in lines)
+
+
+def test_a_missing_figure_is_never_excused():
+    post = _res()
+    del post["typical"]["dffa"]["figures"]["t_d_s"]
+    lines = known.mark(check.table(ROWS, _res(), ["typical"], post=post, post_corners=["typical"]),
+                       [_entry("post-layout")])
+    assert check.failed(lines) and any(x.status == "MISSING" for x in lines)
+
+
+def test_the_list_prints_whole_with_its_count_and_this_runs_verdict():
+    long_note = "x" * 300
+    es = [known.Entry("LS6", "fast", "shifter.static_current_125c_a", "schematic", "115.6 nA", "<= 100 nA", 13,
+                      long_note), _entry("post-layout")]
+    lines, _ = _gate(80e-12, 101e-12, es)
+    st = {__import__("json").dumps(list(k)): v for k, v in known.statuses(lines, es).items()}
+    text = known.render(es, st)
+    assert text.splitlines()[0].startswith("not yet met: 2 figures")
+    for field in ("row LS6", "corner fast", "figure shifter.static_current_125c_a", "view schematic",
+                  "measured 115.6 nA", "limit <= 100 nA", "issue 13", long_note):
+        assert field in text
+    assert "this run: not judged in this run" in text and "this run: XFAIL (measured 101)" in text
+
+
+def test_the_cli_prints_the_list(tmp_path):
+    p = _write(tmp_path, [GOOD])
+    r = subprocess.run([sys.executable, "-m", "lolatch.cli", "known-failures", "--file", str(p)],
+                       capture_output=True, text=True, timeout=120, env={**__import__("os").environ,
+                                                                         "LOLATCH_BUILD": str(tmp_path / "b")})
+    assert r.returncode == 0, r.stderr
+    assert r.stdout.splitlines()[0].startswith("not yet met: 1 figure ")
+    assert "measured 115.6 nA | limit <= 100 nA | issue 13" in r.stdout
+
+
+# ----------------------------------------------------------------------------- release
+def test_release_refuses_on_a_one_row_list(tmp_path):
+    p = _write(tmp_path, [GOOD])
+    r = subprocess.run([sys.executable, "-m", "lolatch.cli", "release", "--known-failures", str(p)],
+                       capture_output=True, text=True, timeout=120, cwd=ROOT,
+                       env={**__import__("os").environ, "LOLATCH_BUILD": str(tmp_path / "b")})
+    assert r.returncode == 2
+    assert r.stderr.strip().splitlines() == [r.stderr.strip()]
+    assert "no release while known.yaml holds 1 figure not yet met (first: LS6" in r.stderr
+    assert not (tmp_path / "b" / "release").exists()
+
+
+def test_release_with_an_empty_list_still_needs_a_passing_signoff_run_of_this_commit(tmp_path, monkeypatch):
+    monkeypatch.setenv("LOLATCH_BUILD", str(tmp_path))
+    empty = _write(tmp_path, [])
+    with pytest.raises(LolatchError, match="run `make signoff` first"):
+        release.cut(empty)
+    release.write_check_status("short", ["typical"], ["typical"], False)       # CI's run is not a sign-off
+    with pytest.raises(LolatchError, match="run `make signoff` first"):
+        release.cut(empty)
+    every = ["typical", "slow", "fast", "sf", "fs"]
+    release.write_check_status("long", every, every, True)
+    with pytest.raises(LolatchError, match="failed a figure"):
+        release.cut(empty)
+    monkeypatch.setattr(release, "_commit", lambda: "0" * 40)
+    release.write_check_status("long", every, every, False)
+    monkeypatch.setattr(release, "_commit", lambda: "1" * 40)
+    with pytest.raises(LolatchError, match="not of this clean commit"):
+        release.cut(empty)

@@ -19,8 +19,12 @@ signed off. The hand-over views (symbol, LEF, behavioural Verilog, Liberty) are 
 
 The machine provides the tools and the kit: ngspice 45 (with OSDI), xschem, KLayout, Magic, Netgen,
 Icarus Verilog, Yosys, OpenROAD and `$PDK_ROOT/ihp-sg13g2` (`export PDK_ROOT=/opt/pdk`; the project sets
-`PDK=ihp-sg13g2` itself). Python packages go into `.venv`, which both commands create. If a tool or the
-kit is missing they say which and stop.
+`PDK=ihp-sg13g2` itself; a `PDK` naming another kit is refused with one line). Python packages go into
+`.venv`, which both commands create. If a tool or the kit is missing they say which and stop (exit 2);
+`make tools` lists them. `.ci/run` first installs the Debian package of every missing tool it uses
+(`apt-get update` once, then only what is missing: ngspice, xschem, netgen-lvs, klayout, iverilog,
+yosys, …) and fails with a line naming what Debian does not ship (Magic, OpenROAD, the kit); it needs
+nothing under `$HOME`.
 
 Sign-off of the block (layout, DRC, LVS, PEX, then every bench in its long form at all five corners on
 the schematic and again on the extracted netlist; one table in `build/reports/check.md`, stage times at
@@ -41,9 +45,24 @@ views (long characterisation, about 40 min on 4 jobs); `make cace` the block's C
 `make shmoo` the VDDL x clock shmoo plot.
 `make datasheet` the block's datasheet page `docs/lolatch_datasheet.md` and its plots in `docs/plots/`.
 
-CI gates on every row except those listed, each with its reason and issue, in
-`spec/known_failures.yaml` (today: B7): a listed row's failure prints as XFAIL, a listed row that passes
-fails CI until it is taken off the list. `make check` and `make signoff` never read that list.
+CI gates on every figure of every row, on the schematic and on the extracted netlist, each on its own
+line, except the figures in the **one list of figures not yet met**, `spec/known_failures.yaml`. Each
+entry there names one figure at one corner on one view: row, corner, figure, view (schematic or
+post-layout), measured, limit (the spec's, checked against the table) and the issue that fixes it. A
+listed figure that fails prints XFAIL; one that passes prints XPASS and fails CI until it is taken off
+the list; any other failing or missing figure fails CI. `.ci/run` prints the whole list as its last
+lines (`lolatch known-failures`: every field, with "not yet met: N figures" and each entry's verdict in
+that run). `make check` and `make signoff` never read the list.
+
+**No release is cut while the list holds an entry**: `make release` (an archive of the GDS and the
+hand-over views in `build/release/`) refuses while it does, and unless the last `make signoff` on this
+clean commit passed.
+
+A spec table that names a figure no bench produces, or whose frozen limits changed, is refused before
+any simulation (exit 2, naming the row and the fix). A revised limit lies within a factor of 2 of the
+brief's figure (the revision rule, checked when the table loads); the four limits that were beyond it
+were capped at exactly 2x in issue 11 (LS2 typical 120 ps, LS6 fast 125 °C 100 nA, B3 typical 240 ps,
+FF8 DFFB no race for |skew| <= T/8 at f_max/6), each recorded once in `spec/lolatch_spec.lock`.
 
 ## Layout of the repository
 
@@ -51,7 +70,7 @@ fails CI until it is taken off the list. `make check` and `make signoff` never r
 |---|---|
 | `xschem/` | the cells: `lolatch_inv`, `lolatch_tg`, `lolatch_c2inv`, `lolatch_dffa`, `lolatch_dffb`, `lolatch_ls`, `lolatch_clkgen` and the block `lolatch` (schematic + symbol). Device sizes live in one place: the block's instances for the shifters, the data inverter and the generator, the symbols' templates for the flip-flops; a bench overrides any device by instance parameter |
 | `cace/templates/` | the block's testbenches as xschem templates with `CACE{}` placeholders, run by CACE or by the plain-ngspice fallback |
-| `spec/lolatch_spec.yaml` | the specification table: brief's limit, paper's figure, hand estimate, decision and reason per row; `lolatch_spec.lock` freezes it; `known_failures.yaml` the CI gate's list of failing rows with their reasons |
+| `spec/lolatch_spec.yaml` | the specification table: brief's limit, paper's figure, hand estimate, decision and reason per row; `lolatch_spec.lock` freezes it (and records the one revision a frozen row may have had since); `known_failures.yaml` the one list of figures not yet met |
 | `layout/` | the KLayout layout generator (placement, router, the KLayout script) and the committed text record of its output |
 | `src/lolatch/signoff/` | layout build, the kit's DRC and LVS, Magic extraction (`make physical`) |
 | `src/lolatch/views/`, `lib/`, `lef/`, `verilog/` | the hand-over views and their generated files (Liberty, LEF, behavioural Verilog) |

@@ -79,16 +79,16 @@ Python driver around the same templates.
 | row | figure | typical | slow | fast | sf | fs | limit |
 |---|---|---|---|---|---|---|---|
 | LS1 | function, VDDL 0.7/0.9/1.2 V at −40/27/125 °C | pass | pass | pass | pass | pass | pass |
-| LS2 | data shifter delay | 103.6 ps (1.2 V) | 302.7 ps (0.7 V) | | | | 125 / 350 ps |
+| LS2 | data shifter delay | 103.6 ps (1.2 V) | 302.7 ps (0.7 V) | | | | 120 / 350 ps |
 | LS3 | clk_l -> clk, VDDL 0.7 V | | 381.3 ps | | | | 400 ps |
 | LS4 | duty-cycle distortion, 500 MHz, VDDL 0.7 V | 2.33 % | 0.16 % | 3.31 % | 1.53 % | 3.36 % | 5 % |
 | LS5 | clk/clkb skew | 6.9 ps | 8.9 ps | 6.4 ps | 5.6 ps | 11.0 ps | 15 ps |
 | LS5 | margin inside FF7's window | 9.3x | 12.2x | 6.9x | 11.4x | 5.8x | 2x |
-| LS6 | static current, worst of 16 states | 0.485 nA | | 115.6 nA (125 °C) | | | 0.5 / 150 nA |
+| LS6 | static current, worst of 16 states | 0.485 nA | | 115.6 nA (125 °C) | | | 0.5 / 100 nA (fails: on the list) |
 | B1 | PRBS f_max | 3.56 GHz (1.2 V) | 1.97 GHz (0.7 V) | | | | 3.0 / 1.0 GHz |
 | B2 | setup at the pins, VDDL 0.7 V | | 141.4 ps | | | | 150 ps |
 | B2 | hold at the pins, worst of VDDL 0.7 / 1.2 V | 3.2 ps | 10.3 ps | −0.2 ps | 10.1 ps | −4.3 ps | 20 ps |
-| B3 | clk_l -> q | 216.4 ps (1.2 V) | 478.8 ps (0.7 V) | | | | 290 / 705 ps |
+| B3 | clk_l -> q | 216.4 ps (1.2 V) | 478.8 ps (0.7 V) | | | | 240 / 705 ps |
 | B4 | energy per cycle, 1 GHz, data toggling, VDDL 0.9 V | 61.6 fJ | | | | | 105 fJ |
 | B5 | Monte Carlo, 30 seeded samples (check) | | 0 failures, 14.1 σ | | | | 0, ≥ 4 σ |
 

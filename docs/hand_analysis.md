@@ -161,18 +161,18 @@ setup/hold/skew to 0.1 ps, race to 1 ps), 2026-12-16, 4 min 11 s on 8 cores. "wi
 | FF5 ratio to dfrbp_1 | ≥ 1.8 | A 1.89 (1.72), B 2.03 | A 1.92, B 1.90 (dfrbp_1 2.529 GHz) | kept (inside U; thin after layout) |
 | FF6 skew at f_max | ≥ 0 | ≈ 0 | A t_skr 0.4-12, t_skl 5.6-16.5 ps; B t_skr 0.2-1.4, t_skl 11.6-45 ps | kept |
 | FF7 window at 0.9 f_max | ≥ ±10 ps | ±15 (fast) to ±36 (slow) | A ≥ 40 ps, B ≥ 20 ps each way, all corners | kept |
-| FF8 race at f_max/6 | A reported; B none within ±T/4 | loop delay t_d + t_osc: A 171, B 130 typ (87 fast, 205 slow) < T/4 ≈ 300 ps | A 162.2 ps; B 158 typ, 106 fast, 251 slow | DFFB revised to **race skew ≥ 70 ps at every corner** (see 4) |
+| FF8 race at f_max/6 | A reported; B none within ±T/4 | loop delay t_d + t_osc: A 171, B 130 typ (87 fast, 205 slow) < T/4 ≈ 300 ps | A 162.2 ps; B 158 typ, 106 fast, 251 slow | DFFB revised to race skew ≥ 70 ps at every corner (see 4); issue 11: capped at the factor-2 bound, **no race for \|skew\| ≤ T/8** at every corner |
 | FF9 hold | ≤ 0 | A −25 (−14 fast), B −52 | A −0.7 (slow) to −4.6; B −23 to −45 | kept; DFFA's hold is much closer to 0 than estimated (see 4) |
 | FF10 FF area | ≤ 20 µm² | A 14.7, B 13.0 | layout issue | kept |
 | LS1 function | all conditions | works: I_n/I_p,lim ≥ 5 | shifter issue | kept |
-| LS2 data delay 0.7 slow / 1.2 typ | 350 / 60 ps | 323 (355) / 104 (114) | shifter issue | 1.2 V revised to **125 ps** |
+| LS2 data delay 0.7 slow / 1.2 typ | 350 / 60 ps | 323 (355) / 104 (114) | shifter issue | 1.2 V revised to 125 ps; issue 11: capped at the factor-2 bound, **120 ps** |
 | LS3 clock path 0.7 slow | 400 ps | 442 (486), inside U | shifter issue | kept, at risk: the balanced VDDL stages cost 216 ps |
 | LS4 DCD at 500 MHz | ≤ 5 % | 4.4 % slow, ≤ 3.2 % elsewhere | shifter issue | kept, at risk |
 | LS5 generator skew | ≤ 15 ps, 2x inside FF7 | < 10 ps | block issue | kept |
-| LS6 static current typ / fast 125 °C | 0.5 / 50 nA | 0.39 / 119 | shifter issue | fast revised to **150 nA** |
+| LS6 static current typ / fast 125 °C | 0.5 / 50 nA | 0.39 / 119 | shifter issue | fast revised to 150 nA; issue 11: capped at the factor-2 bound, **100 nA** |
 | B1 block f_max 0.7 slow / 1.2 typ | 1.0 / 3.0 GHz | 1.15 / 3.34 (÷1.1) | block issue | kept |
 | B2 setup slow / hold | 150 / 20 ps | 94 / −1 | block issue | kept |
-| B3 clk_l->q 0.7 slow / 1.2 typ | 500 / 120 ps | 587 (646) / 242 (266) | block issue | revised to **705 / 290 ps** |
+| B3 clk_l->q 0.7 slow / 1.2 typ | 500 / 120 ps | 587 (646) / 242 (266) | block issue | revised to **705** / 290 ps; issue 11: typical capped at the factor-2 bound, **240 ps** |
 | B4 energy at 1 GHz | 60 fJ | 87 (clock alone 55) | block issue | revised to **105 fJ** |
 | B5 MC yield | 0 fails, ≥ 4σ | worst corner for the shifter: slow | block issue | kept; corner fixed to slow (mos_ss_mismatch) |
 | B6 block area | 60 µm² | 85 | layout issue | revised to **105 µm²** |

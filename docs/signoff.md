@@ -25,8 +25,9 @@
    the block and the flip-flop cells for their layouts; the benches' own inverter chains stay schematic).
    Row B7: `pex.rows_hold` (every row the benches measure passes on the extracted netlist at that corner),
    `pex.ts_td_degradation` (DFFA's t_s + t_d) and `pex.clk_to_q_degradation` (the worse of VDDL 0.7 and
-   1.2 V). The extracted run's own table goes to `build/reports/check_post_layout.md`. Rows FF10 and B6
-   are the bounding-box areas of the generated DFFA cell and block.
+   1.2 V); `pex.rows_hold` is only their summary: every row has its own post-layout line in the one
+   table (`build/reports/check.md`, column `view`). Rows FF10 and B6 are the bounding-box areas of the
+   generated DFFA cell and block.
 
 ## Results (2026-12-16)
 
@@ -44,8 +45,9 @@ and 4 channel rows). The long sign-off run, five corners, schematic and extracte
 schematic; on the extracted netlists DFFA's t_s + t_d degrades 0.8-4.5 % and passes, but the block's
 clk_l -> q degrades 22-27 % (B7, limit 20 %; floorplan `slave`, see below for `tg`) and LS2, LS3 (slow), LS5 (typical, slow, fs), LS6 and B1
 (typical), B2 setup (slow) and DFFA's hold (FF9: +1.0 ps slow, +0.05 ps fs) fail. The block is therefore
-**not signed off**; CI lists B7 as a known failure (`spec/known_failures.yaml`) so that everything else
-stays gated.
+**not signed off**. Since issue 11 CI judges every row on its own line on both views; the figures that
+fail are listed one by one, with their corner, view and measured value, in `spec/known_failures.yaml`
+(the one list, printed whole at the end of every CI run), and everything else stays gated.
 
 ## Post-layout: what dominates the degradation (2026-12-16, sizes of commit 075d975)
 
