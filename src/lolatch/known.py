@@ -15,12 +15,10 @@ import json
 from dataclasses import dataclass
 from pathlib import Path
 
-import yaml
-
 from . import check
 from .corners import CORNERS
 from .errors import LolatchError
-from .spec import Row
+from .spec import Row, read_yaml
 
 FIELDS = ("row", "corner", "figure", "view", "measured", "limit", "issue")
 OPTIONAL = ("note",)
@@ -49,12 +47,7 @@ def _bad(path: Path, i: int | None, what: str) -> LolatchError:
 
 def load(path: Path, rows: list[Row]) -> list[Entry]:
     """The list, every entry checked against the spec table; a malformed list names the fix."""
-    if not path.is_file():
-        raise LolatchError(f"no known-failures list {path}: an empty list is the line `[]`")
-    try:
-        doc = yaml.safe_load(path.read_text())
-    except yaml.YAMLError as e:
-        raise LolatchError(f"{path.name} is not valid YAML: {e}") from None
+    doc = read_yaml(path, f"no known-failures list {path}: an empty list is the line `[]`")
     if doc is None:
         doc = []
     if not isinstance(doc, list):

@@ -115,14 +115,19 @@ def _limit(row_id: str, i: int, d: dict) -> Limit:
     return lim
 
 
-def load(path: Path = SPEC) -> list[Row]:
-    """The rows of the table, validated; a malformed file is a LolatchError naming the fix."""
+def read_yaml(path: Path, missing: str):
+    """A YAML file's document; a missing file raises `missing`, a malformed one names the file."""
     if not path.is_file():
-        raise LolatchError(f"no specification table at {path}")
+        raise LolatchError(missing)
     try:
-        doc = yaml.safe_load(path.read_text())
+        return yaml.safe_load(path.read_text())
     except yaml.YAMLError as e:
         raise LolatchError(f"{path.name} is not valid YAML: {e}") from None
+
+
+def load(path: Path = SPEC) -> list[Row]:
+    """The rows of the table, validated; a malformed file is a LolatchError naming the fix."""
+    doc = read_yaml(path, f"no specification table at {path}")
     if not isinstance(doc, dict) or not isinstance(doc.get("rows"), list):
         raise LolatchError(f"{path.name}: top level must be a mapping with a 'rows' list")
     rows, seen = [], set()
