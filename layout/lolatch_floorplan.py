@@ -111,3 +111,57 @@ MAX_CHANNEL = 4        # channel rows tried: 2 .. MAX_CHANNEL
 # -1.8 ps).
 AREA_LIMIT = {"lolatch": 105.0, "lolatch_dffa": 20.0}   # um2 (rows B6, FF10): larger rows are not tried
 AREA_WEIGHT = 0.002    # per um2: how much a larger row counts against its capacitance
+
+# ---- a cell for a digital row (issue 12, exploration): two rows of the kit's standard-cell pitch
+ROWS: dict[str, list] = {}            # cell type -> one column list per row (bottom row first)
+TWO_ROW = {"pitch": 3780,             # row height (nm): the kit's standard-cell row
+           "edge_wells": {"vdd"},     # the only well net that may reach the cell's edge
+           "rail_ties": True}         # NWell ties under the VDD rail (no tap columns)
+EDGE_CLEAR = 1800                     # other wells keep NW.b1 from the edge (a neighbour's well may be there)
+PIN_TRACK_PITCH = 420                 # Metal2 routing tracks of the digital flow (x from the cell origin)
+STRAP_VIA_PITCH = 2000                # via stacks between a rail and its Metal3 strap, at least this far apart
+
+NT = (None, "@tap")    # a substrate tie alone (no NWell tie): in the edge strip a well may not reach
+A_ = ("@align", "@align")
+
+
+def shifter2(p: str) -> tuple[list, list]:
+    """A shifter for a two-row block: (its VDDL inverters, the rest). The rest starts with the nmos-only
+    pull-downs (they sit in the well gap, next to the core), then the aligned core (vdd-LA-pa-XA-a |
+    b-XB-pb-LB-vdd) and the output inverter."""
+    vddl = [(f"{p}xil2.MMP", f"{p}xil2.MMN"), (f"{p}xil.MMP", f"{p}xil.MMN")]
+    gap = [(None, f"{p}MMNA"), (None, f"{p}MMNB"), (None, f"{p}MMUB")]
+    core = [(f"{p}MMLA", None), (f"{p}MMXA", None), (f"{p}MMXB", None), (f"{p}MMLB", None),
+            (f"{p}xo.MMP", f"{p}xo.MMN")]
+    return vddl, gap + [A_] + core
+
+
+def block2(split: str = "slave_low") -> list[list]:
+    """The block in two rows of the kit's 3.78 um pitch, VSS at the bottom and top edges, the VDD rail
+    between them (its NWell ties under it: no tap columns). Both rows start with a substrate tie in the
+    edge strip where no VDDL well may lie (EDGE_CLEAR), then their shifter's VDDL inverters (one VDDL well
+    across both rows), the well gap (the pull-downs) and the VDD well, aligned in both rows. Row 0
+    (bottom): the data shifter, the data inverter and the flip-flop's master with the slave gate (m
+    shared); row 1 (top): the clock shifter, the generator above the two gates and the output inverter
+    above the slave gate. 'ff_low': the whole flip-flop in row 0; 'ff_split': master in row 0, slave in
+    row 1. Measured (docs/signoff.md, 'Layout v2'): 106.0 um2 and more wire than the one-row block."""
+    d_vddl, d_rest = shifter2("xlsd.")
+    c_vddl, c_rest = shifter2("xlsc.")
+    dev = lambda names: [(f"{n}.MMP", f"{n}.MMN") for n in names]   # noqa: E731
+    if split == "slave_low":
+        low = dev(["xdi", "xff.xtgm", "xff.xinvm", "xff.xtgs"])
+        high = dev(["xgen.xt", "xgen.xi", "xff.xinvs"])
+    elif split == "ff_low":
+        low = dev(["xdi", "xff.xtgm", "xff.xinvm", "xff.xtgs", "xff.xinvs"])
+        high = dev(["xgen.xi", "xgen.xt"])
+    elif split == "ff_split":
+        low = dev(["xdi", "xff.xtgm", "xff.xinvm"])
+        high = dev(["xgen.xi", "xgen.xt", "xff.xtgs", "xff.xinvs"])
+    else:
+        raise ValueError(f"no split {split!r}")
+    row0 = [NT, *d_vddl, *d_rest, *low]
+    row1 = [NT, *c_vddl, *c_rest, *high]
+    return [row0, row1]
+
+
+VARIANTS["lolatch"] += [block2(s) for s in ("slave_low", "ff_low", "ff_split")]   # -rd variant=6 .. 8

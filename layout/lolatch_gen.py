@@ -68,6 +68,9 @@ BAND_PITCH = 420      # Metal2 rows over the bands: landings 0.21 + 0.21
 MIN_BAND = 450        # band height: a 0.21 um strip pad over it meets M1.d
 CONT, CONT_SP, CONT_ENC = 160, 180, 70
 STEP_X = 120          # a taller device's Activ reaches this far past a shared strip's centre
+RAIL_TIE_H = 300      # an NWell tie under the VDD rail (two-row cells): Activ 0.30 um tall (contact + 2 x 0.07)
+RAIL_TIE_CLEAR = 270  # pmos band to the VDD rail: poly end cap 0.18 + 0.07 to the tie's Activ + 0.02
+PSD_GATE = 300        # pSD beyond a pmos gate (pSD.i)
 FILL = 255            # filler columns in gaps wider than two of these
 # half sizes of what is drawn at a node (x, y), nm; the router's clearances follow from them
 POLY_PAD = 150        # contact landing on GatPoly: 0.30 x 0.30
@@ -94,19 +97,34 @@ class GenError(Exception):
 
 # ----------------------------------------------------------------------------------------- template
 class Template:
-    """Heights of one row (nm): rails, bands, channel rows (GatPoly and Metal1) and Metal2 rows."""
+    """Heights of one row (nm, the row's own coordinates, VSS rail at the bottom): rails, bands,
+    channel rows (GatPoly and Metal1) and Metal2 rows. With `pitch` (a row of a fixed height, the
+    kit's 3.78 um): the VDD rail's centre lies on the row's top edge (shared with the row above, as in
+    a standard-cell row), the pmos band ends 0.18 um below the rail and the channel rows spread evenly
+    between the bands."""
 
-    def __init__(self, wn: int, wp: int, nchan: int = 2):
+    def __init__(self, wn: int, wp: int, nchan: int = 2, pitch: int | None = None, rail_tie: bool = False):
         if nchan < 2:
             raise GenError("the channel needs two rows at least (nmos and pmos gate contacts)")
-        self.wn, self.wp, self.nchan = wn, wp, nchan
+        self.wn, self.wp, self.nchan, self.pitch, self.rail_tie = wn, wp, nchan, pitch, rail_tie
+        # pmos band to VDD rail: the drain strips' Metal1 0.18 um clear of the rail; with an NWell tie
+        # under the rail (RAIL_TIE), the gates' poly end 0.07 clear of the tie's Activ
+        vdd_clear = RAIL_TIE_CLEAR if rail_tie else 180
         self.ntop = NBOT + wn
-        pitch = CH_PITCH.get(nchan, 390)
-        self.chan = [self.ntop + GATE_GAP + pitch * k for k in range(nchan)]
-        self.pbot = self.chan[-1] + GATE_GAP
+        step = CH_PITCH.get(nchan, 390)
+        if pitch is None:
+            self.chan = [self.ntop + GATE_GAP + step * k for k in range(nchan)]
+            self.pbot = self.chan[-1] + GATE_GAP
+        else:
+            self.pbot = pitch - RAIL // 2 - vdd_clear - wp
+            room = self.pbot - GATE_GAP - (self.ntop + GATE_GAP)
+            if room < step * (nchan - 1):
+                raise GenError(f"bands {wn} + {wp} nm and {nchan} channel rows do not fit a {pitch} nm row")
+            step = room // (nchan - 1) // 5 * 5
+            self.chan = [self.ntop + GATE_GAP + step * k for k in range(nchan)]
         self.ptop = self.pbot + wp
         self.vss_y = RAIL // 2
-        self.vdd_lo = self.ptop + 180            # VDD rail: drain strips' Metal1 0.18 um below it
+        self.vdd_lo = self.ptop + vdd_clear      # VDD rail: drain strips' Metal1 0.18 um below it
         self.vdd_y = self.vdd_lo + RAIL // 2
         self.height = self.vdd_lo + RAIL
         nrows, y = [], self.ntop - 150
@@ -146,42 +164,204 @@ class Template:
         return {"wn_nm": self.wn, "wp_nm": self.wp, "channel_rows": self.nchan, "height_nm": self.height}
 
 
-def columns_of(cs: dict) -> list:
+class Frame:
+    """The rows of a cell in the cell's coordinates. One template per row, the first at the bottom
+    (VSS rail at y = 0); a second row is mirrored on top of it, its pmos band against the first's and
+    the VDD rail between them shared, its VSS rail at the top edge (two standard-cell rows). Global
+    row indices: `rows` (y of every grid row), per row k its nmos band rows `n_rows[k]`, channel rows
+    `ch_rows[k]`, GatPoly rows `poly_rows[k]` (from the nmos side to the pmos side), pmos band rows,
+    its VSS rail row `r_vss[k]`; `r_vdd` the (shared) VDD rail row."""
+
+    def __init__(self, ts: list[Template]):
+        if not 1 <= len(ts) <= 2:
+            raise GenError("a cell has one or two rows")
+        self.ts = ts
+        self.flip = [False, True][:len(ts)]
+        t0 = ts[0]
+        if len(ts) == 2 and (t0.vdd_y + ts[1].vdd_y) % 5:
+            raise GenError("the second row is off the 5 nm grid")
+        self.origin = [0] + ([t0.vdd_y + ts[1].vdd_y] if len(ts) == 2 else [])
+        self.height = t0.height if len(ts) == 1 else self.origin[1]
+        ys = sorted({self.gy(k, y) for k, t in enumerate(ts) for y in t.rows})
+        self.rows = ys
+        idx = {y: i for i, y in enumerate(ys)}
+
+        def g(k, li):                     # a template's row index -> global row index
+            return idx[self.gy(k, ts[k].rows[li])]
+        self.n_rows = [[g(k, r) for r in t.n_rows] for k, t in enumerate(ts)]
+        self.p_rows = [[g(k, r) for r in t.p_rows] for k, t in enumerate(ts)]
+        self.ch_rows = [[g(k, r) for r in t.ch_rows] for k, t in enumerate(ts)]
+        self.poly_rows = [[g(k, r) for r in t.poly_rows] for k, t in enumerate(ts)]
+        self.r_vss = [g(k, t.r_vss) for k, t in enumerate(ts)]
+        self.r_vdd = g(0, t0.r_vdd)
+        self.metal_rows = sorted({g(k, r) for k, t in enumerate(ts) for r in t.metal_rows})
+        self.all_ch = sorted({r for rr in self.ch_rows for r in rr})
+        self.all_poly = sorted({r for rr in self.poly_rows for r in rr})
+        self.all_n = sorted({r for rr in self.n_rows for r in rr})
+        self.all_p = sorted({r for rr in self.p_rows for r in rr})
+        self.rails = sorted({*self.r_vss, self.r_vdd})
+
+    def gy(self, k: int, y: int) -> int:
+        """Row k's own y -> the cell's y."""
+        return self.origin[k] - y if self.flip[k] else y
+
+    def span(self, k: int, y0: int, y1: int) -> tuple[int, int]:
+        """Row k's own [y0, y1] -> the cell's (low, high)."""
+        a, b = self.gy(k, y0), self.gy(k, y1)
+        return min(a, b), max(a, b)
+
+    def band(self, k: int, typ: str) -> tuple[int, int]:
+        t = self.ts[k]
+        return self.span(k, NBOT, t.ntop) if typ == "n" else self.span(k, t.pbot, t.ptop)
+
+    def toward(self, k: int, typ: str) -> int:
+        """+1 if row k's `typ` band lies above its channel (its devices' channel-side edge is their
+        bottom), -1 if below."""
+        up = typ == "p"
+        return (1 if up else -1) * (-1 if self.flip[k] else 1)
+
+    def as_dict(self):
+        d = self.ts[0].as_dict()
+        if len(self.ts) > 1:
+            d["height_nm"] = self.height
+            d["rows"] = len(self.ts)
+        return d
+
+
+def rows_of(cs: dict) -> list[list]:
+    """The cell's floorplan: one list of columns per row, the bottom row first."""
+    if "rows" in cs:
+        return [[tuple(c) for c in r] for r in cs["rows"]]
     if "columns" in cs:
-        return [tuple(c) for c in cs["columns"]]
+        return [[tuple(c) for c in cs["columns"]]]
+    if cs["type"] in FP.ROWS:
+        return [[tuple(c) for c in r] for r in FP.ROWS[cs["type"]]]
     if cs["type"] not in FP.COLUMNS:
         raise GenError(f"no floorplan for cell type {cs['type']} in lolatch_floorplan.py")
-    return [tuple(c) for c in FP.COLUMNS[cs["type"]]]
+    return [[tuple(c) for c in FP.COLUMNS[cs["type"]]]]
 
 
 def _specs(cs: dict) -> dict:
     return {d["name"]: d for d in cs["devices"]}
 
 
-def choose_templates(cs: dict, nchan: int) -> list[Template]:
-    """Band heights by row area (the real placement, diffusion shared), smallest first."""
+def digital_row(cs: dict) -> bool:
+    """A cell laid out in two rows is one for a digital row (lolatch_floorplan.TWO_ROW: the rows' pitch,
+    the wells that may reach its edge, NWell ties under the rail, supply straps, pins on tracks)."""
+    return len(rows_of(cs)) == 2
+
+
+def _names(cols: list) -> list[str]:
+    return [n for c in cols for n in c if n and n not in PL.MARKS]
+
+
+def place_rows(cs: dict, ts: list[Template], weights: dict | None = None) -> tuple[list, list, int]:
+    """Place every row (PL.place); the rows' ALIGN marks line up (the next column of each row starts at
+    the largest x any row reaches there) and, where the cell must fit a digital row
+    (digital_row), a well of another net keeps FP.EDGE_CLEAR from the cell's left and right edges.
+    Returns (devices with .row set, well groups per row, width)."""
     specs = _specs(cs)
-    cols = columns_of(cs)
-    names = {n for c in cols for n in c if n and n not in (PL.TAP, PL.BREAK)}
-    if names != set(specs):
+    rows = rows_of(cs)
+    if len(rows) != len(ts):
+        raise GenError(f"{cs['type']}: {len(rows)} rows of columns for {len(ts)} row templates")
+    edge_nets = FP.TWO_ROW["edge_wells"] if digital_row(cs) else None
+    x_min = [dict() for _ in rows]
+    for _ in range(8):
+        placed, marks = [], []
+        for k, cols in enumerate(rows):
+            sub = {n: specs[n] for n in _names(cols)}
+            mk: dict = {}
+            devs, groups, width = PL.place(cols, sub, ts[k].wn, ts[k].wp, cs["rail_n"], weights, x_min[k], mk)
+            placed.append((devs, groups, width))
+            marks.append(mk)
+        changed = False
+        # ALIGN: the k-th mark of every row at the same x
+        nmarks = {len(m) for m in marks}
+        if len(nmarks) != 1:
+            raise GenError(f"{cs['type']}: the rows have different numbers of {PL.ALIGN} marks")
+        for j in range(nmarks.pop()):
+            cis = [sorted(m)[j] for m in marks]
+            xs = [min((d.X for d in devs if d.col == ci + 1), default=None)
+                  for (devs, _, _), ci in zip(placed, cis)]
+            x = max(v for v in xs if v is not None)
+            for k, ci in enumerate(cis):
+                if xs[k] is not None and xs[k] < x:
+                    x_min[k][ci + 1] = x
+                    changed = True
+        if edge_nets is not None:
+            for k, (devs, groups, width) in enumerate(placed):
+                for net, left, right in groups:
+                    if net in edge_nets:
+                        continue
+                    first = min((d for d in devs if d.type == "p" and left <= d.X <= right), key=lambda d: d.X)
+                    enc = 240 if first.tap else PL.NW_ENC
+                    need = FP.EDGE_CLEAR + enc
+                    if first.X < need:
+                        ci = first.col
+                        x_min[k][ci] = max(x_min[k].get(ci, 0), need)
+                        changed = True
+        if not changed:
+            break
+    else:
+        raise GenError(f"{cs['type']}: the rows' alignment does not settle")
+    devs_all, groups_all = [], []
+    width = max(w for _, _, w in placed)
+    for k, (devs, groups, w) in enumerate(placed):
+        for d in devs:
+            d.row = k
+        devs_all += devs
+        groups_all.append(groups)
+    if edge_nets is not None:      # a well of another net on the right: the cell grows to keep it clear
+        for groups in groups_all:
+            for net, left, right in groups:
+                if net not in edge_nets:
+                    width = max(width, PL._snap(right + PL.NW_ENC + FP.EDGE_CLEAR))
+        # the cell's box holds its wells (the origin stays at the lower left corner)
+        width = max([width] + [PL._snap(d.right + PL.NW_ENC) for d in devs_all if d.type == "p"])
+    return devs_all, groups_all, width
+
+
+def choose_templates(cs: dict, nchan: int) -> list[list[Template]]:
+    """Band heights by cell area (the real placement, diffusion shared), smallest first: one template
+    per row (all rows alike). A cell for a digital row keeps the rows' pitch and spends what the bands
+    leave on the channel."""
+    specs = _specs(cs)
+    rows = rows_of(cs)
+    names = {n for cols in rows for n in _names(cols)}
+    if names != set(specs) or sum(len(_names(c)) for c in rows) != len(names):
         raise GenError(f"{cs['type']}: the floorplan (lolatch_floorplan.py) does not match the netlist: "
                        f"unplaced {sorted(set(specs) - names)}, unknown {sorted(names - set(specs))}")
+    pitch = FP.TWO_ROW["pitch"] if digital_row(cs) else None
+    tie = digital_row(cs) and FP.TWO_ROW["rail_ties"]
     wmax = {t: max([d["w_nm"] for d in cs["devices"] if d["type"] == t] + [MIN_BAND]) for t in "np"}
     cand = {t: sorted({MIN_BAND, *range(MIN_BAND, min(wmax[t], 2500) + 1, 25), min(wmax[t], 2500)})
             for t in "np"}
     out = []
     for wn in cand["n"]:
+        fits = []
         for wp in cand["p"]:
             try:
-                width = PL.place(cols, specs, wn, wp, cs["rail_n"])[2]
-            except PL.PlaceError:
+                fits.append(Template(wn, wp, nchan, pitch, tie))
+            except GenError:
                 continue
-            t = Template(wn, wp, nchan)
-            out.append(((width * t.height, t.height), t))
+        if pitch is not None:       # a fixed row height: the tallest pmos band that fits is never wider
+            fits = fits[-1:]
+        for t in fits:
+            wp = t.wp
+            ts = [t] * len(rows)
+            try:
+                if len(rows) == 1:
+                    width = PL.place(rows[0], specs, wn, wp, cs["rail_n"])[2]
+                else:
+                    width = place_rows(cs, ts)[2]
+            except (PL.PlaceError, GenError):
+                continue
+            height = Frame(ts).height
+            out.append(((width * height, height), ts))
     if not out:
         raise GenError(f"{cs['type']}: no band heights fit the devices")
     out.sort(key=lambda v: v[0])
-    return [t for _, t in out]
+    return [ts for _, ts in out]
 
 
 # ----------------------------------------------------------------------------------------- drawing
@@ -268,38 +448,72 @@ def draw_own(P: Painter, d: PL.Dev):
 
 # ----------------------------------------------------------------------------------------- cells
 class Cell:
-    """One cell under construction: placement, grid, terminals, routes, shapes."""
+    """One cell under construction: placement, grid, terminals, routes, shapes. `t` is the cell's
+    Frame (its one or two rows)."""
 
-    def __init__(self, ly: pya.Layout, name: str, cs: dict, t: Template):
-        self.ly, self.name, self.cs, self.t = ly, name, cs, t
+    def __init__(self, ly: pya.Layout, name: str, cs: dict, fr: Frame):
+        self.ly, self.name, self.cs, self.t = ly, name, cs, fr
         self.specs = _specs(cs)
         self.rail_n = cs["rail_n"]
+        self.block = digital_row(cs)                       # fits a digital row: straps, pins on tracks
         for d in self.specs.values():
             if d["type"] == "n" and d["b"] != self.rail_n:
                 raise GenError(f"{name}: nmos {d['name']} body {d['b']} is not {self.rail_n}")
         try:
-            self.devs, self.groups, self.width = PL.place(columns_of(cs), self.specs, t.wn, t.wp, self.rail_n,
-                                                          FP.WEIGHTS.get(cs["type"], {}))
+            if len(fr.ts) == 1:
+                t0 = fr.ts[0]
+                self.devs, groups, self.width = PL.place(rows_of(cs)[0], self.specs, t0.wn, t0.wp, self.rail_n,
+                                                         FP.WEIGHTS.get(cs["type"], {}))
+                for d in self.devs:
+                    d.row = 0
+                self.groups = [groups]
+            else:
+                self.devs, self.groups, self.width = place_rows(cs, fr.ts, FP.WEIGHTS.get(cs["type"], {}))
         except PL.PlaceError as e:
             raise GenError(f"{name}: {e}") from None
-        if not self.groups:
+        if not any(self.groups):
             raise GenError(f"{name}: no pmos, no NWell")
-        self.rails = [(self.rail_n, 0, self.width, "n")]
-        gs = self.groups
+        self._check_wells()
+        # rails: (net, left, right, kind, grid row); a VSS rail per row, the VDD rail's segments per well
+        self.rails = [(self.rail_n, 0, self.width, "n", fr.r_vss[k]) for k in range(len(fr.ts))]
+        gs = self._merged_groups()
         for gi, (net, left, right) in enumerate(gs):
             rl = 0 if gi == 0 else (gs[gi - 1][2] + left) // 20 * 10 + 90
             rr = self.width if gi == len(gs) - 1 else (right + gs[gi + 1][1]) // 20 * 10 - 90
-            self.rails.append((net, rl, rr, "p"))
+            self.rails.append((net, rl, rr, "p", fr.r_vdd))
         for d in self.devs:
+            t = fr.ts[d.row]
             hgt = max(d.wf, PL.NARROW if d.narrow else 0)
             if d.type == "n":
-                d.y1, d.y0 = t.ntop, t.ntop - hgt
+                d.y0, d.y1 = fr.span(d.row, t.ntop - hgt, t.ntop)
             else:
-                d.y0, d.y1 = t.pbot, t.pbot + hgt
+                d.y0, d.y1 = fr.span(d.row, t.pbot, t.pbot + hgt)
+
+    def _merged_groups(self) -> list[list]:
+        """The wells of every row along x, neighbours of one net merged (they meet at the shared rail)."""
+        out: list[list] = []
+        for net, left, right in sorted((g for gs in self.groups for g in gs), key=lambda g: g[1]):
+            if out and out[-1][0] == net:
+                out[-1][2] = max(out[-1][2], right)
+            elif out and left < out[-1][2]:
+                raise GenError(f"{self.name}: wells of {out[-1][0]} and {net} overlap along x")
+            else:
+                out.append([net, left, right])
+        return out
+
+    def _check_wells(self):
+        """Wells of different nets in different rows meet at the shared rail: they keep NW.b1 along x."""
+        if len(self.groups) < 2:
+            return
+        for (n1, l1, r1) in self.groups[0]:
+            for (n2, l2, r2) in self.groups[1]:
+                if n1 != n2 and l2 - r1 < PL.WELL_GAP and l1 - r2 < PL.WELL_GAP:
+                    raise GenError(f"{self.name}: the {n1} well of row 0 [{l1}, {r1}] and the {n2} well of "
+                                   f"row 1 [{l2}, {r2}] are closer than NW.b1 along x: align the rows")
 
     # ---- devices, taps, rails, wells
     def draw_devices(self, P: Painter):
-        t = self.t
+        fr = self.t
         for d in self.devs:
             if d.tap:
                 continue
@@ -313,63 +527,119 @@ class Cell:
                 poly = pya.Region(c.begin_shapes_rec(self.ly.layer(*LAYERS["GatPoly"]))).bbox()
                 d.extra["poly"] = (poly.bottom + dy, poly.top + dy)
         width = self.width
-        P.rect("Metal1", 0, 0, width, RAIL)
+        for k in range(len(fr.ts)):
+            P.rect("Metal1", 0, *fr.span(k, 0, RAIL)[:1], width, fr.span(k, 0, RAIL)[1])
         taps = [d for d in self.devs if d.tap]
         ntap_box = pya.Region()
         for d in taps:
+            k, t = d.row, fr.ts[d.row]
             if d.type == "n":            # substrate tie under the VSS rail (pSD.k: pSD >= 0.25 um2)
-                P.rect("Activ", d.X, 30, d.X + PL.TAP_W, 700)
-                P.rect("pSD", d.X - 30, 0, d.X + PL.TAP_W + 30, 730)
-                P.rect("Cont", d.X + 70, 100, d.X + 230, 260)
+                P.rect("Activ", d.X, *fr.span(k, 30, 700)[:1], d.X + PL.TAP_W, fr.span(k, 30, 700)[1])
+                a, b = fr.span(k, 0, 730)
+                P.rect("pSD", d.X - 30, a, d.X + PL.TAP_W + 30, b)
+                a, b = fr.span(k, 100, 260)
+                P.rect("Cont", d.X + 70, a, d.X + 230, b)
             else:                        # NWell tie below the VDD rail, its Metal1 up into the rail
                 y0, y1 = t.ptop - 420, t.height - 240
-                P.rect("Activ", d.X, y0, d.X + PL.TAP_W, y1)
+                a, b = fr.span(k, y0, y1)
+                P.rect("Activ", d.X, a, d.X + PL.TAP_W, b)
                 for y in (y1 - 230, y1 - 570):
                     if y >= y0 + 70:
-                        P.rect("Cont", d.X + 70, y, d.X + 230, y + 160)
-                P.rect("Metal1", d.X + 70, y0 + 40, d.X + 230, t.vdd_lo + 10)
-                ntap_box.insert(box(d.X, y0, d.X + PL.TAP_W, y1))
-        groups = self.groups
-        for gi, (net, left, right) in enumerate(groups):
-            # NW.c: 0.31 around pmos; a tap column's NWell tie needs 0.24 (NW.e)
-            inside = [d for d in self.devs if d.type == "p" and left <= d.X and d.right <= right]
-            nl = min(d.X - (240 if d.tap else PL.NW_ENC) for d in inside)
-            nr = max(d.right + (240 if d.tap else PL.NW_ENC) for d in inside)
-            P.rect("NWell", nl, t.pbot - PL.NW_ENC, nr, t.height)
+                        a, b = fr.span(k, y, y + 160)
+                        P.rect("Cont", d.X + 70, a, d.X + 230, b)
+                a, b = fr.span(k, y0 + 40, t.vdd_lo + 10)
+                P.rect("Metal1", d.X + 70, a, d.X + 230, b)
+                ntap_box.insert(box(d.X, *fr.span(k, y0, y1)[:1], d.X + PL.TAP_W, fr.span(k, y0, y1)[1]))
+        tall = set()                     # pmos whose Activ comes within PSD_GATE + 0.03 of a rail tie
+        if fr.ts[0].rail_tie:
+            # NWell ties under the VDD rail: Activ strips per rail segment, inside its wells by 0.24
+            # (NW.e), contacts up into the rail; where a pmos reaches too near (its gate needs pSD 0.30
+            # beyond it, pSD.i, and the pSD stops 0.03 short of the tie) the tie leaves its x out
+            yc = fr.rows[fr.r_vdd]
+            lo_t, hi_t = yc - RAIL_TIE_H // 2, yc + RAIL_TIE_H // 2
+            for d in self.devs:
+                if d.type == "p" and not d.tap and (d.y1 > lo_t - PSD_GATE - 30 and d.y1 < yc
+                                                    or d.y0 < hi_t + PSD_GATE + 30 and d.y0 > yc):
+                    tall.add(d)
+            wells = [g for gs in self.groups for g in gs]
+            for net, rl, rr, kind, _ in self.rails:
+                if kind != "p":
+                    continue
+                spans = [(max(rl, l - PL.NW_ENC + 240), min(rr, r + PL.NW_ENC - 240)) for n, l, r in wells if n == net]
+                if not spans:
+                    raise GenError(f"{self.name}: no well under the {net} rail")
+                keep = pya.Region(box(max(v[0] for v in spans), lo_t, min(v[1] for v in spans), hi_t))
+                for d in tall:
+                    keep -= pya.Region(box(d.X - 180 - 30 - 30, lo_t, d.right + 180 + 30 + 30, hi_t))
+                pieces = [p.bbox() for p in keep.each() if p.bbox().width() >= 300]
+                if not pieces:
+                    raise GenError(f"{self.name}: no room for the {net} well's tie under the rail")
+                for bx in pieces:
+                    P.rect("Activ", bx.left, lo_t, bx.right, hi_t)
+                    for x in _cont_positions(bx.left, bx.right):
+                        P.rect("Cont", x, yc - 80, x + 160, yc + 80)
+                    ntap_box.insert(box(bx.left, lo_t, bx.right, hi_t))
+        for k, groups in enumerate(self.groups):
+            t = fr.ts[k]
+            for net, left, right in groups:
+                # NW.c: 0.31 around pmos; a tap column's NWell tie needs 0.24 (NW.e)
+                inside = [d for d in self.devs if d.row == k and d.type == "p" and left <= d.X and d.right <= right]
+                nl = min(d.X - (240 if d.tap else PL.NW_ENC) for d in inside)
+                nr = max(d.right + (240 if d.tap else PL.NW_ENC) for d in inside)
+                a, b = fr.span(k, t.pbot - PL.NW_ENC, t.height)
+                P.rect("NWell", nl, a, nr, b)
         psd = pya.Region()
         for d in self.devs:
             if d.type == "p" and not d.tap:
-                psd.insert(box(d.X - 180, t.pbot - 300, d.right + 180, t.ptop + 300))
+                t = fr.ts[d.row]
+                # toward the VDD rail 0.30 um past the band, or (RAIL_TIE) up to 0.03 um short of the tie
+                # under it: 0.30 past the device itself where it reaches near the rail (no tie there)
+                if not t.rail_tie:
+                    over = 300
+                elif d in tall:      # across the rail (no tie there) to meet the other row's pSD
+                    over = RAIL_TIE_CLEAR + RAIL // 2 + RAIL_TIE_H // 2 + 30
+                else:
+                    over = RAIL_TIE_CLEAR + RAIL // 2 - RAIL_TIE_H // 2 - 30
+                a, b = fr.span(d.row, t.pbot - 300, t.ptop + over)
+                psd.insert(box(d.X - 180, a, d.right + 180, b))
         psd = psd.merged().sized(200, 0, 2).sized(-200, 0, 2)       # one pSD per run of pmos
         P.region("pSD", psd - ntap_box.sized(30))
-        for net, rl, rr, kind in self.rails:
+        t0 = fr.ts[0]
+        for net, rl, rr, kind, _ in self.rails:
             if kind == "p":
-                P.rect("Metal1", rl, t.vdd_lo, rr, t.height)
+                a, b = fr.span(0, t0.vdd_lo, t0.height)
+                P.rect("Metal1", rl, a, rr, b)
 
     # ---- grid and terminals
+    def _band_rows(self, k: int, typ: str) -> list[int]:
+        return self.t.n_rows[k] if typ == "n" else self.t.p_rows[k]
+
+    def _rail_row(self, k: int, typ: str) -> int:
+        return self.t.r_vss[k] if typ == "n" else self.t.r_vdd
+
     def build_grid(self):
         t = self.t
         strips = {}
         for d in self.devs:
             for x, net in zip(d.strips, d.strip_nets):
-                strips.setdefault((d.type, x), (net, d))
-        self.sig_strips = {}               # (typ, x) -> (net, a, b, dev)
-        self.rail_strips = []
-        for (typ, x), (net, d) in sorted(strips.items()):
+                strips.setdefault((d.row, d.type, x), (net, d))
+        self.sig_strips = {}               # (row, typ, x) -> (net, a, b, dev)
+        self.rail_strips = []              # (row, typ, x, a, b, dev)
+        for (k, typ, x), (net, d) in sorted(strips.items()):
             rail = self.rail_n if typ == "n" else d.b
             a, b = d.y0, d.y1
             for nb in (d.share_left, d.share_right):
                 if nb is not None and x in nb.strips:
                     a, b = max(a, nb.y0), min(b, nb.y1)
             if net == rail:
-                self.rail_strips.append((typ, x, a, b, d))
+                self.rail_strips.append((k, typ, x, a, b, d))
             else:
-                self.sig_strips[(typ, x)] = (net, a, b, d)
+                self.sig_strips[(k, typ, x)] = (net, a, b, d)
         # gates: a column's nmos and pmos with one gate net and aligned fingers share a poly line
-        self.gate_terms = []               # (net, [(x, kind, dev)]), kind 'n' | 'p' | 'np'
-        by_col: dict[int, list] = {}
+        self.gate_terms = []               # (net, x, kind, [dev]), kind 'n' | 'p' | 'np'
+        by_col: dict[tuple, list] = {}
         for d in self.devs:
-            by_col.setdefault(d.col, []).append(d)
+            by_col.setdefault((d.row, d.col), []).append(d)
         for _, ds in sorted(by_col.items()):
             if len(ds) == 2 and ds[0].g == ds[1].g and ds[0].gates == ds[1].gates and ds[0].l == ds[1].l:
                 for x in ds[0].gates:
@@ -378,9 +648,12 @@ class Cell:
                 for d in ds:
                     for x in d.gates:
                         self.gate_terms.append((d.g, x, d.type, [d]))
-        xs = {x for (_, x) in self.sig_strips} | {x for _, x, _, _ in self.gate_terms}
-        xs |= {x for (_, x, _, _, _) in self.rail_strips}
+        xs = {x for (_, _, x) in self.sig_strips} | {x for _, x, _, _ in self.gate_terms}
+        xs |= {x for (_, _, x, _, _, _) in self.rail_strips}
         lo, hi = VPAD[0], self.width - VPAD[0]
+        if self.block:                     # the signal pins' routing tracks (Metal2, vertical)
+            pitch = FP.PIN_TRACK_PITCH
+            xs |= {x for x in range(0, self.width + 1, pitch) if lo <= x <= hi}
         xs = sorted(x for x in xs if lo <= x <= hi) or [lo]
         full = [lo] if xs[0] - lo > FILL else []
         prev = full[0] if full else xs[0]
@@ -398,45 +671,48 @@ class Cell:
         self.xs = sorted(keep)
         self.col = {x: i for i, x in enumerate(self.xs)}
         layers = [R.Layer(s.name, s.clear, s.cost, s.pref, s.wrong, s.min_len, s.rows) for s in LAYER_SPECS]
-        layers[POLY].rows = set(t.poly_rows)
-        layers[M1].rows = set(t.ch_rows)
+        layers[POLY].rows = set(t.all_poly)
+        layers[M1].rows = set(t.all_ch)
         layers[M2].rows = set(t.metal_rows)
         layers[M3].rows = set(t.metal_rows)
         for L in (M2, M3):                   # over a rail or a device band a wire couples to more
-            layers[L].row_factor = {**{r: OVER_RAIL for r in (t.r_vss, t.r_vdd)},
-                                    **{r: OVER_BAND for r in t.n_rows + t.p_rows}}
+            layers[L].row_factor = {**{r: OVER_RAIL for r in t.rails},
+                                    **{r: OVER_BAND for r in t.all_n + t.all_p}}
         self.grid = R.Grid(self.xs, t.rows, layers, VIA_COST, lo, hi)
         g = self.grid
         for (a, b), w in FP.AVOID.get(self.cs["type"], {}).items():
             g.avoid[(a, b)] = g.avoid[(b, a)] = w
+        # GatPoly and Metal1 stay in their row: no vertical step across the shared rail (it would cross
+        # the device bands and short to the rail)
+        if len(t.ts) > 1:
+            g.barrier = {POLY: {t.r_vdd}, M1: {t.r_vdd}}
+        g.grow_deficit = self.block        # pins on tracks are single Metal2 nodes: grow them in full steps
         # fixed nodes: signal strips in Metal1 at the band rows, gate stubs in GatPoly
         self.terms: dict[str, list] = {}
-        for (typ, x), (net, a, b, d) in sorted(self.sig_strips.items()):
-            rows = t.n_rows if typ == "n" else t.p_rows
-            nodes = [(M1, self.col[x], r) for r in rows if a <= t.rows[r] <= b]
+        for (k, typ, x), (net, a, b, d) in sorted(self.sig_strips.items()):
+            nodes = [(M1, self.col[x], r) for r in self._band_rows(k, typ) if a <= t.rows[r] <= b]
             if not nodes:
                 raise GenError(f"{self.name}: strip {typ}{x} has no Metal2 row over it")
             for n in nodes:
                 g.fixed_owner[n] = net
-            self.terms.setdefault(net, []).append(("strip", (typ, x), nodes))
+            self.terms.setdefault(net, []).append(("strip", (k, typ, x), nodes))
         # supply strips: Metal1 nodes of their supply at the band rows (a wire may join them there
         # instead of climbing to the rail)
-        self.rail_nodes: dict[str, list] = {}
-        for typ, x, a, b, d in self.rail_strips:
+        self.rail_nodes: dict[tuple, list] = {}     # (net, rail row) -> nodes
+        for k, typ, x, a, b, d in self.rail_strips:
             net = self.rail_n if typ == "n" else d.b
-            rows = t.n_rows if typ == "n" else t.p_rows
             c = self.col.get(x)
             if c is None:
                 continue
-            for r in rows:
+            for r in self._band_rows(k, typ):
                 if a <= t.rows[r] <= b:
                     g.fixed_owner[(M1, c, r)] = net
-                    self.rail_nodes.setdefault(net, []).append((M1, c, r))
-        # more than one rail segment of a supply (two VDDL wells): a Metal2 strap over the VDD rail
-        # joins them (drawn, not routed)
+                    self.rail_nodes.setdefault((net, self._rail_row(k, typ)), []).append((M1, c, r))
+        # more than one segment of the VDD rail on one supply (wells of one net apart): a Metal2
+        # strap over the VDD rail joins them (drawn, not routed)
         self.straps = []
         segs: dict[str, list] = {}
-        for rnet, a, b, kind in self.rails:
+        for rnet, a, b, kind, _ in self.rails:
             if kind == "p":
                 segs.setdefault(rnet, []).append((a, b))
         for rnet, ss in segs.items():
@@ -452,14 +728,25 @@ class Cell:
             for c in range(lo, hi + 1):
                 g.fixed_owner[(M2, c, t.r_vdd)] = rnet
             self.straps.append((rnet, lo, hi, cols))
+        # a cell for a digital row: its supplies are Metal3 straps over the rails (the power grid's
+        # way in), so Metal3 on a rail row belongs to that rail's supply
+        self.m3_straps = []
+        if self.block:
+            for rnet, a, b, kind, row in self.rails:
+                cols = [c for c, x in enumerate(self.xs) if a + VPAD[0] <= x <= b - VPAD[0]]
+                for c in cols:
+                    g.fixed_owner[(M3, c, row)] = rnet
+                self.m3_straps.append((rnet, a, b, row, cols))
         for net, x, kind, ds in self.gate_terms:
             c = self.col[x]
+            k = ds[0].row
+            pr = t.poly_rows[k]
             if kind == "np":
-                rows = t.poly_rows
+                rows = pr
             elif kind == "n":
-                rows = t.poly_rows[:1]
+                rows = pr[:1]
             else:
-                rows = t.poly_rows[-1:]
+                rows = pr[-1:]
             nodes = [(POLY, c, r) for r in rows]
             for n in nodes:
                 if g.fixed_owner.get(n, net) != net:
@@ -467,32 +754,45 @@ class Cell:
                 g.fixed_owner[n] = net
             self.terms.setdefault(net, []).append(("gate", (x, kind, ds), nodes))
 
+    def pin_nodes(self, net: str) -> list:
+        """Where a signal port's pin may sit: a Metal2 node on a routing track of the digital flow
+        (a cell for a digital row), else any free Metal1 channel node or the net's own Metal1."""
+        t = self.t
+        if self.block:
+            pitch = FP.PIN_TRACK_PITCH
+            return [(M2, c, r) for c, x in enumerate(self.xs) if x % pitch == 0 for r in t.all_ch]
+        own_m1 = [n for _, _, nodes in self.terms.get(net, []) for n in nodes if n[0] == M1]
+        return own_m1 + [(M1, c, r) for c in range(len(self.xs)) for r in t.all_ch]
+
     def nets_to_route(self) -> list:
         t, g = self.t, self.grid
         weights = FP.WEIGHTS.get(self.cs["type"], {})
-        rail_nets = {}
-        for rnet, a, b, kind in self.rails:
-            row = t.r_vss if kind == "n" else t.r_vdd
+        rail_segs: dict[str, dict] = {}         # net -> rail row -> [nodes]
+        for rnet, a, b, kind, row in self.rails:
             cols = [c for c, x in enumerate(self.xs) if a + VPAD[0] <= x <= b - VPAD[0]]
-            rail_nets.setdefault(rnet, []).append([(M2, c, row) for c in cols])
+            rail_segs.setdefault(rnet, {}).setdefault(row, []).extend((M2, c, row) for c in cols)
         nets, self.meta = [], {}
+        self.pin_group: dict[str, int] = {}
         ports = self.cs["ports"]
-        for net in sorted(set(self.terms) | {p for p in ports if p not in rail_nets}):
+        for net in sorted(set(self.terms) | {p for p in ports if p not in rail_segs}):
             tl = self.terms.get(net, [])
             groups = [nodes for _, _, nodes in tl]
             common = set()
-            if net in rail_nets:
-                common.add(len(groups))
-                groups.append([n for sg in rail_nets[net] for n in sg] + self.rail_nodes.get(net, []))
+            if net in rail_segs:
+                # each rail of the supply is one terminal; the first is where the net starts (joined
+                # outside the grid: its nodes need no wire between them), the others must be reached
+                for i, (row, nodes) in enumerate(sorted(rail_segs[net].items())):
+                    if i == 0:
+                        common.add(len(groups))
+                    groups.append(nodes + self.rail_nodes.get((net, row), []))
             elif net in ports:
-                own_m1 = [n for grp in groups for n in grp if n[0] == M1]
-                free = [(M1, c, r) for c in range(len(self.xs)) for r in t.ch_rows]
-                groups.append(own_m1 + free)
+                self.pin_group[net] = len(groups)
+                groups.append(self.pin_nodes(net))
             elif len(groups) == 1:
                 continue                  # one shared diffusion strip: nothing to wire
             if not groups:
                 raise GenError(f"{self.name}: port {net} has no device")
-            nets.append(R.Net(net, groups, common, float(weights.get(net, 1.0)), supply=net in rail_nets))
+            nets.append(R.Net(net, groups, common, float(weights.get(net, 1.0)), supply=net in rail_segs))
             self.meta[net] = tl
         return nets
 
@@ -531,15 +831,20 @@ class Cell:
                 cuts.setdefault((L + 1, a[1], a[2]), set()).add(("down", L))
             if net.name in rail_names:
                 for n in net.drops.values():
-                    if n[0] == M2 and n[2] in (t.r_vss, t.r_vdd):
+                    if n[0] == M2 and n[2] in t.rails:
                         cuts.setdefault(n, set()).add(("rail", M1))      # Via1 onto the Metal1 rail
             for n in net.nodes:
                 owner[n] = net.name
         self.cuts, self.owner = cuts, owner
         shapes = {L: {} for L in range(4)}              # layer -> net -> Region
-        # gate stubs (GatPoly from the device's poly to its first channel node) join their net's poly
+        # gate stubs (GatPoly from the device's poly to its first channel node) join their net's poly,
+        # and so do the devices' own gate lines (drawn with the device; here so that a notch between a
+        # route's contact pad and a gate of the same net is filled)
         for net, x, kind, ds in self.gate_terms:
             shapes[POLY].setdefault(net, pya.Region()).insert(self._stub(x, kind, ds))
+            for d in ds:
+                p0, p1 = d.extra["poly"]
+                shapes[POLY][net].insert(box(x - d.l // 2, p0, x + d.l - d.l // 2, p1))
         for net in nets:
             nodes = set(net.nodes) | {n for n, o in g.fixed_owner.items() if o == net.name}
             for L in range(4):
@@ -555,7 +860,7 @@ class Cell:
                     reg += piece
                 shapes[L][net.name] = reg
         # strips (Metal1 over the contacts, extended to their landings) join their net's Metal1
-        for (typ, x), (net, a, b, d) in self.sig_strips.items():
+        for (_, typ, x), (net, a, b, d) in self.sig_strips.items():
             reg = shapes[M1].setdefault(net, pya.Region())
             reg.insert(box(x - 80, a, x + 80, b))
         for L in range(4):
@@ -600,6 +905,37 @@ class Cell:
                 x = self.xs[c]
                 P.rect("Via1", x - 95, y - 95, x + 95, y + 95)
 
+    def draw_m3_straps(self, P: Painter, nets: list):
+        """The supplies' Metal3 straps over their rails (a cell for a digital row), each joined to its
+        Metal1 rail by Via1 + Metal2 + Via2 stacks wherever Metal2 on the rail row is free, at least
+        STRAP_VIA_PITCH apart."""
+        g, t = self.grid, self.t
+        used = {n for n, o in self.owner.items()} | set(g.fixed_owner)
+        for rnet, a, b, row, cols in self.m3_straps:
+            if not cols:
+                raise GenError(f"{self.name}: the {rnet} rail [{a}, {b}] is too short for a strap")
+            y = t.rows[row]
+            x0, x1 = self.xs[cols[0]] - VPAD[0], self.xs[cols[-1]] + VPAD[0]
+            P.rect("Metal3", x0, y - WIRE[M3], x1, y + WIRE[M3])
+            placed = []
+            half = (MIN_AREA[M2] + 4000) // (2 * VPAD[1]) // 2 // 5 * 5 + 5    # a pad of the minimum area
+            for c in cols:
+                x = self.xs[c]
+                if x - half < a or x + half > b:
+                    continue
+                near = [k for k, xk in enumerate(self.xs) if abs(xk - x) < half + SPACE[M2] + VPAD[0]]
+                # no Metal2 of any net (the rail's own drops included: their Via1 would sit too near)
+                if any(m in used for k in near for m in g.conflicts((M2, k, row))):
+                    continue
+                if placed and x - placed[-1] < FP.STRAP_VIA_PITCH:
+                    continue
+                P.rect("Metal2", x - half, y - VPAD[1], x + half, y + VPAD[1])
+                P.rect("Via1", x - 95, y - 95, x + 95, y + 95)
+                P.rect("Via2", x - 95, y - 95, x + 95, y + 95)
+                placed.append(x)
+            if not placed:
+                raise GenError(f"{self.name}: no free Metal2 on the {rnet} rail for its strap's vias")
+
     def _piece(self, L, comp: set, cuts, thick: bool):
         """The shapes of one connected piece of a net on layer L: a square of the wire width at every
         node, a landing at every cut, wires between neighbours. `thick` (a piece under the minimum
@@ -609,7 +945,7 @@ class Cell:
         for n in comp:
             x, y = self.xy(n)
             fixed = n in g.fixed_owner
-            if not (L == M1 and fixed and n[2] not in t.ch_rows):     # a strip node: the strip is drawn
+            if not (L == M1 and fixed and n[2] not in t.all_ch):     # a strip node: the strip is drawn
                 hx, hy = (VPAD if thick else (WIRE[L], WIRE[L]))
                 reg.insert(box(x - hx, y - hy, x + hx, y + hy))
             for cut in cuts.get(n, ()):
@@ -617,8 +953,8 @@ class Cell:
             for m in g.fwd(n):
                 if m not in comp:
                     continue
-                if L == M1 and fixed and m in g.fixed_owner and n[2] not in t.ch_rows \
-                        and m[2] not in t.ch_rows:
+                if L == M1 and fixed and m in g.fixed_owner and n[2] not in t.all_ch \
+                        and m[2] not in t.all_ch:
                     continue                    # along the strip itself
                 x2, y2 = self.xy(m)
                 hw = WIRE[L]
@@ -643,26 +979,30 @@ class Cell:
         return box(x - VPAD[0], y - VPAD[1], x + VPAD[0], y + VPAD[1])
 
     def _stub(self, x, kind, ds):
+        """GatPoly from a device's poly to its gate contact row in the channel (through the channel to
+        the other device where a column's nmos and pmos share the gate)."""
         t = self.t
         d0 = ds[0]
         a, b = x - d0.l // 2, x + d0.l - d0.l // 2
         if kind == "np":
-            n = next(d for d in ds if d.type == "n")
-            p = next(d for d in ds if d.type == "p")
-            return box(a, n.extra["poly"][1] - 10, b, p.extra["poly"][0] + 10)
-        if kind == "n":
-            return box(a, d0.extra["poly"][1] - 10, b, t.chan[0] + WIRE[POLY])
-        return box(a, t.chan[-1] - WIRE[POLY], b, d0.extra["poly"][0] + 10)
+            lo, hi = sorted(ds, key=lambda d: d.y0)
+            return box(a, lo.extra["poly"][1] - 10, b, hi.extra["poly"][0] + 10)
+        pr = t.poly_rows[d0.row]
+        y = t.rows[pr[0] if kind == "n" else pr[-1]]
+        p0, p1 = d0.extra["poly"]
+        if y > p1:
+            return box(a, p1 - 10, b, y + WIRE[POLY])
+        return box(a, y - WIRE[POLY], b, p0 + 10)
 
     def _fix_strip_area(self, m1: dict):
         """A signal strip whose Metal1 piece is under the minimum area gets the full band at 0.21 um."""
         t = self.t
-        for (typ, x), (net, a, b, d) in self.sig_strips.items():
+        for (k, typ, x), (net, a, b, d) in self.sig_strips.items():
             reg = m1[net]
             piece = next((p for p in reg.each() if p.bbox().contains(pya.Point(x, (a + b) // 2))), None)
             if piece is not None and piece.area() >= MIN_AREA[M1] + 2000:
                 continue
-            lo, hi = (NBOT, t.ntop) if typ == "n" else (t.pbot, t.ptop)
+            lo, hi = t.band(k, typ)
             lo, hi = (min(lo, a), max(hi, b))
             reg.insert(box(x - 105, lo, x + 105, hi))
             reg.merge()
@@ -672,22 +1012,25 @@ class Cell:
         supplies (kept clear by the notch filling of the routed nets)."""
         t = self.t
         self.fixed_m1 = pya.Region()
-        for typ, x, a, b, d in self.rail_strips:
-            if typ == "n":
-                self.fixed_m1.insert(box(x - 80, RAIL // 2, x + 80, max(b, a + 10)))
-            else:
-                self.fixed_m1.insert(box(x - 80, min(a, b - 10), x + 80, t.vdd_y))
-        for rnet, a, b, kind in self.rails:
-            y0, y1 = (0, RAIL) if kind == "n" else (t.vdd_lo, t.height)
+        strips = []
+        for k, typ, x, a, b, d in self.rail_strips:
+            y = t.rows[self._rail_row(k, typ)]
+            strips.append(box(x - 80, y, x + 80, max(b, a + 10)) if y < a else
+                          box(x - 80, min(a, b - 10), x + 80, y))
+        for bx in strips:
+            self.fixed_m1.insert(bx)
+        t0 = t.ts[0]
+        for rnet, a, b, kind, row in self.rails:
+            k = t.r_vss.index(row) if kind == "n" else 0
+            y0, y1 = t.span(k, 0, RAIL) if kind == "n" else t.span(0, t0.vdd_lo, t0.height)
             self.fixed_m1.insert(box(a, y0, b, y1))
         for d in self.devs:
             if d.tap and d.type == "p":
-                self.fixed_m1.insert(box(d.X + 70, t.ptop - 380, d.X + 230, t.vdd_lo + 10))
-        for typ, x, a, b, d in self.rail_strips:
-            if typ == "n":
-                P.rect("Metal1", x - 80, RAIL // 2, x + 80, max(b, a + 10))
-            else:
-                P.rect("Metal1", x - 80, min(a, b - 10), x + 80, t.vdd_y)
+                tk = t.ts[d.row]
+                a, b = t.span(d.row, tk.ptop - 380, tk.vdd_lo + 10)
+                self.fixed_m1.insert(box(d.X + 70, a, d.X + 230, b))
+        for bx in strips:
+            P.cell.shapes(P.li("Metal1")).insert(bx)
 
     def check_area(self):
         for L in (M1, M2, M3):
@@ -702,7 +1045,7 @@ class Cell:
         return L == M1 and not self.fixed_m1.interacting(pya.Region(p)).is_empty()
 
 
-def build_cell(ly: pya.Layout, name: str, cs: dict, t: Template) -> tuple[pya.Cell, dict]:
+def build_cell(ly: pya.Layout, name: str, cs: dict, t: Frame) -> tuple[pya.Cell, dict]:
     C = Cell(ly, name, cs, t)
     C.build_grid()
     nets = C.nets_to_route()
@@ -717,10 +1060,11 @@ def build_cell(ly: pya.Layout, name: str, cs: dict, t: Template) -> tuple[pya.Ce
     C.draw_rail_strips(P)
     C.draw_routes(P, nets)
     C.draw_straps(P)
+    C.draw_m3_straps(P, nets)
     C.check_area()
     nodes = {net.name: set(net.nodes) | {n for n, o in C.grid.fixed_owner.items() if o == net.name}
              for net in nets}
-    _pins(P, C, cs["ports"], nodes)
+    _pins(P, C, cs["ports"], nodes, nets)
     _labels(P, C, cs["ports"], nodes, nets)
     est = {}
     cp = R.coupling(C.grid, nets)
@@ -755,8 +1099,8 @@ def _label(net: str) -> str:
 def _pin_node(C: Cell, nodes: set):
     """A Metal2 node of the net, else a Metal1 channel node, else a strip node (for the pin)."""
     t = C.t
-    for pick in (lambda n: n[0] == M2 and n[2] not in (t.r_vss, t.r_vdd),
-                 lambda n: n[0] == M1 and n[2] in t.ch_rows,
+    for pick in (lambda n: n[0] == M2 and n[2] not in t.rails,
+                 lambda n: n[0] == M1 and n[2] in t.all_ch,
                  lambda n: n[0] == M1):
         cand = sorted(n for n in nodes if pick(n))
         if cand:
@@ -764,12 +1108,36 @@ def _pin_node(C: Cell, nodes: set):
     return None
 
 
-def _pins(P: Painter, C: Cell, ports, nodes):
+def _pins(P: Painter, C: Cell, ports, nodes, nets):
     t = C.t
     done = set()
-    for net, a, b, kind in C.rails:
+    if C.block:
+        # supplies: their Metal3 straps; signals: the Metal2 node on a routing track the router chose
+        for rnet, a, b, row, cols in C.m3_straps:
+            if rnet in ports and cols:
+                x0, x1 = C.xs[cols[0]] - VPAD[0], C.xs[cols[-1]] + VPAD[0]
+                y = t.rows[row]
+                P.rect("Metal3.pin", x0, y - WIRE[M3], x1, y + WIRE[M3])
+                if rnet not in done:
+                    P.text("Metal3.text", rnet, (x0 + x1) // 2, y)
+                    done.add(rnet)
+        by_name = {n.name: n for n in nets}
+        for port in ports:
+            if port in done:
+                continue
+            net = by_name.get(port)
+            gi = C.pin_group.get(port)
+            if net is None or gi is None or gi not in net.drops:
+                raise GenError(f"{C.name}: port {port} has no pin on a routing track")
+            x, y = C.xy(net.drops[gi])
+            P.rect("Metal2.pin", x - WIRE[M2], y - WIRE[M2], x + WIRE[M2], y + WIRE[M2])
+            P.text("Metal2.text", port, x, y)
+            done.add(port)
+        return
+    for net, a, b, kind, _ in C.rails:
         if net in ports:
-            y0, y1 = (0, RAIL) if kind == "n" else (t.vdd_lo, t.height)
+            k = t.r_vss.index(_) if kind == "n" else 0
+            y0, y1 = t.span(k, 0, RAIL) if kind == "n" else t.span(0, t.ts[0].vdd_lo, t.ts[0].height)
             P.rect("Metal1.pin", a, y0, b, y1)
             if net not in done:
                 P.text("Metal1.text", net, (a + b) // 2, (y0 + y1) // 2)
@@ -789,7 +1157,9 @@ def _pins(P: Painter, C: Cell, ports, nodes):
 
 
 def _labels(P: Painter, C: Cell, ports, nodes, nets):
-    """Every other net named too: Magic drops coupling caps of unnamed nets (LVS only sees names)."""
+    """Every other net named too, on its metal's drawing layer (Metal1 8/0, Metal2 10/0): Magic reads
+    those texts as net names (it drops the coupling caps of unnamed nets), the kit's LVS deck reads pins
+    only from the text layers (x/25), so the cell's pins are its ports alone."""
     labelled = set(ports)
     for net in nets:
         if net.name in labelled:
@@ -797,16 +1167,16 @@ def _labels(P: Painter, C: Cell, ports, nodes, nets):
         n = _pin_node(C, nodes[net.name])
         if n is not None:
             x, y = C.xy(n)
-            P.text("Metal2.text" if n[0] == M2 else "Metal1.text", _label(net.name), x, y)
+            P.text("Metal2" if n[0] == M2 else "Metal1", _label(net.name), x, y)
             labelled.add(net.name)
-    for (typ, x), (net, a, b, d) in sorted(C.sig_strips.items()):
+    for (k, typ, x), (net, a, b, d) in sorted(C.sig_strips.items()):
         if net not in labelled:
-            P.text("Metal1.text", _label(net), x, (a + b) // 2)
+            P.text("Metal1", _label(net), x, (a + b) // 2)
             labelled.add(net)
 
 
 # ----------------------------------------------------------------------------------------- record
-def record(ly: pya.Layout, cell: pya.Cell, t: Template) -> dict:
+def record(ly: pya.Layout, cell: pya.Cell, t: Frame) -> dict:
     bb = cell.dbbox()
     layers = {}
     for name, (l, d) in LAYERS.items():
@@ -830,12 +1200,20 @@ def build(ly: pya.Layout, name: str, cs: dict):
     best = None
     w = FP.WEIGHTS.get(cs["type"], {})
     forced = globals().get("template")          # -rd template=WN,WP,NCHAN (exploration)
+    nrows = len(rows_of(cs))
     for nchan in range(2, FP.MAX_CHANNEL + 1):
-        ts = choose_templates(cs, nchan)[:FP.TEMPLATE_TRIES]
+        try:
+            tss = choose_templates(cs, nchan)[:FP.TEMPLATE_TRIES]
+        except GenError as e:
+            last = e
+            continue
         if forced:
             wn, wp, nc = (int(v) for v in forced.split(","))
-            ts = [Template(wn, wp, nc)] if nc == nchan else []
-        for t in ts:
+            dr = digital_row(cs)
+            tss = [[Template(wn, wp, nc, FP.TWO_ROW["pitch"] if dr else None, dr and FP.TWO_ROW["rail_ties"])] * nrows] \
+                if nc == nchan else []
+        for ts in tss:
+            t = Frame(ts)
             try:
                 cell, est = build_cell(ly, name + "__try", cs, t)
             except GenError as e:
@@ -847,7 +1225,7 @@ def build(ly: pya.Layout, name: str, cs: dict):
             score = sum(v["cost_af"] * w.get(n, 1.0) for n, v in est.items())
             area = cell.bbox().width() * cell.bbox().height() / 1e6
             over = area > FP.AREA_LIMIT.get(cs["type"], float("inf"))   # only if nothing fits
-            key = (over, score * (1.0 + FP.AREA_WEIGHT * area), area)
+            key = (over, area if over else score * (1.0 + FP.AREA_WEIGHT * area), area)   # over the limit: the smallest
             if best is None or key < best[0]:
                 if best is not None:
                     ly.delete_cell(best[1].cell_index())
@@ -875,7 +1253,8 @@ def main():
             continue
         cs = spec["cells"][cname]
         if globals().get("variant") and cname in FP.VARIANTS:       # exploration: -rd variant=K
-            cs = {**cs, "columns": FP.VARIANTS[cname][int(globals()["variant"])]}
+            v = FP.VARIANTS[cname][int(globals()["variant"])]
+            cs = {**cs, ("rows" if isinstance(v[0], list) else "columns"): v}
         t0 = time.monotonic()
         cell, t = build(ly, cname, cs)
         rep["cells"][cname] = record(ly, cell, t)

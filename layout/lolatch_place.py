@@ -29,6 +29,9 @@ NARROW = 300           # fingers narrower than this are PCells with dog-bone con
 TAP = "@tap"           # a floorplan entry for a tap column: substrate tie (nmos band, under the VSS
 TAP_W = 300            # rail) and NWell tie (pmos band, to the VDD rail), Activ this wide
 BREAK = "|"            # a floorplan entry: no diffusion shared across it (in that band)
+ALIGN = "@align"       # a floorplan entry (rows of a two-row cell): the next column starts at the same x
+                       # in every row (the largest of the rows' own), so the wells of the rows line up
+MARKS = (TAP, BREAK, ALIGN)
 # Diffusion sharing between neighbours (drawn by the generator, not a PCell). False: every device is
 # the kit's PCell, nothing shared (the block then grows by about a fifth).
 SHARE_DIFFUSION = True
@@ -122,17 +125,21 @@ def _can_share(P: Dev | None, d: Dev) -> bool:
 
 
 def place(columns: list[tuple[str | None, str | None]], specs: dict, wn: int, wp: int,
-          rail_n: str, weights: dict | None = None) -> tuple[list[Dev], list[list], int]:
+          rail_n: str, weights: dict | None = None, x_min: dict | None = None,
+          marks: dict | None = None) -> tuple[list[Dev], list[list], int]:
     """Place the devices; returns (devices, pmos well groups [net, left, right], cell width).
     `weights` (net -> weight): a device that shares no strip is flipped where that shortens its
-    nets (weighted distance of each strip to the net's other terminals)."""
-    names = [n for col in columns for n in col if n and n not in (TAP, BREAK)]
+    nets (weighted distance of each strip to the net's other terminals). `x_min` (column index ->
+    nm): the column starts at this x or further right. `marks` (filled in): ALIGN column index -> the
+    x the next column could start at (before x_min)."""
+    x_min = x_min or {}
+    names = [n for col in columns for n in col if n and n not in MARKS]
     if sorted(names) != sorted(specs):
         raise PlaceError(f"floorplan does not match the netlist (unplaced {sorted(set(specs) - set(names))}, "
                          f"unknown {sorted(set(names) - set(specs))})")
     seq = {"p": [], "n": []}
     # a tap's NWell tie joins the well of the nearest pmos before it (else after it)
-    pb = [specs[pn]["b"] if pn and pn not in (TAP, BREAK) else None for pn, _ in columns]
+    pb = [specs[pn]["b"] if pn and pn not in MARKS else None for pn, _ in columns]
     tap_body = {}
     for i, (pn, nn) in enumerate(columns):
         if TAP in (pn, nn):
@@ -141,7 +148,7 @@ def place(columns: list[tuple[str | None, str | None]], specs: dict, wn: int, wp
             tap_body[i] = before[-1] if before else (after[0] if after else rail_n)
     for pn, nn in columns:
         for band, name in (("p", pn), ("n", nn)):
-            if name and name not in (TAP, BREAK):
+            if name and name not in MARKS:
                 if specs[name]["type"] != band:
                     raise PlaceError(f"{name} is placed in the wrong band")
                 seq[band].append(name)
@@ -152,6 +159,10 @@ def place(columns: list[tuple[str | None, str | None]], specs: dict, wn: int, wp
     nobreak = {"p": False, "n": False}
     for ci, (pn, nn) in enumerate(columns):
         items = []
+        if ALIGN in (pn, nn):
+            if marks is not None:
+                marks[ci] = _snap(max([d.right + ACT_SP for d in last.values() if d is not None] + [EDGE]))
+            continue
         if BREAK in (pn, nn):
             for typ, name in (("p", pn), ("n", nn)):
                 if name == BREAK:
@@ -178,11 +189,11 @@ def place(columns: list[tuple[str | None, str | None]], specs: dict, wn: int, wp
             if d.type == "p" and groups and groups[-1][0] != d.b:
                 well = groups[-1][2] + WELL_GAP
             cons.append((d, free, xs, well))
-        floor_x = _snap(max(max(c[1], c[3]) for c in cons))
+        floor_x = _snap(max(max(max(c[1], c[3]) for c in cons), x_min.get(ci, 0)))
         cands = sorted({c[2] for c in cons if c[2] is not None} | {floor_x})
 
         def legal(X):
-            return all(X >= c[3] and ((c[2] is not None and X == c[2]) or X >= c[1]) for c in cons)
+            return X >= x_min.get(ci, 0) and all(X >= c[3] and ((c[2] is not None and X == c[2]) or X >= c[1]) for c in cons)
 
         X = min(x for x in cands if legal(x))
         for d, free, xs, well in cons:

@@ -83,6 +83,8 @@ class Grid:
         self.avoid: dict[tuple[str, str], float] = {}  # (net, other) -> weight of running beside it
         self.v_only: dict[tuple[int, int], set] = {}   # (layer, row) -> columns whose vertical edge
         # from that row upward is allowed (None: all)
+        self.barrier: dict[int, set] = {}              # layer -> rows no vertical edge of it may cross
+        self.grow_deficit = False                      # _grow: price a step by what the piece still lacks
         self._near = {}
         self._conf = {}
         self._steps: dict = {}
@@ -172,9 +174,12 @@ class Grid:
         skipped (a node given to a net beforehand counts as used)."""
         L, c, r = n
         rows = self.layers[L].rows
+        bar = self.barrier.get(L, ())
         r2 = r + d
         while 0 <= r2 < len(self.ys) and rows is not None and r2 not in rows \
                 and (L, c, r2) not in self.extra and (L, c, r2) not in self.fixed_owner:
+            if r2 in bar:
+                return (L, c, -1)                      # a barrier row: no neighbour across it
             r2 += d
         return (L, c, r2)
 
@@ -389,11 +394,13 @@ def _short(grid: Grid, net: Net, fixed: set) -> list[list[Node]]:
 def _grow(grid: Grid, net: Net, usable, node_cost) -> None:
     """Lengthen every piece shorter than its layer's minimum by free neighbours (metal minimum area)."""
     fixed = {n for n, o in grid.fixed_owner.items() if o == net.name}
-    for _ in range(4):
+    for _ in range(8 if grid.grow_deficit else 4):
         short = _short(grid, net, fixed)
         if not short:
             return
         for comp in short:
+            L0 = comp[0][0]
+            deficit = grid.layers[L0].min_len - piece_length(grid, comp)
             cand = []
             for n in comp:
                 L, c, r = n
@@ -401,7 +408,9 @@ def _grow(grid: Grid, net: Net, usable, node_cost) -> None:
                 for m in ((L, c - 1, r), (L, c + 1, r), grid.vnext(n, -1), grid.vnext(n, 1)):
                     if m not in net.nodes and usable(m):
                         along = (m[2] == r) == h
-                        cand.append((node_cost(m) * (1.0 if along else 1.3) * grid.length(n, m), m))
+                        # (grow_deficit) a step shorter than what is missing costs as much as the rest
+                        step = max(grid.length(n, m), deficit) if grid.grow_deficit else grid.length(n, m)
+                        cand.append((node_cost(m) * (1.0 if along else 1.3) * step, m))
             if cand:
                 net.nodes.add(min(cand)[1])
 

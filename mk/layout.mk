@@ -4,7 +4,7 @@ PHYS = $(BIN)/python -m lolatch.physical_cli
 PHYS_CELLS ?=
 PHYS_ARGS = $(if $(PHYS_CELLS),--cells $(PHYS_CELLS),) $(JOBS_ARG)
 
-.PHONY: layout drc lvs pex physical
+.PHONY: layout drc lvs pex physical netcap
 
 layout: tools ## generate the GDS of every cell and the block (build/layout), update layout/lolatch.layout.txt
 	$(PHYS) layout
@@ -12,7 +12,7 @@ layout: tools ## generate the GDS of every cell and the block (build/layout), up
 drc: tools ## the kit's full KLayout DRC (deep, density off) on every cell and the block: 0 errors
 	$(PHYS) drc $(PHYS_ARGS)
 
-lvs: tools ## the kit's KLayout LVS of every cell and the block against xschem, port names compared
+lvs: tools ## LVS of every cell and the block against xschem (the kit's KLayout deck and netgen), ports compared both ways
 	$(PHYS) lvs $(PHYS_ARGS)
 
 pex: tools ## Magic R+C extraction of the block and DFFA into build/pex/extracted, ngspice smoke test
@@ -20,3 +20,6 @@ pex: tools ## Magic R+C extraction of the block and DFFA into build/pex/extracte
 
 physical: tools ## layout, DRC, LVS and PEX in one run with one summary (build/reports/physical.json)
 	$(PHYS) all $(PHYS_ARGS)
+
+netcap: tools ## per-net table: schematic load, wire C (Magic) against the one-row record, clk/clkb coupling -> docs/reports/netcap.md
+	$(PHYS) netcap

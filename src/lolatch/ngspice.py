@@ -43,6 +43,28 @@ def read_wrdata(path: Path, names: list[str]) -> Wave:
     return Wave(t=data[:, 0], v={n: data[:, i + 1] for i, n in enumerate(names)})
 
 
+def run_deck(text: str, tag: str, folder: Path, timeout_s: float = 600) -> tuple[Path, str]:
+    """Run a whole deck (its own .control block) in batch mode in a fresh run folder under `folder`
+    with the kit's .spiceinit; (the run folder, ngspice's output). A failed run raises naming its log."""
+    digest = hashlib.sha256(text.encode()).hexdigest()[:12]
+    rd = folder / f"{tag}-{digest}-{os.getpid()}"
+    rd.mkdir(parents=True, exist_ok=True)
+    (rd / "deck.sp").write_text(text)
+    shutil.copy(kit_root() / "libs.tech" / "ngspice" / ".spiceinit", rd / ".spiceinit")
+    try:
+        r = subprocess.run([require("ngspice"), "-b", "deck.sp"], cwd=rd, env=sim_env(),
+                           capture_output=True, text=True, timeout=timeout_s)
+    except subprocess.TimeoutExpired:
+        raise MeasurementError(f"ngspice did not finish {tag} in {timeout_s:.0f} s (run kept in {rd})") from None
+    log = r.stdout + r.stderr
+    (rd / "ngspice.log").write_text(log)
+    bad = _FATAL.search(log)
+    if r.returncode != 0 or bad:
+        msg = bad.group(0).strip() if bad else f"exit code {r.returncode}"
+        raise MeasurementError(f"ngspice failed on {tag}: {msg} (see {rd / 'ngspice.log'})")
+    return rd, r.stdout
+
+
 def _nudged(analysis: str) -> str | None:
     """The same transient with its largest step cut by a quarter, or None if not a `tran` with one."""
     parts = analysis.split()
@@ -88,22 +110,7 @@ def _run_once(deck: str, analysis: str, vectors: list[str], *, tag: str = "run",
         ".end",
     ])
     text = deck.rstrip() + "\n" + control + "\n"
-    digest = hashlib.sha256(text.encode()).hexdigest()[:12]
-    rd = build_dir() / "runs" / f"{tag}-{digest}-{os.getpid()}"
-    rd.mkdir(parents=True, exist_ok=True)
-    (rd / "deck.sp").write_text(text)
-    shutil.copy(kit_root() / "libs.tech" / "ngspice" / ".spiceinit", rd / ".spiceinit")
-    try:
-        r = subprocess.run([require("ngspice"), "-b", "deck.sp"], cwd=rd, env=sim_env(),
-                           capture_output=True, text=True, timeout=timeout_s)
-    except subprocess.TimeoutExpired:
-        raise MeasurementError(f"ngspice did not finish {tag} in {timeout_s:.0f} s (run kept in {rd})") from None
-    log = r.stdout + r.stderr
-    (rd / "ngspice.log").write_text(log)
-    bad = _FATAL.search(log)
-    if r.returncode != 0 or bad:
-        msg = bad.group(0).strip() if bad else f"exit code {r.returncode}"
-        raise MeasurementError(f"ngspice failed on {tag}: {msg} (see {rd / 'ngspice.log'})")
+    rd, log = run_deck(text, tag, build_dir() / "runs", timeout_s)
     wave = read_wrdata(rd / "out.txt", names)
     wave.log = log
     if not keep:

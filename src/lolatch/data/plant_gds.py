@@ -42,22 +42,28 @@ def flatten_layers(names):
     for n in names:
         li = layer(n)
         reg = pya.Region()
+        texts = []                        # net names on the drawing layer (8/0, 10/0) are kept
         it = top.begin_shapes_rec(li)
         while not it.at_end():            # copy now: a Region on the iterator would read the cleared cells
             if it.shape().is_box() or it.shape().is_polygon() or it.shape().is_path():
                 reg.insert(it.shape().polygon.transformed(it.trans()))
+            elif it.shape().is_text():
+                texts.append(it.shape().text.transformed(it.trans()))
             it.next()
         for ci in top.called_cells():
             ly.cell(ci).shapes(li).clear()
         top.shapes(li).clear()
         top.shapes(li).insert(reg)
+        for t in texts:
+            top.shapes(li).insert(t)
 
 
 def net_shapes(label):
     """{layer: region} of the metal and via shapes connected to the label `label` (metal stack only)."""
     regs = {n: region(n) for n in STACK}
     seed = None
-    for n, tl in (("m1", (8, 25)), ("m2", (10, 25)), ("m3", (30, 25)), ("m4", (50, 25))):
+    for n, tl in (("m1", (8, 25)), ("m2", (10, 25)), ("m3", (30, 25)), ("m4", (50, 25)),
+                  ("m1", (8, 0)), ("m2", (10, 0)), ("m3", (30, 0)), ("m4", (50, 0))):
         li = ly.find_layer(*tl)
         if li is None:
             continue
@@ -72,7 +78,7 @@ def net_shapes(label):
         if seed:
             break
     if not seed:
-        fail(f"no label {label} on a metal text layer")
+        fail(f"no label {label} on a metal text or drawing layer")
     got = {n: pya.Region() for n in STACK}
     got[seed[0]] = regs[seed[0]].interacting(seed[1])
     changed = True
@@ -160,7 +166,7 @@ elif mode in ("space", "short"):
     # the net of each Metal1 shape, from the labels (the generator labels every net)
     owner = {}
     names = set()
-    for tl in ((8, 25), (10, 25), (30, 25), (50, 25)):
+    for tl in ((8, 25), (10, 25), (30, 25), (50, 25), (8, 0), (10, 0), (30, 0), (50, 0)):
         li = ly.find_layer(*tl)
         if li is None:
             continue

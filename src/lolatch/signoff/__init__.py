@@ -4,6 +4,7 @@
     gds = signoff.build_layout("lolatch")                 # build/layout/<key>/lolatch.gds
     signoff.run_drc(gds, "lolatch")                       # {'count': 0, 'by_rule': {}, 'runtime_s': ...}
     signoff.run_lvs(gds, "lolatch", signoff.cdl_path("lolatch"))   # {'match': True, ...}
+    signoff.run_netgen(gds, "lolatch")                    # the same with Magic + netgen
     signoff.extract(gds, "lolatch")                       # build/pex/extracted/lolatch.spice
     signoff.area_um2(gds, "lolatch")
 
@@ -19,7 +20,7 @@ from pathlib import Path
 
 from ..errors import LolatchError
 from ..paths import build_dir
-from . import kit, layout, pex, spice
+from . import kit, layout, netgen, pex, spice
 
 BLOCK = layout.BLOCK
 CELLS = layout.CELLS
@@ -64,6 +65,14 @@ def run_lvs(gds: Path, top: str, cdl: Path | None = None, run_dir: Path | None =
     'unmatched_nets': [...], 'runtime_s', 'lvsdb'}."""
     cdl = Path(cdl) if cdl else cdl_path(top)
     return kit.run_lvs(Path(gds), top, cdl, run_dir or build_dir() / "lvs" / top, ports(top))
+
+
+def run_netgen(gds: Path, top: str, cdl: Path | None = None, run_dir: Path | None = None) -> dict:
+    """The second LVS engine: Magic's LVS extraction of `top` against the flat CDL, compared by netgen
+    with the kit's setup file, port names compared (lolatch.signoff.netgen): {'match', 'devices':
+    (layout, schematic), 'nets': (layout, schematic), 'runtime_s', 'report', 'reason', ...}."""
+    cdl = Path(cdl) if cdl else cdl_path(top)
+    return netgen.run_lvs(Path(gds), top, cdl, run_dir or build_dir() / "lvs_netgen" / top, ports(top))
 
 
 def extracted_dir() -> Path:

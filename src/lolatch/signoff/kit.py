@@ -4,7 +4,11 @@ DRC: `run_drc.py --run_mode=deep --no_density` (density and fill belong to a fin
 is switched off). The count comes from the report database, never from the exit code.
 LVS: `run_lvs.py --run_mode=deep` against a flat CDL made from the xschem LVS netlist. run_lvs.py exits 0
 on a mismatch, so the result is read from the lvsdb cross-reference (and the log); port names are
-compared separately, so a swapped pair of labels fails even where the deck would match by topology.
+compared separately and both ways: every schematic port must be a layout pin of the same net (a swapped
+pair of labels fails even where the deck would match by topology), and every pin of the layout's top
+cell (a label on a pin/text layer: Metal1.text 8/25, Metal2.text 10/25, ...) must be a schematic port (a
+label on an internal net is an extra pin and fails). Net names for Magic's extraction go on the metal's
+drawing layer (8/0, 10/0), which the kit's LVS deck does not read (see pex.py).
 """
 from __future__ import annotations
 
@@ -16,10 +20,10 @@ import time
 from pathlib import Path
 
 from ..errors import LolatchError
-from ..paths import ROOT, build_dir
+from ..paths import build_dir
 from ..tools import kit_root
 
-READER = ROOT / "layout" / "lolatch_dbread.py"
+READER = Path(__file__).resolve().parents[1] / "data" / "dbread.py"   # DRC and LVS databases
 
 
 def python_exe() -> str:
@@ -96,8 +100,10 @@ def run_drc(gds: Path, top: str, run_dir: Path) -> dict:
 def run_lvs(gds: Path, top: str, cdl: Path, run_dir: Path, ports: list[str] | None = None) -> dict:
     """The kit's LVS: {'match', 'devices_match', 'nets_match', 'port_mismatch', 'runtime_s', ...}.
 
-    `match` is True only if the deck's comparison matched and every schematic port of the top cell is
-    a layout pin of the same net (the port names are compared, not only the topology).
+    `match` is True only if the deck's comparison matched, every schematic port of the top cell is a
+    layout pin of the same net (the port names are compared, not only the topology) and every layout pin
+    of the top cell is a schematic port (`extra_layout_pins` names those that are not; each is also a
+    `port_mismatch` entry).
     """
     gds, cdl = Path(gds), Path(cdl)
     fresh_run([gds, cdl], run_dir)

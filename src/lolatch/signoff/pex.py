@@ -15,8 +15,20 @@ Two Magic pitfalls are handled here (both measured on this block):
 - Magic is the pessimistic extractor here: on lolatch_dffa it finds 5.5 fF of wiring capacitance where
   klayout-pex (2.5D) finds 4.2 fF (its couplings are 1.5 to 2 times klayout-pex's), so a row that holds
   on Magic's netlist holds with margin.
-- Coupling between nets that carry no label is dropped by this flow, so the generator labels every
-  net (labels name nets only; LVS is unaffected).
+- Magic's R+C netlist (`ext2spice extresist on`) drops every capacitor of a net that has no name
+  (Magic calls it a_<x>_<y>#): measured on the block with its internal labels removed, 14.5 of its
+  16.0 fF of coupling vanished (the C-only netlist keeps them all). So every net must carry a name,
+  and `dropin` fails, naming the nets, when a coupling of the C-only netlist is missing from the R+C
+  one. The benches also probe internal nets of the extracted block by name (x1.clk, x1.clkb, x1.db).
+- The names must not be pins: a label on a pin/text layer (Metal1.text 8/25, Metal2.text 10/25) is a
+  port of the cell for the kit's KLayout LVS deck, which reads labels only there, and LVS fails on a
+  layout pin that is not a schematic port. Internal nets are therefore named by a text on the metal's
+  drawing layer, NET_LABEL_LAYERS (Metal1 8/0, Metal2 10/0, ...): Magic's GDS reader for this kit
+  attaches such a text to the metal under it as a plain label (cifinput `labels MET1`, `labels MET2`),
+  and the LVS deck reads only polygons there. Checked on the block: the same 28.31 fF in total and on
+  every one of its 26 nets, to 0.0001 fF, as with the labels on 8/25 / 10/25, and 6 layout pins instead
+  of 26. A text on the generic TEXT layer 63/0 does not work: Magic reads it onto its comment layer, not
+  onto the metal (the net stays unnamed), and the LVS deck reads 63/0 texts for its device markers.
 """
 from __future__ import annotations
 
@@ -28,7 +40,9 @@ from pathlib import Path
 from ..errors import LolatchError
 from ..tools import kit_root, require
 
-_TCL = """\
+# Magic reads the GDS (the kit's PCells flattened, so it recognises their devices) and extracts `top`;
+# the parasitic and the LVS extraction (netgen.py) both start so
+MAGIC_EXTRACT = """\
 gds flatglob *nmos*
 gds flatglob *pmos*
 gds flatten true
@@ -38,6 +52,8 @@ select top cell
 extract path .
 extract do local
 extract all
+"""
+_TCL = MAGIC_EXTRACT + """\
 ext2sim labels on
 ext2sim
 extresist tolerance 10
@@ -51,6 +67,10 @@ ext2spice -o {top}_magic.spice
 quit -noprompt
 """
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+# where an internal net's name goes in the GDS: the text on the metal's drawing layer (Magic attaches it
+# to the metal as a label, the kit's LVS deck ignores it); ports go on the .pin/.text layers (x/2, x/25)
+NET_LABEL_LAYERS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0),
+                    "Metal5": (67, 0)}
 
 
 def run_magic(gds: Path, top: str, run_dir: Path) -> tuple[Path, Path]:
@@ -86,6 +106,38 @@ def _caps(text: str) -> list[tuple[str, str, float]]:
         if t and t[0][0] in "Cc" and len(t) >= 4:
             out.append((t[1], t[2], _num(t[3])))
     return out
+
+
+def _unnamed(net: str) -> bool:
+    return net.endswith("#")
+
+
+def lost_coupling(rc: str, conly: str, gnd: str = "vss") -> dict[tuple[str, str], float]:
+    """Coupling capacitance (F) per pair of nets that Magic's C-only netlist has and its R+C netlist
+    lacks (more than 0.1 % short, or absent). Pairs with an unnamed net (a_<x>_<y>#) are those Magic's
+    R+C output drops; they keep their '#' here so the message can name them."""
+    def pairs(text: str) -> dict[tuple[str, str], float]:
+        out: dict[tuple[str, str], float] = {}
+        for a, b, v in _caps(text):
+            na, nb = _net(a), _net(b)
+            if gnd in (na, nb) or na == nb:
+                continue
+            k = tuple(sorted((na, nb)))
+            out[k] = out.get(k, 0.0) + v
+        return out
+
+    def named(text: str) -> dict[str, str]:
+        # the '#' of an unnamed net survives only in the C-only netlist: keep it for the message
+        return {_net(t): t for ln in text.splitlines() for t in ln.split()[1:3]
+                if ln[:1] in "Cc" and _unnamed(t)}
+
+    want, got = pairs(conly), pairs(rc)
+    tag = named(conly)
+    lost = {}
+    for k, v in want.items():
+        if v > 0 and got.get(k, 0.0) < v * 0.999 - 1e-21:
+            lost[(tag.get(k[0], k[0]), tag.get(k[1], k[1]))] = v - got.get(k, 0.0)
+    return lost
 
 
 def ground_scale(rc: str, conly: str, gnd: str = "vss") -> tuple[dict[str, float], str]:
@@ -180,6 +232,18 @@ def dropin(raw: str, top: str, ports: list[str], conly: str | None = None,
     out.append("")
     summary["w_um"] = {k: round(v, 4) for k, v in summary["w_um"].items()}
     if conly is not None:
+        lost = lost_coupling(raw, conly, ground)
+        if lost:
+            nets = sorted({n for k in lost for n in k if _unnamed(n)})
+            total = sum(lost.values())
+            worst = ", ".join(f"{a}-{b} {v * 1e15:.3f} fF" for (a, b), v in
+                              sorted(lost.items(), key=lambda kv: -kv[1])[:4])
+            why = (f"{len(nets)} nets without a name ({', '.join(nets[:6])}{' ...' if len(nets) > 6 else ''}): "
+                   f"name every net with a text on its metal's drawing layer "
+                   f"({', '.join(f'{k} {l}/{d}' for k, (l, d) in list(NET_LABEL_LAYERS.items())[:2])})"
+                   if nets else "Magic's R+C output lost it")
+            raise LolatchError(f"extracted {top}: {total * 1e15:.2f} fF of coupling in the C-only netlist is "
+                               f"missing from the R+C netlist ({worst}); {why}")
         c_total = sum(v for _, _, v in _caps(conly))
         summary["c_only_total_f"] = c_total
         if abs(summary["c_total_f"] - c_total) > 0.02 * c_total + 1e-17:

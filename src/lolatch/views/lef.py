@@ -21,21 +21,26 @@ GRID_UM = 0.005           # the kit's manufacturing grid
 _DIR = {"in": "INPUT", "out": "OUTPUT", "inout": "INOUT"}
 
 
-def gds_geometry(gds: Path, cell: str, work: Path) -> dict:
-    """Run the KLayout script; the geometry as a dict (µm)."""
+def klayout_json(script: Path, gds: Path, cell: str, out: Path, timeout_s: float = 600) -> dict:
+    """Run a KLayout script (-rd gds, cell, out) that writes JSON to `out`; the dict it wrote. A script
+    that writes {"error": ...} or fails raises LolatchError with that message."""
     if not Path(gds).is_file():
         raise LolatchError(f"no GDS {gds}: build the layout first (`make layout`)")
-    work.mkdir(parents=True, exist_ok=True)
-    out = work / f"{cell}_geom.json"
-    out.unlink(missing_ok=True)
-    r = subprocess.run([require("klayout"), "-zz", "-r", str(SCRIPT), "-rd", f"gds={gds}", "-rd", f"cell={cell}",
-                        "-rd", f"out={out}"], capture_output=True, text=True, timeout=300)
-    if r.returncode != 0 or not out.is_file():
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    Path(out).unlink(missing_ok=True)
+    r = subprocess.run([require("klayout"), "-zz", "-r", str(script), "-rd", f"gds={gds}", "-rd", f"cell={cell}",
+                        "-rd", f"out={out}"], capture_output=True, text=True, timeout=timeout_s)
+    if r.returncode != 0 or not Path(out).is_file():
         raise LolatchError(f"KLayout could not read {gds} (exit {r.returncode}): {r.stderr.strip()[-600:]}")
-    geom = json.loads(out.read_text())
+    geom = json.loads(Path(out).read_text())
     if "error" in geom:
         raise LolatchError(geom["error"])
     return geom
+
+
+def gds_geometry(gds: Path, cell: str, work: Path) -> dict:
+    """Run the KLayout script; the geometry as a dict (µm)."""
+    return klayout_json(SCRIPT, gds, cell, Path(work) / f"{cell}_geom.json", 300)
 
 
 def _num(x: float) -> str:
@@ -127,15 +132,17 @@ def render(geom: dict, pins: dict[str, str]) -> str:
 
 
 def parse(text: str) -> dict:
-    """What the tests and the consistency check need from a LEF: size, pins (direction, use, layer ->
-    rects and polygons), OBS layers."""
+    """What the tests and the consistency check need from a LEF: size, origin, foreign, pins (direction,
+    use, layer -> rects and polygons), OBS layers."""
     m = re.search(r"MACRO\s+(\S+)(.*?)END\s+\1\b", text, re.S)
     if not m:
         raise LolatchError("LEF has no MACRO ... END block")
     name, body = m.group(1), m.group(2)
     size = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", body)
     foreign = re.search(r"FOREIGN\s+(\S+)\s+([-\d.]+)\s+([-\d.]+)\s*;", body)
+    origin = re.search(r"ORIGIN\s+([-\d.]+)\s+([-\d.]+)\s*;", body)
     out = {"macro": name, "size": (float(size.group(1)), float(size.group(2))) if size else None,
+           "origin": (float(origin.group(1)), float(origin.group(2))) if origin else None,
            "foreign": (foreign.group(1), float(foreign.group(2)), float(foreign.group(3))) if foreign else None,
            "pins": {}, "obs": {}}
 

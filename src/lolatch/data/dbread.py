@@ -1,10 +1,14 @@
 """Read a DRC report database or an LVS database (run with a Python that has the klayout module).
 
-    python lolatch_dbread.py drc RESULT.lyrdb            -> {"count": n, "by_rule": {rule: n}}
-    python lolatch_dbread.py lvs RESULT.lvsdb TOP PORTS  -> cross-reference summary (JSON)
+    python dbread.py drc RESULT.lyrdb            -> {"count": n, "by_rule": {rule: n}}
+    python dbread.py lvs RESULT.lvsdb TOP PORTS  -> cross-reference summary (JSON)
 
-PORTS is a comma-separated list of the schematic's port names of TOP: each must be, in the layout, the
-name (label) of the net that LVS matched to the schematic net of that port.
+PORTS is a comma-separated list of the schematic's port names of TOP. The port check runs both ways:
+- every schematic port must be, in the layout, the name (label) of the net that LVS matched to the
+  schematic net of that port (a missing or swapped pin label fails);
+- every pin of the layout's top circuit (a label on a pin/text layer the kit's LVS deck reads, e.g.
+  Metal1.text 8/25, Metal2.text 10/25) must be a schematic port: a label on an internal net is an extra
+  pin and fails (`extra_layout_pins` names them).
 """
 import json
 import sys
@@ -33,12 +37,42 @@ def _st(s):
     return str(s).split(".")[-1]
 
 
+def _circuit(netlist, name):
+    """The circuit `name` of a netlist (case-insensitive: the CDL reader upper-cases names)."""
+    if netlist is None:
+        return None
+    for c in netlist.each_circuit():
+        if _name(c).lower() == name.lower():
+            return c
+    return None
+
+
+def _pin_name(circuit, pin):
+    """A pin's name, else the name of its net."""
+    n = _name(pin)
+    if n:
+        return n
+    net = circuit.net_for_pin(pin.id())
+    return net.expanded_name() if net else f"pin {pin.id()}"
+
+
+def extra_layout_pins(layout_top, ports):
+    """Pins of the layout's top circuit whose name is not one of `ports` (case-insensitive), in order."""
+    want = {p.lower() for p in ports}
+    out = []
+    for pin in layout_top.each_pin():
+        n = _pin_name(layout_top, pin)
+        if n.lower() not in want and n not in out:
+            out.append(n)
+    return out
+
+
 def lvs(path, top, ports):
     lvsdb = kdb.LayoutVsSchematic()
     lvsdb.read(path)
     xref = lvsdb.xref()
     out = {"circuits": [], "unmatched_devices": [], "property_errors": [], "unmatched_nets": [],
-           "port_mismatch": [], "xref_match": True}
+           "port_mismatch": [], "extra_layout_pins": [], "layout_pins": [], "xref_match": True}
     top_pair = None
     for cp in xref.each_circuit_pair():
         a, b = cp.first(), cp.second()
@@ -99,6 +133,19 @@ def lvs(path, top, ports):
                 lpin_names.append(_name(pin_obj))
             if lname.lower() != p.lower() and p.lower() not in [n.lower() for n in lpin_names]:
                 out["port_mismatch"].append(f"{p}: matched to layout net {lname} (pins {lpin_names})")
+    # the other way: every pin of the layout's top circuit must be a schematic port
+    lay_top = top_pair.first() if top_pair is not None else _circuit(lvsdb.netlist(), top)
+    if lay_top is not None:
+        out["layout_pins"] = [_pin_name(lay_top, pn) for pn in lay_top.each_pin()]
+        if ports:
+            want = list(ports)
+        else:
+            sch_top = top_pair.second() if top_pair is not None else _circuit(lvsdb.reference, top)
+            want = [_pin_name(sch_top, pn) for pn in sch_top.each_pin()] if sch_top is not None else []
+        out["extra_layout_pins"] = extra_layout_pins(lay_top, want)
+        for n in out["extra_layout_pins"]:
+            out["port_mismatch"].append(f"{n}: layout pin of {top} that is not a schematic port "
+                                        f"(a label on a pin/text layer over an internal net)")
     out["devices_layout"] = sum(1 for c in lvsdb.netlist().each_circuit()
                                 if _name(c).lower() == top.lower() for _ in c.each_device())
     return out

@@ -44,6 +44,7 @@ views (long characterisation, about 40 min on 4 jobs); `make cace` the block's C
 (generated from the spec table); `make mc-long` the 3000-sample Monte Carlo (resumable, in `build/mc/`);
 `make shmoo` the VDDL x clock shmoo plot.
 `make datasheet` the block's datasheet page `docs/lolatch_datasheet.md` and its plots in `docs/plots/`.
+`make netcap` the per-net capacitance table of the layout (`docs/reports/netcap.md`).
 
 CI gates on every figure of every row, on the schematic and on the extracted netlist, each on its own
 line, except the figures in the **one list of figures not yet met**, `spec/known_failures.yaml`. Each

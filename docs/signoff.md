@@ -14,7 +14,11 @@
 3. **LVS** (`make lvs`): the kit's KLayout deck, deep mode, against the flat CDL of the xschem LVS
    netlist; `run_lvs.py` exits 0 on a mismatch, so the verdict is read from the log and the lvsdb, device
    sizes must match without a property error, and every schematic port must be a layout pin of the same
-   net (a swapped label pair fails).
+   net (a swapped label pair fails), and every layout pin must be a schematic port (issue 12: a layout
+   pin with no port fails as much; internal nets are named on the metals' drawing layers, which Magic
+   reads and the LVS deck does not). A second engine, netgen, compares Magic's LVS extraction of the
+   same GDS with the flat CDL (its `M` devices written as the kit's `X` subcircuits): it must match too,
+   ports both ways (`lolatch.signoff.netgen`).
 4. **PEX** (`make pex`): Magic R+C (`extresist`) of the block, DFFA and DFFB into `build/pex/extracted/`,
    each a drop-in `.subckt` with the schematic's port order and `pre_layout=0` on every device (the
    model's own layout estimate would otherwise count the parasitics twice). Magic's R+C recipe counts
@@ -119,6 +123,53 @@ nodes' rest level, as above) and B2 setup slow 252 ps (was 206; limit 150; d fro
 crosses four columns to the master gate). The rest
 of the wire is inside the clock shifter (b 1.9 fF, inb 1.6, inb2 1.5, a 1.4, cs 1.7 fF), which the
 floorplan of the flip-flop does not touch.
+
+## Layout v2: two rows for a digital row (issue 12, in progress, 2026-12-16)
+
+Issue 12 asks for a block that drops into a digital row (origin at 0,0; height a multiple of the kit's
+3.78 µm row; only a VDD well at the cell's edge, every VDDL well 1.8 µm (NW.b1) inside it; the supplies
+as straps on Metal2 or above; the signal pins on the flow's routing tracks) with half the wire on the
+clock path (each of eleven nets <= 50 % of today's, clk/clkb onto x, y, m <= 0.1 fF, area <= 85 µm²).
+What landed, and what was measured:
+
+- **Pins are pins** (done): only the six ports are on the pin/text layers; the internal nets are named
+  on Metal1/Metal2's drawing layers, which Magic reads as net names and the LVS deck ignores. On the
+  block the extraction is unchanged (total 28.311 fF, every net's C to 1e-5 fF, R 38204 Ω in all); the
+  layout's pins went from 26 to 6, and LVS now also fails on a layout pin that is not a port (tested on
+  a planted extra label; `tests/test_pins.py`).
+- **The per-net table** (`python -m lolatch.physical_cli netcap`, `docs/reports/netcap.md`): every
+  internal net's schematic gate + diffusion load (ngspice on the kit's models, each net driven alone at
+  its operating point), its wire C from Magic's C-only extraction, against the one-row block recorded as
+  v1 (`docs/reports/netcap_v1.json`, which reproduces the issue's figures to 0.005 fF: xlsc.b 2.071 fF,
+  cs 2.289, clk 1.750, total 28.311; clk couples 0.454 fF onto x).
+- **The row-fit rules** (`lolatch.views.rowfit`, 38 tests on synthetic cases just past each limit): the
+  site (CoreSite 0.48 x 3.78 µm), NW.b1, the power grid's layer and the Metal1-4 tracks are read from
+  the platform and the kit, not typed. Today's one-row block breaks 19 of them (origin -0.135 µm,
+  height 3.84 µm, both VDDL wells at the edge, supplies on Metal1, pins off-track).
+- **The two-row generator** (`layout/README.md`, `-rd variant=6..8`): built, DRC 0 on the full deck,
+  LVS match, but **not better than the one-row block**, so the block stays one row:
+
+| | one row (committed) | two rows (`block2('slave_low')`) |
+|---|---|---|
+| box | 26.89 x 3.84 µm, 103.26 µm² | 14.02 x 7.56 µm, 106.0 µm² (B6 <= 105 fails by 1 %) |
+| wire C, total (Magic, nominal) | 28.31 fF | 32.63 fF |
+| the eleven clock-path nets <= 50 % of v1 | - | 1 of 11 (xff.m 0.23x; xlsc.b 2.0x, clkb 2.7x) |
+| clk/clkb onto x, y, m <= 0.1 fF | 4 of 6 | 2 of 6 |
+| clk_l -> q, typical, VDDL 0.9 V (smoke test) | +19 % | +48 % |
+
+  Per net: `docs/reports/netcap_v2_slave_low.md`. What limited it:
+  1. The well rules: a VDDL well 1.8 µm from the edge and 1.8 µm from every VDD well leaves a 2.11 µm
+     strip at the left and a 2.42 µm gap with no pmos in either row: 4.53 of the 14.02 µm.
+  2. Routing room: two rows of 3.78 µm leave two channel rows each (the bands take the rest), 56 µm of
+     Metal1 track where the one-row block had 81 µm for the same nets. Routed together, the clock nets
+     cost 1.4 to 2.2 times their lone route (xlsc.b 1519 against 683 aF-equivalent, clkb 968 against
+     692): congestion, not distance, sets their wire.
+  3. Narrow devices (xdi.MMN 0.19 µm, xgen.xt.MMN 0.26, xlsc.MMLA 0.23, xlsc.MMUB 0.19) are the kit's
+     PCells with dog-bone contacts and share no diffusion: four breaks of about 0.5 µm. Widening them to
+     0.30 µm (issue 13's re-sizing) would bring the two-row block to about 101 µm².
+  Other floorplans tried (rows' split of the generator and flip-flop, the shifter core's order): 104.4 to
+  124.8 µm² by placement alone (`lolatch_floorplan.block2`); every split of the seven generator and
+  flip-flop columns between the rows was searched (3600 placements): the least is 13.96 µm wide.
 
 ## Planted faults (`make faults`, issue 5)
 

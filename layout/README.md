@@ -16,7 +16,6 @@ device in xschem and the next `make layout` follows. The GDS is never committed;
 | `lolatch_place.py` | one row: fingers per band, diffusion sharing between neighbours, the VDDL/VDD well gap, gap nmos slid next to the core, lone devices flipped toward their nets (pure Python) |
 | `lolatch_router.py` | detailed router on the cell's own geometry: GatPoly and Metal1 in the channel, Metal2 and Metal3 over it; cost = capacitance (wire, vias, coupling), negotiated congestion (pure Python) |
 | `lolatch_gen.py` | the KLayout script: devices, taps, rails, wells, gate stubs, wiring, pins, labels; routes 2 and 3 channel rows and keeps the least capacitance |
-| `lolatch_dbread.py` | reads a DRC report database / LVS database (run with a Python that has klayout) |
 | `lolatch.layout.txt` | the committed text record |
 
 Row (bottom to top): VSS rail (Metal1, 0.30 um); nmos band; the wiring channel (2 or 3 rows of GatPoly
@@ -41,6 +40,20 @@ generator's transmission gate, the generator's inverter, then both of the flip-f
 (master, then slave: clk and clkb span two columns), the slave and master inverters, the data inverter,
 then the data shifter mirrored with its nmos in the gap. Of eight orders of the generator and flip-flop
 this one gave the least clk_l -> q degradation on the extracted block (`lolatch_floorplan.py`).
+
+Pins: only a cell's ports are on the pin/text layers (x/2, x/25); every other net is named by a text on
+its metal's drawing layer (Metal1 8/0, Metal2 10/0), which Magic reads as a net name (it keeps the
+coupling of named nets) and the kit's LVS deck does not read as a pin. LVS compares the ports both ways:
+a layout pin that is not a schematic port fails as much as a port without a pin; netgen on Magic's LVS
+extraction is the second engine and must match too.
+
+Two rows (issue 12, exploration: `-rd variant=6..8`, `lolatch_floorplan.block2`): a `Frame` of two
+templates of the kit's 3.78 um pitch, the second mirrored on the first (VSS at both edges, the VDD rail
+shared between the pmos bands, its NWell ties under it instead of tap columns), the rows' wells aligned
+(`@align` marks), a VDDL well kept 1.8 um (NW.b1) inside the cell's edges, GatPoly and Metal1 kept in
+their row (a routing barrier at the shared rail), the supplies as Metal3 straps over their rails joined
+to them by via stacks, the signal pins on the digital flow's Metal2 tracks (x = k x 0.42 um). It is
+DRC-clean and LVS-clean but not yet better than the one-row block (docs/signoff.md, 'Layout v2').
 
 Sign-off (`mk/layout.mk`): `make drc` (kit deck, deep, density off, count from the lyrdb), `make lvs`
 (kit deck, deep, against the flat CDL, port names compared), `make pex` (Magic R+C of the block and DFFA
