@@ -167,6 +167,13 @@ What landed, and what was measured:
   3. Narrow devices (xdi.MMN 0.19 µm, xgen.xt.MMN 0.26, xlsc.MMLA 0.23, xlsc.MMUB 0.19) are the kit's
      PCells with dog-bone contacts and share no diffusion: four breaks of about 0.5 µm. Widening them to
      0.30 µm (issue 13's re-sizing) would bring the two-row block to about 101 µm².
+  With three channel rows per row (bands 0.60 / 0.975 µm, `-rd template=600,975,3`) the congestion
+  eases but the wire does not halve: 15.69 x 7.56 µm (118.6 µm²), 32.07 fF in all, xlsc.b 2.59 fF
+  (v1 2.07), cs 2.69 (2.29), clk 2.54 (1.75), clkb 3.16 (1.21), xff.y 2.70 (1.26): clk and clkb now run
+  from the generator in the top row down to both gates in the bottom row, and y up to the output
+  inverter, across the two pmos bands and the shared rail. Halving the clock path's wire needs the
+  clock chain (generator, both gates, both inverters) in one row, which the well rules (1) leave no room
+  for at the present sizes.
   Other floorplans tried (rows' split of the generator and flip-flop, the shifter core's order): 104.4 to
   124.8 µm² by placement alone (`lolatch_floorplan.block2`); every split of the seven generator and
   flip-flop columns between the rows was searched (3600 placements): the least is 13.96 µm wide.
