@@ -210,6 +210,13 @@ class Frame:
         a, b = self.gy(k, y0), self.gy(k, y1)
         return min(a, b), max(a, b)
 
+    def rail(self, row: int) -> tuple[int, int]:
+        """(low, high) of the Metal1 rail on grid row `row` (a row's VSS rail, or the VDD rail)."""
+        if row == self.r_vdd:
+            t0 = self.ts[0]
+            return self.span(0, t0.vdd_lo, t0.height)
+        return self.span(self.r_vss.index(row), 0, RAIL)
+
     def band(self, k: int, typ: str) -> tuple[int, int]:
         t = self.ts[k]
         return self.span(k, NBOT, t.ntop) if typ == "n" else self.span(k, t.pbot, t.ptop)
@@ -527,14 +534,16 @@ class Cell:
                 poly = pya.Region(c.begin_shapes_rec(self.ly.layer(*LAYERS["GatPoly"]))).bbox()
                 d.extra["poly"] = (poly.bottom + dy, poly.top + dy)
         width = self.width
-        for k in range(len(fr.ts)):
-            P.rect("Metal1", 0, *fr.span(k, 0, RAIL)[:1], width, fr.span(k, 0, RAIL)[1])
+        for row in fr.r_vss:
+            a, b = fr.rail(row)
+            P.rect("Metal1", 0, a, width, b)
         taps = [d for d in self.devs if d.tap]
         ntap_box = pya.Region()
         for d in taps:
             k, t = d.row, fr.ts[d.row]
             if d.type == "n":            # substrate tie under the VSS rail (pSD.k: pSD >= 0.25 um2)
-                P.rect("Activ", d.X, *fr.span(k, 30, 700)[:1], d.X + PL.TAP_W, fr.span(k, 30, 700)[1])
+                a, b = fr.span(k, 30, 700)
+                P.rect("Activ", d.X, a, d.X + PL.TAP_W, b)
                 a, b = fr.span(k, 0, 730)
                 P.rect("pSD", d.X - 30, a, d.X + PL.TAP_W + 30, b)
                 a, b = fr.span(k, 100, 260)
@@ -549,7 +558,8 @@ class Cell:
                         P.rect("Cont", d.X + 70, a, d.X + 230, b)
                 a, b = fr.span(k, y0 + 40, t.vdd_lo + 10)
                 P.rect("Metal1", d.X + 70, a, d.X + 230, b)
-                ntap_box.insert(box(d.X, *fr.span(k, y0, y1)[:1], d.X + PL.TAP_W, fr.span(k, y0, y1)[1]))
+                a, b = fr.span(k, y0, y1)
+                ntap_box.insert(box(d.X, a, d.X + PL.TAP_W, b))
         tall = set()                     # pmos whose Activ comes within PSD_GATE + 0.03 of a rail tie
         if fr.ts[0].rail_tie:
             # NWell ties under the VDD rail: Activ strips per rail segment, inside its wells by 0.24
@@ -604,10 +614,9 @@ class Cell:
                 psd.insert(box(d.X - 180, a, d.right + 180, b))
         psd = psd.merged().sized(200, 0, 2).sized(-200, 0, 2)       # one pSD per run of pmos
         P.region("pSD", psd - ntap_box.sized(30))
-        t0 = fr.ts[0]
-        for net, rl, rr, kind, _ in self.rails:
+        for net, rl, rr, kind, row in self.rails:
             if kind == "p":
-                a, b = fr.span(0, t0.vdd_lo, t0.height)
+                a, b = fr.rail(row)
                 P.rect("Metal1", rl, a, rr, b)
 
     # ---- grid and terminals
@@ -1019,10 +1028,8 @@ class Cell:
                           box(x - 80, min(a, b - 10), x + 80, y))
         for bx in strips:
             self.fixed_m1.insert(bx)
-        t0 = t.ts[0]
         for rnet, a, b, kind, row in self.rails:
-            k = t.r_vss.index(row) if kind == "n" else 0
-            y0, y1 = t.span(k, 0, RAIL) if kind == "n" else t.span(0, t0.vdd_lo, t0.height)
+            y0, y1 = t.rail(row)
             self.fixed_m1.insert(box(a, y0, b, y1))
         for d in self.devs:
             if d.tap and d.type == "p":
@@ -1134,10 +1141,9 @@ def _pins(P: Painter, C: Cell, ports, nodes, nets):
             P.text("Metal2.text", port, x, y)
             done.add(port)
         return
-    for net, a, b, kind, _ in C.rails:
+    for net, a, b, kind, row in C.rails:
         if net in ports:
-            k = t.r_vss.index(_) if kind == "n" else 0
-            y0, y1 = t.span(k, 0, RAIL) if kind == "n" else t.span(0, t.ts[0].vdd_lo, t.ts[0].height)
+            y0, y1 = t.rail(row)
             P.rect("Metal1.pin", a, y0, b, y1)
             if net not in done:
                 P.text("Metal1.text", net, (a + b) // 2, (y0 + y1) // 2)

@@ -123,8 +123,7 @@ def test_the_list_prints_whole_with_its_count_and_this_runs_verdict():
     es = [known.Entry("LS6", "fast", "shifter.static_current_125c_a", "schematic", "115.6 nA", "<= 100 nA", 13,
                       long_note), _entry("post-layout")]
     lines, _ = _gate(80e-12, 101e-12, es)
-    st = {__import__("json").dumps(list(k)): v for k, v in known.statuses(lines, es).items()}
-    text = known.render(es, st)
+    text = known.render(es, known.statuses(lines, es))
     assert text.splitlines()[0].startswith("not yet met: 2 figures")
     for field in ("row LS6", "corner fast", "figure shifter.static_current_125c_a", "view schematic",
                   "measured 115.6 nA", "limit <= 100 nA", "issue 13", long_note):

@@ -84,7 +84,7 @@ def cmd_check(args) -> int:
     lines = check.table(rows, res, [c.name for c in corners], ran, post, pcn, phys, phys_corners, phys_ran)
     if entries is not None:
         lines = known.mark(lines, entries)
-        known.write_status(build_dir() / "reports" / "known_failures_status.json", lines, entries)
+        known.write_status(lines, entries)
     table = check.render(lines)
     print(table)
     out = build_dir() / "reports" / "check.md"
@@ -101,12 +101,9 @@ def cmd_check(args) -> int:
 
 def cmd_known_failures(args) -> int:
     """Print the whole list (every field), with each entry's verdict from the last gate run."""
-    import json
     from . import known
     entries = known.load(Path(args.file), spec.load())
-    sp = build_dir() / "reports" / "known_failures_status.json"
-    status = json.loads(sp.read_text()) if sp.is_file() else None
-    print(known.render(entries, status))
+    print(known.render(entries, known.read_status()))
     return 0
 
 

@@ -18,6 +18,7 @@ from pathlib import Path
 from . import check
 from .corners import CORNERS
 from .errors import LolatchError
+from .paths import build_dir
 from .spec import Row, read_yaml
 
 FIELDS = ("row", "corner", "figure", "view", "measured", "limit", "issue")
@@ -38,6 +39,15 @@ class Entry:
 
     def key(self) -> tuple[str, str, str, str]:
         return self.row, self.corner, self.figure, self.view
+
+
+def status_path() -> Path:
+    """Where the gate leaves its verdict on each entry for `lolatch known-failures`."""
+    return build_dir() / "reports" / "known_failures_status.json"
+
+
+def _skey(key: tuple) -> str:
+    return json.dumps(list(key))
 
 
 def _bad(path: Path, i: int | None, what: str) -> LolatchError:
@@ -115,16 +125,16 @@ def mark(lines: list[check.Line], entries: list[Entry]) -> list[check.Line]:
     return out
 
 
-def statuses(lines: list[check.Line], entries: list[Entry]) -> dict[tuple, str]:
-    """{entry key: status in this run}: XFAIL, XPASS, MISSING, or 'not judged in this run'."""
+def statuses(lines: list[check.Line], entries: list[Entry]) -> dict[str, str]:
+    """{entry key (as _skey): status in this run}: XFAIL, XPASS, MISSING, or 'not judged in this run'."""
     by_key = {ln.key(): ln for ln in lines}
     out = {}
     for e in entries:
         ln = by_key.get(e.key())
         if ln is None or ln.status in ("PENDING", "SKIPPED"):
-            out[e.key()] = "not judged in this run"
+            out[_skey(e.key())] = "not judged in this run"
         else:
-            out[e.key()] = ln.status + (f" (measured {ln.measured})" if ln.measured != "-" else "")
+            out[_skey(e.key())] = ln.status + (f" (measured {ln.measured})" if ln.measured != "-" else "")
     return out
 
 
@@ -138,11 +148,18 @@ def render(entries: list[Entry], status: dict[str, str] | None = None) -> str:
         if e.note:
             out.append(f"     note: {e.note}")
         if status is not None:
-            out.append(f"     this run: {status.get(json.dumps(list(e.key())), 'not judged in this run')}")
+            out.append(f"     this run: {status.get(_skey(e.key()), 'not judged in this run')}")
     return "\n".join(out)
 
 
-def write_status(path: Path, lines: list[check.Line], entries: list[Entry]) -> None:
+def write_status(lines: list[check.Line], entries: list[Entry]) -> None:
     """The gate's verdict on each entry, for `lolatch known-failures` to print with the list."""
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps({json.dumps(list(k)): v for k, v in statuses(lines, entries).items()}, indent=1) + "\n")
+    p = status_path()
+    p.parent.mkdir(parents=True, exist_ok=True)
+    p.write_text(json.dumps(statuses(lines, entries), indent=1) + "\n")
+
+
+def read_status() -> dict[str, str] | None:
+    """The last gate run's verdicts (None if no gate ran here)."""
+    p = status_path()
+    return json.loads(p.read_text()) if p.is_file() else None

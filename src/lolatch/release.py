@@ -7,7 +7,6 @@ failed nothing. `lolatch check` records its verdict for this in build/reports/ch
 from __future__ import annotations
 
 import json
-import subprocess
 import tarfile
 import time
 from pathlib import Path
@@ -15,7 +14,7 @@ from pathlib import Path
 from . import known, spec
 from .corners import ALL
 from .errors import LolatchError
-from .paths import ROOT, build_dir
+from .paths import ROOT, build_dir, git
 
 VIEWS = ("lef/lolatch.lef", "verilog/lolatch.v", "xschem/lolatch.sym", "xschem/lolatch.sch",
          "docs/lolatch_datasheet.md", "spec/lolatch_spec.yaml")
@@ -28,11 +27,9 @@ def _status_path() -> Path:
 def _commit() -> str:
     """HEAD, with '+dirty' when the work tree differs from it ('unknown' outside git)."""
     try:
-        head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True,
-                              check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                               capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
+        head = git("rev-parse", "HEAD")
+        dirty = git("status", "--porcelain", "--untracked-files=no")
+    except LolatchError:
         return "unknown"
     return head + ("+dirty" if dirty else "")
 

@@ -56,11 +56,10 @@ import json
 import math
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 from ..errors import LolatchError, MeasurementError
-from ..paths import DOCS, ROOT, build_dir
+from ..paths import DOCS, build_dir, git
 from ..tools import kit_root
 
 BLOCK = "lolatch"
@@ -412,13 +411,6 @@ def inverter_pair(vdd_v: float = VDD_V) -> dict:
 # --------------------------------------------------------------------------------------------------
 # 3. the layout's wire C, the v1 record and the report
 # --------------------------------------------------------------------------------------------------
-def _git(*args: str) -> str:
-    r = subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True)
-    if r.returncode != 0:
-        raise LolatchError(f"git {' '.join(args)} failed: {r.stderr.strip()}")
-    return r.stdout.strip()
-
-
 def extract_wire(gds: Path | None = None, run_dir: Path | None = None) -> dict:
     """Build (or reuse) the current layout, run Magic's extraction into `run_dir` and read the C-only
     netlist: {'gds', 'conly', 'c_wire_f', 'c_total_f', 'pair_c_f', 'clock_coupling_f', 'unmapped',
@@ -464,14 +456,14 @@ def write_v1_record(path: Path = V1_RECORD, allow_dirty: bool = False) -> dict:
     """Extract today's layout and write the v1 record (JSON): the commit, the wire C per net, the
     total, the capacitance between every pair of nets (schematic names) and the schematic load. Refused while layout/ differs
     from HEAD (the record names the commit the layout came from)."""
-    dirty = _git("status", "--porcelain", "--", "layout")
+    dirty = git("status", "--porcelain", "--", "layout")
     if dirty and not allow_dirty:
         raise LolatchError("layout/ has uncommitted changes: the v1 record must come from a commit's "
                            "generator (commit or stash them, or pass --allow-dirty)")
     wire = extract_wire()
     load = block_load()
     rec = {"what": "lolatch per-net capacitance, layout v1 (issue 12, item 4)",
-           "commit": _git("rev-parse", "HEAD"), "layout_dirty": bool(dirty),
+           "commit": git("rev-parse", "HEAD"), "layout_dirty": bool(dirty),
            "gds_key": Path(wire["gds"]).parent.name,
            "extraction": "Magic C-only (ext2spice cthresh 0), nominal RC style, lolatch.signoff.pex.run_magic",
            "units": "F",
@@ -590,8 +582,8 @@ def run_report(path: Path = REPORT) -> dict:
     now = extract_wire()
     load = block_load()
     tiny = inverter_pair()
-    commit = _git("rev-parse", "HEAD")
-    dirty = bool(_git("status", "--porcelain", "--", "layout", "xschem"))
+    commit = git("rev-parse", "HEAD")
+    dirty = bool(git("status", "--porcelain", "--", "layout", "xschem"))
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(report_markdown(now, v1, load, tiny, commit, dirty))
     return {"path": path, "judge": judge(now, v1), "now": now, "v1": v1, "tiny": tiny}
