@@ -1,21 +1,25 @@
 # lolatch specification table: the one place of every limit.
 #
-# Each row keeps the brief's limit, the paper's figure (2 um CMOS, Chao & Johnston, JSSC 1989) where
-# it has one, the hand-analysis estimate (docs/hand_analysis.md) and the decision: keep the brief's
-# limit, or revise it once, in milestone 1, with its engineering reason. After milestone 1 every row
-# is frozen: tests/test_spec.py fails if a frozen limit changes (spec/lolatch_spec.lock), and `lolatch
-# check` refuses such a table before any run. A revised limit lies within 1/2x .. 2x of the brief's
-# figure (checked on load); the four beyond it were capped at 2x once in issue 11, recorded in the lock.
+# Every limit is the brief's figure. Each row keeps the brief's limit (its words in `brief`, its figure
+# on every limit), the paper's figure (2 um CMOS, Chao & Johnston, JSSC 1989) where it has one, the
+# hand-analysis estimate (docs/hand_analysis.md) and, in `decision` / `reason`, the record of the hand
+# analysis: `revised` marks a row where milestone 1 argued for a looser limit. No such limit stands: in
+# issue 21 each was set back to the brief's figure, recorded once per row in spec/lolatch_spec.lock
+# (`_restored`). A limit looser than its `brief` is refused when the table loads (exit 2, naming the
+# row); a tighter one loads. Every row is frozen: tests/test_spec.py fails if a frozen limit changes,
+# and `lolatch check` refuses such a table before any run. A figure not yet met goes on the one list,
+# spec/known_failures.yaml, never into a limit.
 #
 # limits: one entry per checked figure.
 #   corner   typical | slow | fast | sf | fs | all (every corner the run characterised)
 #   figure   <flip-flop>.<figure> in the results of the bench named by `bench`
 #   max/min  the limit in the row's unit; `report: true` = printed, no limit (a missing figure fails)
 #   equals   for a yes/no figure
-#   brief    the brief's number where the limit was revised (within 1/2x .. 2x of the limit: the revision rule)
-#   period   a figure T of the same corner: max, min and brief are then fractions of T (FF8: T/8)
+#   brief    the brief's figure, on every max / min (the limit equals it or is tighter)
+#   period   a figure T of the same corner: max, min and brief are then fractions of T (FF8: T/4)
 #   brief_words  the brief's own words where its figure is not a plain number
-# bench: ff (built, milestone 1) | shifter | block | mc | layout | pex (PENDING until their issue)
+# bench: ff | shifter | block | mc | layout | pex (built); scan | scan_layout (phase 2, the scan-mux
+# variant: not built, each of its figures on the list as `measured: not built`)
 
 rows:
 - id: FF1
@@ -34,10 +38,11 @@ rows:
     brief's 120 ps has no room for the layout's wiring, and B7 requires the row to hold on the extracted
     netlist: 121 ps x 1.1 = 133 ps misses 120 by 11 %, more than the model's 10 % uncertainty. Limit set
     to the estimate + 10 % layout + 10 % design margin, rounded up: 150 ps. The slow limit is kept.
+    Issue 21: the typical limit is the brief's 120 ps again (milestone 1 had eased it to 150 ps, above).
   frozen: true
   limits:
-  - {corner: typical, figure: dffa.ts_plus_td_s, max: 150, brief: 120}
-  - {corner: slow, figure: dffa.ts_plus_td_s, max: 220}
+  - {corner: typical, figure: dffa.ts_plus_td_s, max: 120, brief: 120}
+  - {corner: slow, figure: dffa.ts_plus_td_s, max: 220, brief: 220}
 - id: FF2
   parameter: DFFB speed figure t_s + t_d (paper's method)
   conditions: typical / slow
@@ -50,8 +55,8 @@ rows:
   reason: ""
   frozen: true
   limits:
-  - {corner: typical, figure: dffb.ts_plus_td_s, max: 130}
-  - {corner: slow, figure: dffb.ts_plus_td_s, max: 240}
+  - {corner: typical, figure: dffb.ts_plus_td_s, max: 130, brief: 130}
+  - {corner: slow, figure: dffb.ts_plus_td_s, max: 240, brief: 240}
 - id: FF3
   parameter: t_d and t_s each (paper's method), with the direct-search setup as cross-check
   conditions: typical
@@ -66,10 +71,11 @@ rows:
     model, 100 ps with layout, 43 % over the brief's 70 ps and far outside the model's 10 %. The split
     between t_s and t_d is fixed by the topology, not by sizing (the sweep for FF1 moved t_d by < 6 ps).
     DFFA's t_d limit is the estimate + 20 %, rounded: 110 ps. DFFB's t_d (one C2MOS stage, 49 ps) keeps 70 ps.
+    Issue 21: DFFA's t_d limit is the brief's 70 ps again (milestone 1 had eased it to 110 ps, above).
   frozen: true
   limits:
-  - {corner: typical, figure: dffa.t_d_s, max: 110, brief: 70}
-  - {corner: typical, figure: dffb.t_d_s, max: 70}
+  - {corner: typical, figure: dffa.t_d_s, max: 70, brief: 70}
+  - {corner: typical, figure: dffb.t_d_s, max: 70, brief: 70}
   - {corner: typical, figure: dffa.t_s_s, report: true}
   - {corner: typical, figure: dffb.t_s_s, report: true}
   - {corner: typical, figure: dffa.t_setup_10pct_s, report: true}
@@ -88,12 +94,12 @@ rows:
   reason: ""
   frozen: true
   limits:
-  - {corner: typical, figure: dffa.f_max_hz, min: 4.0}
-  - {corner: slow, figure: dffa.f_max_hz, min: 2.5}
-  - {corner: fast, figure: dffa.f_max_hz, min: 5.0}
-  - {corner: typical, figure: dffb.f_max_hz, min: 4.0}
-  - {corner: slow, figure: dffb.f_max_hz, min: 2.5}
-  - {corner: fast, figure: dffb.f_max_hz, min: 5.0}
+  - {corner: typical, figure: dffa.f_max_hz, min: 4.0, brief: 4.0}
+  - {corner: slow, figure: dffa.f_max_hz, min: 2.5, brief: 2.5}
+  - {corner: fast, figure: dffa.f_max_hz, min: 5.0, brief: 5.0}
+  - {corner: typical, figure: dffb.f_max_hz, min: 4.0, brief: 4.0}
+  - {corner: slow, figure: dffb.f_max_hz, min: 2.5, brief: 2.5}
+  - {corner: fast, figure: dffb.f_max_hz, min: 5.0, brief: 5.0}
   - {corner: typical, figure: dfrbp_1.f_max_hz, report: true}
   - {corner: slow, figure: dfrbp_1.f_max_hz, report: true}
   - {corner: fast, figure: dfrbp_1.f_max_hz, report: true}
@@ -109,8 +115,8 @@ rows:
   reason: ""
   frozen: true
   limits:
-  - {corner: typical, figure: dffa.f_max_ratio_to_dfrbp, min: 1.8}
-  - {corner: typical, figure: dffb.f_max_ratio_to_dfrbp, min: 1.8}
+  - {corner: typical, figure: dffa.f_max_ratio_to_dfrbp, min: 1.8, brief: 1.8}
+  - {corner: typical, figure: dffb.f_max_ratio_to_dfrbp, min: 1.8, brief: 1.8}
 - id: FF6
   parameter: skew limits t_skr (clk leading), t_skl (clk lagging) at the zero-skew f_max
   conditions: all corners
@@ -123,10 +129,10 @@ rows:
   reason: ""
   frozen: true
   limits:
-  - {corner: all, figure: dffa.t_skr_fmax_s, min: 0}
-  - {corner: all, figure: dffa.t_skl_fmax_s, min: 0}
-  - {corner: all, figure: dffb.t_skr_fmax_s, min: 0}
-  - {corner: all, figure: dffb.t_skl_fmax_s, min: 0}
+  - {corner: all, figure: dffa.t_skr_fmax_s, min: 0, brief: 0}
+  - {corner: all, figure: dffa.t_skl_fmax_s, min: 0, brief: 0}
+  - {corner: all, figure: dffb.t_skr_fmax_s, min: 0, brief: 0}
+  - {corner: all, figure: dffb.t_skl_fmax_s, min: 0, brief: 0}
 - id: FF7
   parameter: skew window at 0.9 f_max (each direction)
   conditions: all corners
@@ -139,10 +145,10 @@ rows:
   reason: ""
   frozen: true
   limits:
-  - {corner: all, figure: dffa.t_skr_09_s, min: 10}
-  - {corner: all, figure: dffa.t_skl_09_s, min: 10}
-  - {corner: all, figure: dffb.t_skr_09_s, min: 10}
-  - {corner: all, figure: dffb.t_skl_09_s, min: 10}
+  - {corner: all, figure: dffa.t_skr_09_s, min: 10, brief: 10}
+  - {corner: all, figure: dffa.t_skl_09_s, min: 10, brief: 10}
+  - {corner: all, figure: dffb.t_skr_09_s, min: 10, brief: 10}
+  - {corner: all, figure: dffb.t_skl_09_s, min: 10, brief: 10}
 - id: FF8
   parameter: race at f_max/6 (d reaches q within one phase), clkb skewed both ways up to T/2
   conditions: typical (DFFA) / all corners (DFFB)
@@ -164,10 +170,11 @@ rows:
     Issue 11 (after the freeze): 70 ps is 2.9-7.1x below the brief's T/4 (205-500 ps at f_max/6 over the
     corners); the DFFB limit is capped at the factor-2 bound of the revision rule: no race for |skew| <= T/8, T = 6 / f_max of DFFB at the same corner
     (the period of the race sweep), judged at every corner.
+    Issue 21: the DFFB limit is the brief's again: no race for |skew| <= T/4 at f_max/6, T = 6 / f_max of DFFB at the same corner, judged per corner (eased to >= 70 ps in milestone 1 and to T/8 in issue 11). The bound above (race skew = the loop delay, not a fraction of T) is why it is not met: docs/hand_analysis.md section 4.
   frozen: true
   limits:
   - {corner: typical, figure: dffa.race_break_s, report: true}
-  - {corner: all, figure: dffb.race_break_s, min: 0.125, period: dffb.race_period_s, brief: 0.25,
+  - {corner: all, figure: dffb.race_break_s, min: 0.25, period: dffb.race_period_s, brief: 0.25,
      brief_words: "no race for |skew| <= T/4"}
   - {corner: typical, figure: dffa.div2_break_s, report: true}
   - {corner: typical, figure: dffb.div2_break_s, report: true}
@@ -183,8 +190,8 @@ rows:
   reason: ""
   frozen: true
   limits:
-  - {corner: all, figure: dffa.t_hold_s, max: 0}
-  - {corner: all, figure: dffb.t_hold_s, max: 0}
+  - {corner: all, figure: dffa.t_hold_s, max: 0, brief: 0}
+  - {corner: all, figure: dffb.t_hold_s, max: 0, brief: 0}
 - id: FF10
   parameter: area of the chosen flip-flop (layout)
   conditions: "-"
@@ -197,7 +204,7 @@ rows:
   reason: ""
   frozen: true
   limits:
-  - {corner: typical, figure: layout.ff_area_um2, max: 20}
+  - {corner: typical, figure: layout.ff_area_um2, max: 20, brief: 20}
 - id: LS1
   parameter: shifter function, data and clock (full swing, correct), VDDL 0.7-1.2 V at -40 / 27 / 125 C
   conditions: VDDL 0.7-1.2 V, all 5 corners, -40/27/125 C
@@ -227,10 +234,11 @@ rows:
     plain buffer takes when VDDL = VDD) and far outside the shifter model's 25 %. Limit set to the
     estimate + 20 %, rounded: 125 ps. The slow VDDL 0.7 V limit is kept (estimate 323 ps).
     Issue 11 (after the freeze): 125 ps is 2.08x the brief's 60 ps; the typical limit is capped at the factor-2 bound of the revision rule: 120 ps.
+    Issue 21: the typical limit is the brief's 60 ps again.
   frozen: true
   limits:
-  - {corner: slow, figure: shifter.data_delay_vddl07_s, max: 350}
-  - {corner: typical, figure: shifter.data_delay_vddl12_s, max: 120, brief: 60}
+  - {corner: slow, figure: shifter.data_delay_vddl07_s, max: 350, brief: 350}
+  - {corner: typical, figure: shifter.data_delay_vddl12_s, max: 60, brief: 60}
 - id: LS3
   parameter: clock path delay clk_l -> clk at the flip-flop
   conditions: VDDL 0.7 slow
@@ -243,7 +251,7 @@ rows:
   reason: ""
   frozen: true
   limits:
-  - {corner: slow, figure: shifter.clk_path_vddl07_s, max: 400}
+  - {corner: slow, figure: shifter.clk_path_vddl07_s, max: 400, brief: 400}
 - id: LS4
   parameter: duty-cycle distortion clk_l -> clk at 500 MHz
   conditions: VDDL 0.7, all corners
@@ -256,7 +264,7 @@ rows:
   reason: ""
   frozen: true
   limits:
-  - {corner: all, figure: shifter.dcd_vddl07, max: 5}
+  - {corner: all, figure: shifter.dcd_vddl07, max: 5, brief: 5}
 - id: LS5
   parameter: clk/clkb skew from the local generator, and its margin inside FF7's window
   conditions: all corners
@@ -269,8 +277,8 @@ rows:
   reason: ""
   frozen: true
   limits:
-  - {corner: all, figure: block.clk_skew_s, max: 15}
-  - {corner: all, figure: block.skew_window_margin, min: 2, unit: x}
+  - {corner: all, figure: block.clk_skew_s, max: 15, brief: 15}
+  - {corner: all, figure: block.skew_window_margin, min: 2, unit: x, brief: 2}
 - id: LS6
   parameter: static current I(VDD) + I(VDDL), worst input state
   conditions: typical 27 C / fast 125 C
@@ -288,10 +296,11 @@ rows:
     Only the lv devices are allowed, so leakage is a property of the kit, not of the design. Limit set
     to the estimate + 20 %, rounded: 150 nA. The typical limit is kept (estimate 0.39 nA).
     Issue 11 (after the freeze): 150 nA is 3x the brief's 50 nA; the fast 125 C limit is capped at the factor-2 bound of the revision rule: 100 nA.
+    Issue 21: the fast 125 C limit is the brief's 50 nA again.
   frozen: true
   limits:
-  - {corner: typical, figure: shifter.static_current_a, max: 0.5}
-  - {corner: fast, figure: shifter.static_current_125c_a, max: 100, brief: 50}
+  - {corner: typical, figure: shifter.static_current_a, max: 0.5, brief: 0.5}
+  - {corner: fast, figure: shifter.static_current_125c_a, max: 50, brief: 50}
 - id: B1
   parameter: block max clock, PRBS data captured correctly
   conditions: VDDL 0.7 slow / VDDL 1.2 typical
@@ -304,8 +313,8 @@ rows:
   reason: ""
   frozen: true
   limits:
-  - {corner: slow, figure: block.f_max_vddl07_hz, min: 1.0}
-  - {corner: typical, figure: block.f_max_vddl12_hz, min: 3.0}
+  - {corner: slow, figure: block.f_max_vddl07_hz, min: 1.0, brief: 1.0}
+  - {corner: typical, figure: block.f_max_vddl12_hz, min: 3.0, brief: 3.0}
 - id: B2
   parameter: block setup / hold at the low-domain pins
   conditions: all corners
@@ -318,8 +327,8 @@ rows:
   reason: ""
   frozen: true
   limits:
-  - {corner: slow, figure: block.setup_s, max: 150}
-  - {corner: all, figure: block.hold_s, max: 20}
+  - {corner: slow, figure: block.setup_s, max: 150, brief: 150}
+  - {corner: all, figure: block.hold_s, max: 20, brief: 20}
 - id: B3
   parameter: clk_l -> q delay
   conditions: VDDL 0.7 slow / VDDL 1.2 typical
@@ -337,10 +346,11 @@ rows:
     estimates + 20 %, rounded: 705 ps and 290 ps.
     Issue 11 (after the freeze): 290 ps is 2.42x the brief's 120 ps; the typical limit is capped at the factor-2 bound of the revision rule: 240 ps.
     The slow limit (705 ps, 1.41x) stands.
+    Issue 21: both limits are the brief's again (500 ps slow, 120 ps typical).
   frozen: true
   limits:
-  - {corner: slow, figure: block.clk_to_q_vddl07_s, max: 705, brief: 500}
-  - {corner: typical, figure: block.clk_to_q_vddl12_s, max: 240, brief: 120}
+  - {corner: slow, figure: block.clk_to_q_vddl07_s, max: 500, brief: 500}
+  - {corner: typical, figure: block.clk_to_q_vddl12_s, max: 120, brief: 120}
 - id: B4
   parameter: energy per clock cycle at 1 GHz, data toggling, both supplies
   conditions: typical, VDDL 0.9 V
@@ -356,9 +366,10 @@ rows:
     the brief's 60 fJ.
     With the toggling data and the VDDL gates the estimate is 87 fJ, 45 % over, outside the 25 % of the
     model. Limit set to the estimate + 20 %, rounded: 105 fJ.
+    Issue 21: the limit is the brief's 60 fJ again (milestone 1 had eased it to 105 fJ, above).
   frozen: true
   limits:
-  - {corner: typical, figure: block.energy_per_cycle_j, max: 105, brief: 60}
+  - {corner: typical, figure: block.energy_per_cycle_j, max: 60, brief: 60}
 - id: B5
   parameter: Monte Carlo yield at VDDL 0.7 V, local mismatch at the shifter's worst corner (slow)
   conditions: "mos_ss_mismatch, 125 C, VDD 1.08 V, VDDL 0.7 V; B1, B3, LS1 limits per sample"
@@ -371,8 +382,8 @@ rows:
   reason: ""
   frozen: true
   limits:
-  - {corner: slow, figure: mc.failures, max: 0}
-  - {corner: slow, figure: mc.sigma_margin, min: 4, unit: sigma}
+  - {corner: slow, figure: mc.failures, max: 0, brief: 0}
+  - {corner: slow, figure: mc.sigma_margin, min: 4, unit: sigma, brief: 4}
 - id: B6
   parameter: block area (layout)
   conditions: "-"
@@ -387,9 +398,10 @@ rows:
     own NWell (4 columns plus the well spacing), two NAND latches (4 each) and the clock generator (4):
     28 contacted gate columns, 85 um2 in a standard 3.78 um row, 42 % over the brief's 60 um2 and outside
     the area model's 20 %. Limit set to the estimate + 20 %, rounded: 105 um2.
+    Issue 21: the limit is the brief's 60 um2 again (milestone 1 had eased it to 105 um2, above).
   frozen: true
   limits:
-  - {corner: typical, figure: layout.block_area_um2, max: 105, brief: 60}
+  - {corner: typical, figure: layout.block_area_um2, max: 60, brief: 60}
 - id: B7
   parameter: "post-layout: every row holds on the extracted netlist; t_s + t_d and clk_l -> q degrade"
   conditions: all corners
@@ -403,5 +415,105 @@ rows:
   frozen: true
   limits:
   - {corner: all, figure: pex.rows_hold, equals: true, unit: bool}
-  - {corner: all, figure: pex.ts_td_degradation, max: 20}
-  - {corner: all, figure: pex.clk_to_q_degradation, max: 20}
+  - {corner: all, figure: pex.ts_td_degradation, max: 20, brief: 20}
+  - {corner: all, figure: pex.clk_to_q_degradation, max: 20, brief: 20}
+# Phase 2: the scan-mux variant (issue 21, the brief's limits, frozen as set). Not built: every figure is
+# on the list as `measured: not built` until its bench exists.
+- id: SC1
+  parameter: "scan function: q takes si_l when se_l = 1, d_l when se_l = 0; se_l and si_l from the low domain"
+  conditions: VDDL 0.7-1.2 V, all 5 corners
+  bench: scan
+  unit: bool
+  paper: "-"
+  brief: correct
+  hand_estimate: "not built (phase 2)"
+  decision: keep
+  reason: ""
+  frozen: true
+  limits:
+  - {corner: all, figure: scan.function_ok, equals: true}
+- id: SC2
+  parameter: scan variant setup at the low-domain pins, d_l and si_l / se_l
+  conditions: slow, VDDL 0.7 V
+  bench: scan
+  unit: ps
+  paper: "-"
+  brief: "<= 200 ps / <= 250 ps"
+  hand_estimate: "not built (phase 2)"
+  decision: keep
+  reason: ""
+  frozen: true
+  limits:
+  - {corner: slow, figure: scan.setup_d_s, max: 200, brief: 200}
+  - {corner: slow, figure: scan.setup_si_s, max: 250, brief: 250}
+  - {corner: slow, figure: scan.setup_se_s, max: 250, brief: 250}
+- id: SC3
+  parameter: scan variant hold at the low-domain pins, d_l, si_l, se_l
+  conditions: all corners
+  bench: scan
+  unit: ps
+  paper: "-"
+  brief: "<= 20 ps"
+  hand_estimate: "not built (phase 2)"
+  decision: keep
+  reason: ""
+  frozen: true
+  limits:
+  - {corner: all, figure: scan.hold_d_s, max: 20, brief: 20}
+  - {corner: all, figure: scan.hold_si_s, max: 20, brief: 20}
+  - {corner: all, figure: scan.hold_se_s, max: 20, brief: 20}
+- id: SC4
+  parameter: clk_l -> q, scan variant
+  conditions: VDDL 0.7 slow / VDDL 1.2 typical
+  bench: scan
+  unit: ps
+  paper: "-"
+  brief: "<= 500 ps / <= 120 ps"
+  hand_estimate: "not built (phase 2)"
+  decision: keep
+  reason: ""
+  frozen: true
+  limits:
+  - {corner: slow, figure: scan.clk_to_q_vddl07_s, max: 500, brief: 500}
+  - {corner: typical, figure: scan.clk_to_q_vddl12_s, max: 120, brief: 120}
+- id: SC5
+  parameter: scan variant static current, worst of every input state
+  conditions: typical 27 C / fast 125 C
+  bench: scan
+  unit: nA
+  paper: "-"
+  brief: "<= 0.75 nA / <= 75 nA"
+  hand_estimate: "not built (phase 2)"
+  decision: keep
+  reason: ""
+  frozen: true
+  limits:
+  - {corner: typical, figure: scan.static_current_a, max: 0.75, brief: 0.75}
+  - {corner: fast, figure: scan.static_current_125c_a, max: 75, brief: 75}
+- id: SC6
+  parameter: scan variant area (layout)
+  conditions: "-"
+  bench: scan_layout
+  unit: um2
+  paper: "-"
+  brief: "<= 80 um2"
+  hand_estimate: "not built (phase 2)"
+  decision: keep
+  reason: ""
+  frozen: true
+  limits:
+  - {corner: typical, figure: scan_layout.area_um2, max: 80, brief: 80}
+- id: SC7
+  parameter: "scan variant post-layout: SC1-SC5 hold on the extracted netlist; clk_l -> q degrades"
+  conditions: all corners
+  bench: scan_layout
+  unit: "%"
+  paper: extracted sims
+  brief: "<= 20 %"
+  hand_estimate: "not built (phase 2)"
+  decision: keep
+  reason: ""
+  frozen: true
+  limits:
+  - {corner: all, figure: scan_layout.rows_hold, equals: true, unit: bool}
+  - {corner: all, figure: scan_layout.clk_to_q_degradation, max: 20, brief: 20}

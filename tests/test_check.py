@@ -91,9 +91,9 @@ def test_a_min_limit_fails_just_past_it_and_passes_just_inside():
 def _race_rows(tmp_path):
     import yaml
     doc = {"rows": [{"id": "R1", "parameter": "race", "conditions": "all", "bench": "ff", "unit": "ps", "paper": "-",
-                     "brief": "none for T/4", "hand_estimate": "-", "decision": "revised", "reason": "capped",
+                     "brief": "none for T/4", "hand_estimate": "-", "decision": "keep", "reason": "",
                      "frozen": False,
-                     "limits": [{"corner": "all", "figure": "dffb.race_break_s", "min": 0.125,
+                     "limits": [{"corner": "all", "figure": "dffb.race_break_s", "min": 0.25,
                                  "period": "dffb.race_period_s", "brief": 0.25,
                                  "brief_words": "no race for |skew| <= T/4"}]}]}
     p = tmp_path / "race.yaml"
@@ -106,17 +106,18 @@ def _race(rows, brk, period=1.25e-9):
     return check.evaluate(rows, {"fast": {"dffb": {"figures": figs}}}, ["fast"])[0]
 
 
-def test_a_period_relative_limit_is_t_over_8_of_that_corner_printed_in_ps(tmp_path):
+def test_a_period_relative_limit_is_t_over_4_of_that_corner_printed_in_ps(tmp_path):
     rows = _race_rows(tmp_path)
-    ok, bad = _race(rows, 156.3e-12), _race(rows, 156.2e-12)          # T/8 = 156.25 ps
+    ok, bad = _race(rows, 312.6e-12), _race(rows, 312.4e-12)          # T/4 = 312.5 ps
     assert ok.status == "PASS" and bad.status == "FAIL"
-    assert ok.limit == ">= 156.2 ps (T/8, T = 1250 ps)" and ok.measured == "156.3"
+    assert ok.limit == ">= 312.5 ps (T/4, T = 1250 ps)" and ok.measured == "312.6"
     assert ok.brief == "no race for |skew| <= T/4 (312.5 ps)"
-    assert _race(rows, 100e-12, period=0.8e-9).status == "PASS"        # a faster corner: T/8 = 100 ps
-    assert _race(rows, 99.9e-12, period=0.8e-9).status == "FAIL"
+    assert _race(rows, 200e-12, period=0.8e-9).status == "PASS"        # a faster corner: T/4 = 200 ps
+    assert _race(rows, 199.9e-12, period=0.8e-9).status == "FAIL"
+    assert _race(rows, 156.5e-12).status == "FAIL"                     # T/8, the issue-11 cap, no longer passes
     assert _race(rows, "none").status == "PASS"                       # no race in the sweep to T/2
-    assert _race(rows, 200e-12, period=None).status == "FAIL"         # T not measured: not judged as a pass
-    assert check.limit_text(rows[0].limits[0], "ps") == ">= T/8 (dffb.race_period_s)"
+    assert _race(rows, 400e-12, period=None).status == "FAIL"         # T not measured: not judged as a pass
+    assert check.limit_text(rows[0].limits[0], "ps") == ">= T/4 (dffb.race_period_s)"
 
 
 def test_lines_carry_their_view_and_the_table_orders_rows_then_views():
@@ -157,7 +158,7 @@ def test_a_changed_frozen_limit_is_refused_before_any_simulation(monkeypatch, ca
     monkeypatch.setattr(characterize, "run", lambda *a, **k: (_ for _ in ()).throw(AssertionError("simulated")))
     assert cli.main(["check", "--corners", "typical", "--form", "short"]) == 2
     err = capsys.readouterr().err
-    assert "row B3: frozen limit changed" in err and "changes once" in err
+    assert "row B3: frozen limit changed" in err and "never changes" in err
 
 
 def test_derive_gives_exactly_the_declared_flip_flop_figures():

@@ -15,7 +15,7 @@ from lolatch.paths import KNOWN_FAILURES, ROOT
 
 ROWS = spec.load(Path(__file__).resolve().parent / "cases" / "spec_check.yaml")
 GOOD = {"row": "LS6", "corner": "fast", "figure": "shifter.static_current_125c_a", "view": "schematic",
-        "measured": "115.6 nA", "limit": "<= 100 nA", "issue": 13}
+        "measured": "115.6 nA", "limit": "<= 50 nA", "issue": 13}
 
 
 def _write(tmp_path, entries) -> Path:
@@ -41,7 +41,7 @@ def test_a_valid_entry_loads(tmp_path):
     ({"figure": "shifter.nokit"}, "has no figure"),
     ({"corner": "nokit"}, "unknown corner 'nokit'"),
     ({"view": "extracted"}, "use schematic or post-layout"),
-    ({"limit": "<= 150 nA"}, "not the spec's '<= 100 nA'"),
+    ({"limit": "<= 100 nA"}, "not the spec's '<= 50 nA'"),
     ({"issue": "13"}, "number of the open issue"),
     ({"issue": 0}, "number of the open issue"),
     ({"measured": " "}, "as last measured"),
@@ -66,8 +66,10 @@ def test_a_missing_field_a_duplicate_and_a_non_list_are_refused(tmp_path):
 
 def test_the_period_relative_limit_is_listed_in_the_specs_form(tmp_path):
     e = {**GOOD, "row": "FF8", "figure": "dffb.race_break_s", "corner": "slow", "measured": "150 ps",
-         "limit": ">= T/8 (dffb.race_period_s)"}
-    assert known.load(_write(tmp_path, [e]), spec.load())[0].limit == ">= T/8 (dffb.race_period_s)"
+         "limit": ">= T/4 (dffb.race_period_s)"}
+    assert known.load(_write(tmp_path, [e]), spec.load())[0].limit == ">= T/4 (dffb.race_period_s)"
+    with pytest.raises(LolatchError, match="not the spec's"):
+        known.load(_write(tmp_path, [{**e, "limit": ">= T/8 (dffb.race_period_s)"}]), spec.load())
 
 
 # ----------------------------------------------------------------------------- the gate
@@ -120,13 +122,13 @@ def test_a_missing_figure_is_never_excused():
 
 def test_the_list_prints_whole_with_its_count_and_this_runs_verdict():
     long_note = "x" * 300
-    es = [known.Entry("LS6", "fast", "shifter.static_current_125c_a", "schematic", "115.6 nA", "<= 100 nA", 13,
+    es = [known.Entry("LS6", "fast", "shifter.static_current_125c_a", "schematic", "115.6 nA", "<= 50 nA", 13,
                       long_note), _entry("post-layout")]
     lines, _ = _gate(80e-12, 101e-12, es)
     text = known.render(es, known.statuses(lines, es))
     assert text.splitlines()[0].startswith("not yet met: 2 figures")
     for field in ("row LS6", "corner fast", "figure shifter.static_current_125c_a", "view schematic",
-                  "measured 115.6 nA", "limit <= 100 nA", "issue 13", long_note):
+                  "measured 115.6 nA", "limit <= 50 nA", "issue 13", long_note):
         assert field in text
     assert "this run: not judged in this run" in text and "this run: XFAIL (measured 101)" in text
 
@@ -137,8 +139,8 @@ def test_the_cli_prints_the_list(tmp_path):
                        capture_output=True, text=True, timeout=120, env={**__import__("os").environ,
                                                                          "LOLATCH_BUILD": str(tmp_path / "b")})
     assert r.returncode == 0, r.stderr
-    assert r.stdout.splitlines()[0].startswith("not yet met: 1 figure ")
-    assert "measured 115.6 nA | limit <= 100 nA | issue 13" in r.stdout
+    assert r.stdout.splitlines()[0].startswith("not yet met: 1 figure, 0 of them shown out of reach")
+    assert "measured 115.6 nA | limit <= 50 nA | issue 13" in r.stdout
 
 
 # ----------------------------------------------------------------------------- release
@@ -149,7 +151,8 @@ def test_release_refuses_on_a_one_row_list(tmp_path):
                        env={**__import__("os").environ, "LOLATCH_BUILD": str(tmp_path / "b")})
     assert r.returncode == 2
     assert r.stderr.strip().splitlines() == [r.stderr.strip()]
-    assert "no release while known.yaml holds 1 figure not yet met (first: LS6" in r.stderr
+    assert "no release while known.yaml holds 1 figure not yet met and not shown out of reach, of rows LS6 " \
+           "(first: LS6" in r.stderr
     assert not (tmp_path / "b" / "release").exists()
 
 
@@ -170,3 +173,130 @@ def test_release_with_an_empty_list_still_needs_a_passing_signoff_run_of_this_co
     monkeypatch.setattr(release, "_commit", lambda: "1" * 40)
     with pytest.raises(LolatchError, match="not of this clean commit"):
         release.cut(empty)
+
+
+# ----------------------------------------------------------------------------- not built
+SC = {"row": "SC4", "corner": "typical", "figure": "scan.clk_to_q_vddl12_s", "view": "schematic",
+      "measured": "not built", "limit": "<= 120 ps", "issue": 21}
+
+
+def test_a_not_built_figure_fails_the_gate_unless_listed_as_not_built(tmp_path):
+    rows = spec.load()
+    lines = check.table(rows, {}, ["typical"])
+    sc = [x for x in lines if x.id.startswith("SC")]
+    assert sc and all(x.status == "NOT BUILT" and x.measured == "not built" for x in sc)
+    assert check.failed(sc)                                            # a row with neither a bench nor entries
+    entries = known.load(_write(tmp_path, [SC]), rows)
+    marked = known.mark(sc, entries)
+    one = [x for x in marked if x.key() == ("SC4", "typical", "scan.clk_to_q_vddl12_s", "schematic")]
+    assert [x.status for x in one] == ["XFAIL"]
+    assert check.failed(marked)                                        # the other SC figures still fail
+
+
+def test_the_committed_list_holds_every_not_built_figure():
+    rows = spec.load()
+    listed = {e.key() for e in known.load(KNOWN_FAILURES, rows) if e.measured == "not built"}
+    want = {x.key() for x in check.table(rows, {}, ["typical"]) if x.status == "NOT BUILT"}
+    assert want and want == listed
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"measured": "130 ps"}, "is not built: measured is 'not built'"),
+    ({"row": "SC1", "figure": "scan.function_ok", "corner": "typical", "limit": "yes"}, "each limit's own corner"),
+    ({"row": "SC6", "figure": "scan_layout.area_um2", "limit": "<= 80 um2"}, "its view is post-layout"),
+])
+def test_a_not_built_entry_names_its_limits_corner_and_says_not_built(tmp_path, change, message):
+    with pytest.raises(LolatchError, match=message):
+        known.load(_write(tmp_path, [{**SC, **change}]), spec.load())
+    ok = {**SC, "row": "SC1", "figure": "scan.function_ok", "corner": "all", "limit": "yes"}
+    assert known.load(_write(tmp_path, [ok]), spec.load())[0].corner == "all"
+    with pytest.raises(LolatchError, match="unknown corner 'all'"):     # `all` only for a bench not built
+        known.load(_write(tmp_path, [{**GOOD, "corner": "all"}]), spec.load())
+
+
+# ----------------------------------------------------------------------------- out of reach
+# Three commits of this repository that changed the circuit or the layout, and one that changed neither.
+CIRCUIT_COMMITS = ("075d975", "beafdd6", "2287890")
+OTHER_COMMIT = "3d916ac"
+ANALYSIS = "docs/hand_analysis.md#4. Findings"
+
+
+def _record(**change):
+    r = {"analysis": ANALYSIS, "best": "115.6 nA",
+         "attempts": [{"commit": c, "change": f"change {k}", "measured": f"{120 + k} nA"}
+                      for k, c in enumerate(CIRCUIT_COMMITS)]}
+    r.update(change)
+    return r
+
+
+def _oor(tmp_path, record):
+    (e,) = known.load(_write(tmp_path, [{**GOOD, "out_of_reach": record}]), spec.load())
+    return e, known.record_problems(e)
+
+
+def test_a_complete_out_of_reach_record_passes_against_git(tmp_path):
+    e, bad = _oor(tmp_path, _record())
+    assert bad == []
+    assert known.unsettled([e]) == []
+    text = known.render([e])
+    assert "out of reach: best 115.6 nA" in text and "1 of them shown out of reach" in text
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"attempts": [{"commit": c, "change": "x", "measured": "1 nA"} for c in CIRCUIT_COMMITS[:2]]},
+     "2 attempts: at least 3"),
+    ({"attempts": [{"commit": c, "change": "x", "measured": "1 nA"} for c in (*CIRCUIT_COMMITS[:2], "0" * 40)]},
+     "is not in this repository"),
+    ({"attempts": [{"commit": c, "change": "x", "measured": "1 nA"} for c in (*CIRCUIT_COMMITS[:2], OTHER_COMMIT)]},
+     "changed neither the circuit nor the layout"),
+    ({"attempts": [{"commit": c, "change": "x", "measured": "1 nA"} for c in (*CIRCUIT_COMMITS[:2], CIRCUIT_COMMITS[0])]},
+     "cited twice"),
+    ({"attempts": [{"commit": c, "change": "x", "measured": ""} for c in CIRCUIT_COMMITS]}, "missing measured"),
+    ({"analysis": "docs/hand_analysis.md#9. No such section"}, "no section headed"),
+    ({"analysis": "docs/nokit.md#1. Method"}, "no doc docs/nokit.md"),
+    ({"analysis": "docs/hand_analysis.md"}, "must read <doc>#<section heading>"),
+    ({"best": ""}, "missing best"),
+])
+def test_an_incomplete_out_of_reach_record_is_named_and_blocks_a_release(tmp_path, change, message):
+    e, bad = _oor(tmp_path, _record(**change))
+    assert any(message in b for b in bad), bad
+    assert known.unsettled([e]) == [e]
+    assert "record incomplete" in known.render([e])
+
+
+def test_an_out_of_reach_record_of_the_wrong_shape_is_refused_on_load(tmp_path):
+    with pytest.raises(LolatchError, match="unknown keys"):
+        known.load(_write(tmp_path, [{**GOOD, "out_of_reach": {**_record(), "waiver": "yes"}}]), spec.load())
+    with pytest.raises(LolatchError, match="attempts is a list"):
+        known.load(_write(tmp_path, [{**GOOD, "out_of_reach": _record(attempts="three")}]), spec.load())
+
+
+def test_release_passes_the_list_when_every_entry_is_out_of_reach_and_then_needs_the_signoff(tmp_path, monkeypatch):
+    monkeypatch.setenv("LOLATCH_BUILD", str(tmp_path))
+    settled = _write(tmp_path, [{**GOOD, "out_of_reach": _record()}])
+    with pytest.raises(LolatchError, match="run `make signoff` first"):          # past the list, to the sign-off
+        release.cut(settled)
+    mixed = _write(tmp_path, [{**GOOD, "out_of_reach": _record()}, SC])
+    with pytest.raises(LolatchError, match=r"not shown out of reach, of rows SC4 \("):   # names only the open row
+        release.cut(mixed)
+
+
+def test_relist_re_measures_the_list_figure_by_figure(tmp_path):
+    """A listed figure failing again keeps its entry with the new value; a met one leaves; a new failure
+    joins with the issue given; an entry this run did not judge stays; the written list loads again."""
+    rows = ROWS
+    stay = known.Entry("T2", "slow", "dffa.f_max_hz", "schematic", "3.5 GHz", ">= 4 GHz", 13, "old run")
+    lines, _ = _gate(101e-12, 102e-12, [_entry("post-layout"), stay])
+    new = known.relist([_entry("post-layout"), stay], lines, rows, 22, "run R")
+    got = {e.key(): e for e in new}
+    assert got[("T1", "typical", "dffa.t_d_s", "post-layout")].measured == "102 ps"     # failed again: new value
+    assert got[("T1", "typical", "dffa.t_d_s", "schematic")].issue == 22                  # a new failure joins
+    assert got[("T1", "typical", "dffa.t_d_s", "schematic")].measured == "101 ps"
+    assert got[("T2", "slow", "dffa.f_max_hz", "schematic")] == stay                      # not judged: kept
+    lines, _ = _gate(80e-12, 99e-12, [_entry("post-layout")])                             # now met: XPASS
+    assert known.relist([_entry("post-layout")], lines, rows, 22, "run R") == []
+    path = tmp_path / "list.yaml"
+    known.dump(new, path)
+    assert [e.key() for e in known.load(path, rows)] == [e.key() for e in new]
+    known.dump([], path)
+    assert known.load(path, rows) == []

@@ -14,7 +14,7 @@ from lolatch.views import page
 ROWS = spec.load()
 
 
-def _results(corners=("typical", "slow"), skew_s=7e-12, t_d_s=75e-12) -> dict:
+def _results(corners=("typical", "slow"), skew_s=7e-12, t_d_s=65e-12) -> dict:
     """A results dict with DFFA's FF3 t_d, the skew windows and the block's skew (LS5)."""
     out = {"_meta": {"form": "short", "date": "2026-12-16 10:00:00", "runtime_s": 12.0, "jobs": 1}}
     for c in corners:
@@ -42,17 +42,17 @@ def _line(lines, rid, corner, figure):
 
 
 def test_table_has_schematic_and_post_layout_columns(tmp_path):
-    res = page.load_results(_write(tmp_path, _results(), _results(t_d_s=80e-12)))
+    res = page.load_results(_write(tmp_path, _results(), _results(t_d_s=68e-12)))
     lines = page.spec_lines(ROWS, res)
     x = _line(lines, "FF3", "typical", "dffa.t_d_s")
-    assert x.sch.status == "PASS" and x.sch.text.startswith("75 ps")
-    assert x.post.status == "PASS" and x.post.text.startswith("80 ps")
+    assert x.sch.status == "PASS" and x.sch.text.startswith("65 ps")
+    assert x.post.status == "PASS" and x.post.text.startswith("68 ps")
     table = page.render_spec_table(lines)
     head = table.splitlines()[0]
     assert "schematic" in head and "post-layout" in head and "brief" in head and "paper" in head
     row = next(ln for ln in table.splitlines() if "dffa.t_d_s" in ln)
     cells = [c.strip() for c in row.strip("|").split("|")]
-    assert cells[-2].startswith("75 ps PASS") and cells[-1].startswith("80 ps PASS")
+    assert cells[-2].startswith("65 ps PASS") and cells[-1].startswith("68 ps PASS")
     # the paper's figure of FF3 is on the row's first line
     ff3 = next(r for r in ROWS if r.id == "FF3")
     assert any(ff3.paper in ln for ln in table.splitlines() if ln.startswith("| FF3 "))

@@ -30,7 +30,7 @@ def test_datasheet_limits_come_from_the_spec():
     assert sheet["parameters"]["function_ok_fs"]["spec"]["errors"]["maximum"]["value"] == 0
     mc = sheet["parameters"][cace_sheet.MC_PARAM]
     assert mc["tool"]["ngspice"]["collate"] == "iterations"
-    assert mc["spec"]["clk_to_q"]["maximum"]["value"] == pytest.approx(705)
+    assert mc["spec"]["clk_to_q"]["maximum"]["value"] == pytest.approx(500)
 
 
 def test_cace_units_are_ones_cace_scales():

@@ -208,7 +208,7 @@ def _derive_ff(fig: dict, r: dict, fm: dict | None, chain: dict | None, ref: dic
         for what in ("race", "div2"):
             breaks = [race[k][f"{what}_break_s"] for k in ("pos", "neg") if race[k][f"{what}_break_s"] is not None]
             fig[f"{what}_break_s"] = min(breaks) if breaks else "none"
-        fig["race_period_s"] = 1.0 / race["freq_hz"]      # T of the race sweep (f_max / 6): FF8's limit is T/8
+        fig["race_period_s"] = 1.0 / race["freq_hz"]      # T of the race sweep (f_max / 6): FF8's limit is T/4
     else:
         fig["race_break_s"] = fig["div2_break_s"] = fig["race_period_s"] = {"error": e}
 
@@ -311,8 +311,9 @@ def write(res: dict, name: str = "ff") -> None:
     p.write_text(json.dumps(res, indent=1))
 
 
-def load() -> dict:
-    p = results_path()
+def load(name: str = "ff") -> dict:
+    p = results_path(name)
     if not p.is_file():
-        raise LolatchError(f"no results in {p}: run `make check` (it runs the benches first)")
+        raise LolatchError(f"no results in {p}: run `make check` (it runs the benches first)"
+                           + (" with --post-layout" if name == "pex" else ""))
     return json.loads(p.read_text())

@@ -1,14 +1,17 @@
 """One table: every spec row against the measured figures, on each view (schematic, post-layout);
-non-zero exit on a failure or a missing figure of a row whose bench exists. Rows whose bench is not
-built or not run here print PENDING."""
+non-zero exit on a failure or a missing figure of a row whose bench exists. A row whose bench is not
+built prints NOT BUILT, one line per figure and view, and fails like a failed figure (the CI gate
+excuses it only through the list, `measured: not built`). Rows whose bench is built but not run here
+print PENDING."""
 from __future__ import annotations
 
 from dataclasses import dataclass
 
-from .spec import BUILT, SIMULATED, UNITS, Limit, Row
+from .spec import BUILT, NOT_BUILT_VIEWS, SIMULATED, UNITS, Limit, Row
 
 VIEWS = ("schematic", "post-layout")
-FAILING = ("FAIL", "MISSING", "XPASS")
+FAILING = ("FAIL", "MISSING", "XPASS", "NOT BUILT")
+NOT_BUILT = "not built"      # the measured text of a figure whose bench does not exist yet
 
 
 @dataclass
@@ -20,7 +23,7 @@ class Line:
     limit: str
     brief: str
     paper: str
-    status: str       # PASS FAIL MISSING PENDING REPORT SKIPPED (XFAIL XPASS from the gate's list)
+    status: str       # PASS FAIL MISSING NOT BUILT PENDING REPORT SKIPPED (XFAIL XPASS from the gate's list)
     note: str = ""
     view: str = "schematic"
 
@@ -78,6 +81,9 @@ def evaluate(rows: list[Row], results: dict | None, corners: list[str], benches:
     run asked for; benches: the benches this run ran (rows of other benches print PENDING)."""
     lines = []
     for row in rows:
+        if row.bench not in BUILT:
+            lines += not_built(row, view)
+            continue
         for l in row.limits:
             targets = corners if l.corner == "all" else [l.corner]
             for c in targets:
@@ -85,7 +91,6 @@ def evaluate(rows: list[Row], results: dict | None, corners: list[str], benches:
                 base = dict(id=row.id, corner=c, figure=l.figure, limit=limit_text(l, unit),
                             brief=brief_text(l, unit), paper=row.paper, view=view)
                 if row.bench not in BUILT:
-                    lines.append(Line(measured="-", status="PENDING", note=f"{row.bench} bench not built", **base))
                     continue
                 if row.bench not in benches:
                     lines.append(Line(measured="-", status="PENDING", note=f"{row.bench} bench not run here", **base))
@@ -96,6 +101,16 @@ def evaluate(rows: list[Row], results: dict | None, corners: list[str], benches:
                 lines.append(_line(l, unit, figure_value(results or {}, c, l.figure),
                                    figure_value(results or {}, c, l.period) if l.period else None, base))
     return lines
+
+
+def not_built(row: Row, view: str) -> list[Line]:
+    """A row whose bench does not exist yet: one NOT BUILT line per figure (at the limit's own corner, `all`
+    for every corner) on each view the bench will have; none on a view it will not have."""
+    if view not in NOT_BUILT_VIEWS.get(row.bench, VIEWS):
+        return []
+    return [Line(id=row.id, corner=l.corner, figure=l.figure, measured=NOT_BUILT,
+                 limit=limit_text(l, row.unit_of(l)), brief=brief_text(l, row.unit_of(l)), paper=row.paper,
+                 status="NOT BUILT", note=f"{row.bench} bench not built", view=view) for l in row.limits]
 
 
 def _line(l: Limit, unit: str, v, period, base: dict) -> Line:
@@ -138,11 +153,12 @@ def table(rows: list[Row], sch: dict | None, corners: list[str], benches: tuple[
     post-layout results (`post`, if run) at `post_corners`, and the layout / extraction rows (FF10, B6,
     B7) on `phys` ({corner: {'layout'|'pex': {'figures': ...}}}); every row on its own line per view."""
     sim_rows = [r for r in rows if r.bench in SIMULATED]
-    phys_rows = [r for r in rows if r.bench not in SIMULATED]
+    phys_rows = [r for r in rows if r.bench in BUILT and r.bench not in SIMULATED]
     lines = evaluate(sim_rows, sch, list(corners), benches)
     if post is not None:
         lines += evaluate(sim_rows, post, list(post_corners), SIMULATED, view="post-layout")
     lines += evaluate(phys_rows, phys or {}, list(phys_corners), phys_benches, view="post-layout")
+    lines += [x for r in rows if r.bench not in BUILT for v in VIEWS for x in not_built(r, v)]
     return order(lines, rows)
 
 
@@ -168,7 +184,7 @@ def render(lines: list[Line]) -> str:
         if i == 0:
             out.append("  ".join("-" * w[j] for j in range(len(head) - 1)) + "  ------")
     counts = {s: sum(x.status == s for x in lines)
-              for s in ("PASS", "FAIL", "XFAIL", "XPASS", "MISSING", "PENDING", "REPORT", "SKIPPED")}
+              for s in ("PASS", "FAIL", "XFAIL", "XPASS", "MISSING", "NOT BUILT", "PENDING", "REPORT", "SKIPPED")}
     out.append("")
     out.append("  ".join(f"{k} {v}" for k, v in counts.items() if v))
     return "\n".join(out)

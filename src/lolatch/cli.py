@@ -39,8 +39,10 @@ def cmd_check(args) -> int:
     rows = spec.load()
     figures.preflight(rows)           # a figure no bench produces, a changed frozen limit: refused before any run
     entries = known.load(Path(args.known_failures), rows) if args.known_failures else None
-    if args.post_layout and (not args.run or args.benches != "all"):
-        raise LolatchError("--post-layout needs the full schematic run to compare with: drop --no-run / --benches ff")
+    if args.relist and entries is None:
+        raise LolatchError("--relist rewrites the list of figures not yet met: give it with --known-failures FILE")
+    if args.post_layout and args.benches != "all":
+        raise LolatchError("--post-layout needs the full schematic run to compare with: drop --benches ff")
     post_corners = parse_corners(args.post_layout_corners) if args.post_layout_corners else corners
     if args.post_layout and any(c.name not in {x.name for x in corners} for c in post_corners):
         raise LolatchError("--post-layout-corners must be among --corners (the schematic run to compare with)")
@@ -63,7 +65,17 @@ def cmd_check(args) -> int:
         from . import postlayout
         postlayout.merge(phys, postlayout.layout_figures())
         phys_ran += ("layout",)
-    if args.post_layout:
+    if args.post_layout and not args.run:      # judge the last post-layout results again (e.g. under the table)
+        post = characterize.load("pex")
+        missing = [c.name for c in post_corners if c.name not in post]
+        if missing:
+            raise LolatchError(f"post-layout results have no corner {', '.join(missing)}: run without --no-run")
+        cq = post["_meta"].get("clk_to_q_s", {})
+        cq_pre, cq_post = cq.get("schematic", {}), cq.get("extracted", {})
+        pcn = [c.name for c in post_corners]
+        postlayout.merge(phys, postlayout.pex_figures(rows, res, post, pcn, cq_pre, cq_post))
+        phys_ran += ("pex",)
+    elif args.post_layout:
         folder = postlayout.extract_all()
         jobs = args.jobs or len(os.sched_getaffinity(0))
         print(f"lolatch: post-layout benches on the extracted netlists in {folder} ...", flush=True)
@@ -85,6 +97,14 @@ def cmd_check(args) -> int:
     if entries is not None:
         lines = known.mark(lines, entries)
         known.write_status(lines, entries)
+        if args.relist:
+            meta = (post or res).get("_meta", {})
+            run = (f"{time.strftime('%Y-%m-%d')}, `lolatch check` form {fm.name}, schematic at "
+                   f"{', '.join(c.name for c in corners)}" + (f", post-layout at {', '.join(pcn)}" if args.post_layout else "")
+                   + (f", results of {meta.get('date', '?')}" if not args.run else ""))
+            new = known.relist(entries, lines, rows, args.relist, run)
+            known.dump(new, Path(args.known_failures))
+            print(f"lolatch: {args.known_failures} re-measured: {len(entries)} -> {len(new)} entries")
     table = check.render(lines)
     print(table)
     out = build_dir() / "reports" / "check.md"
@@ -95,7 +115,8 @@ def cmd_check(args) -> int:
                    + (f"; post-layout at {', '.join(pcn)}" if args.post_layout else "")
                    + f"; benches {meta.get('runtime_s', 0):.0f} s on {meta.get('jobs')} jobs.\n\n```\n{table}\n```\n")
     bad = check.failed(lines)
-    release.write_check_status(fm.name, [c.name for c in corners], pcn if args.post_layout else [], bad)
+    if args.run:      # a sign-off is a run on this commit; judging stored results again never counts as one
+        release.write_check_status(fm.name, [c.name for c in corners], pcn if args.post_layout else [], bad)
     return 1 if bad else 0
 
 
@@ -177,16 +198,28 @@ def cmd_faults(args) -> int:
 
 
 def cmd_spec_lock(args) -> int:
+    """Record the frozen rows. A changed frozen row is accepted only as a restoration to the brief's figures
+    (every max / min at its brief; an eased limit does not even load), named with --restore and --why."""
     rows = spec.load()
-    changed = sorted({p.split(":")[0] for p in spec.frozen_changes(rows)} - {spec.SPEC_LOCK.name})
-    if spec.SPEC_LOCK.is_file() and set(changed) != set(args.revise or []):
-        raise LolatchError(f"frozen rows changed: {', '.join(changed) or 'none'}; a frozen limit changes once, for a "
-                           "written reason: name each changed row with --revise ROW and give --why")
-    if args.revise and not (args.why or "").strip():
-        raise LolatchError("--revise needs --why: the written engineering reason of the revision")
-    spec.write_lock(rows, revised={r: args.why for r in args.revise or []} or None)
+    problems = spec.frozen_changes(rows)
+    changed = sorted({p.split(":")[0] for p in problems if p.endswith("frozen limit changed")})
+    removed = [p for p in problems if "row removed" in p]
+    if removed:
+        raise LolatchError(f"{removed[0]}: restore the row from git")
+    if spec.SPEC_LOCK.is_file() and set(changed) != set(args.restore or []):
+        raise LolatchError(f"frozen rows changed: {', '.join(changed) or 'none'}; a frozen limit changes only back to "
+                           "the brief's figure: name each changed row with --restore ROW and give --why")
+    by_id = {r.id: r for r in rows}
+    for rid in args.restore or []:
+        off = [l.figure for l in by_id[rid].limits if l.bound() is not None and l.bound() != l.brief]
+        if off:
+            raise LolatchError(f"{rid}: {off[0]} is not at the brief's figure: --restore records a limit set back to "
+                               "the brief's figure, nothing else")
+    if args.restore and not (args.why or "").strip():
+        raise LolatchError("--restore needs --why: what was restored, from which limit")
+    spec.write_lock(rows, restored={r: args.why for r in args.restore or []} or None)
     print(f"lolatch: locked {sum(r.frozen for r in rows)} frozen rows"
-          + (f"; revision of {', '.join(args.revise)} recorded" if args.revise else ""))
+          + (f"; restoration of {', '.join(args.restore)} recorded" if args.restore else ""))
     return 0
 
 
@@ -199,9 +232,12 @@ def main(argv: list[str] | None = None) -> int:
     c.add_argument("--corners", default="extremes", help="typical,slow,... | extremes | all")
     c.add_argument("--form", default="long", help="short (CI) or long")
     c.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: all cores)")
-    c.add_argument("--no-run", dest="run", action="store_false", help="check the last results only")
+    c.add_argument("--no-run", dest="run", action="store_false",
+                   help="judge the last results again (with --post-layout, the last post-layout results too)")
     c.add_argument("--known-failures", default="", metavar="FILE",
                    help="CI gate: figures listed there (row, corner, figure, view) fail as XFAIL; a listed one that passes fails")
+    c.add_argument("--relist", type=int, default=0, metavar="ISSUE",
+                   help="re-measure the list from this run: met figures leave it, new failures join it under ISSUE")
     c.add_argument("--layout", action="store_true", help="also the layout rows (areas, FF10 and B6) from `make layout`")
     c.add_argument("--post-layout", action="store_true",
                    help="also extract the layout and re-run every bench on it (row B7); implies --layout")
@@ -213,9 +249,10 @@ def main(argv: list[str] | None = None) -> int:
     h.add_argument("--corners", default="extremes")
     h.add_argument("--doc", default=str(Path(__file__).resolve().parents[2] / "docs" / "hand_analysis.md"))
     h.set_defaults(fn=cmd_hand)
-    sl = sub.add_parser("spec-lock", help="record the frozen rows' limits; a later change needs --revise ROW --why TEXT")
-    sl.add_argument("--revise", action="append", metavar="ROW", help="a frozen row whose limit changed (its one revision)")
-    sl.add_argument("--why", default="", help="the written engineering reason of the revision")
+    sl = sub.add_parser("spec-lock", help="record the frozen rows' limits; a changed row needs --restore ROW --why TEXT")
+    sl.add_argument("--restore", action="append", metavar="ROW",
+                    help="a frozen row set back to the brief's figure (recorded once per row)")
+    sl.add_argument("--why", default="", help="what was restored, from which limit")
     sl.set_defaults(fn=cmd_spec_lock)
     kf = sub.add_parser("known-failures", help="print the whole list of figures not yet met (CI's last lines)")
     kf.add_argument("--file", default=str(KNOWN_FAILURES))

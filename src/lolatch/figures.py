@@ -25,6 +25,8 @@ def unproduced(rows: list[spec.Row]) -> list[str]:
     """'<row>: <figure>' for every figure (or period) of a limit that its row's bench does not produce."""
     out = []
     for r in rows:
+        if r.bench not in spec.BUILT:      # a bench not built yet: its figures are on the list as not built
+            continue
         have = produced(r.bench)
         for l in r.limits:
             for f in (l.figure, l.period):
@@ -43,5 +45,5 @@ def preflight(rows: list[spec.Row]) -> None:
     changed = spec.frozen_changes(rows)
     if changed:
         raise LolatchError(f"{spec.SPEC.name}: row {changed[0]}" + (f" (also {'; '.join(changed[1:])})" if changed[1:] else "")
-                           + f": a frozen limit changes once, for a written reason: restore it, or record its one "
-                             f"revision in {spec.SPEC_LOCK.name} (spec.write_lock with `revised`)")
+                           + f": a frozen limit never changes: restore it from git (a limit set back to the brief's "
+                             f"figure is recorded with `lolatch spec-lock --restore ROW --why TEXT`)")

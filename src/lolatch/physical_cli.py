@@ -59,8 +59,9 @@ def cmd_layout(args) -> int:
     rec = signoff.write_record()
     ff, blk = signoff.area_um2(gds, FF_CELL), signoff.area_um2(gds, signoff.BLOCK)
     print(f"lolatch: layout {gds} ({time.monotonic() - t0:.1f} s); record {rec}")
-    print(f"  FF10 area of {FF_CELL}: {ff:.2f} um2 (limit 20)")
-    print(f"  B6   area of the block: {blk:.2f} um2 (limit 105)")
+    from .block import spec_limit
+    print(f"  FF10 area of {FF_CELL}: {ff:.2f} um2 (limit {spec_limit('layout.ff_area_um2', 'typical'):g})")
+    print(f"  B6   area of the block: {blk:.2f} um2 (limit {spec_limit('layout.block_area_um2', 'typical'):g})")
     _save("layout", {"gds": str(gds), "ff_area_um2": ff, "block_area_um2": blk})
     return 0
 

@@ -1,6 +1,7 @@
 """`make release`: an archive of the hand-over views, cut only from a signed-off block.
 
-Refused (exit 2, naming why) while spec/known_failures.yaml holds an entry, and unless the last spec
+Refused (exit 2, naming why) while spec/known_failures.yaml holds an entry without a complete
+`out_of_reach` record (known.record_problems; a not-built figure never has one), and unless the last spec
 check on this commit was the sign-off run (long form, every corner, post-layout at every corner) and
 failed nothing. `lolatch check` records its verdict for this in build/reports/check_status.json.
 """
@@ -45,11 +46,14 @@ def write_check_status(form: str, corners: list[str], post_corners: list[str], f
 def cut(known_failures: Path, out: Path | None = None) -> Path:
     """The release archive's path; LolatchError while anything is not yet met or not signed off."""
     entries = known.load(known_failures, spec.load())
-    if entries:
-        raise LolatchError(f"no release while {known_failures.name} holds {len(entries)} figure"
-                           f"{'s' if len(entries) != 1 else ''} not yet met (first: {entries[0].row} "
-                           f"{entries[0].figure} at {entries[0].corner}, {entries[0].view}, issue {entries[0].issue}): "
-                           "meet them and take them off the list")
+    open_ = known.unsettled(entries)
+    if open_:
+        rows = list(dict.fromkeys(e.row for e in open_))
+        raise LolatchError(f"no release while {known_failures.name} holds {len(open_)} figure"
+                           f"{'s' if len(open_) != 1 else ''} not yet met and not shown out of reach, of rows "
+                           f"{', '.join(rows)} (first: {open_[0].row} {open_[0].figure} at {open_[0].corner}, "
+                           f"{open_[0].view}, measured {open_[0].measured}, issue {open_[0].issue}): meet them, or "
+                           "record each one's out_of_reach (analysis, three attempts, best)")
     sp = _status_path()
     st = json.loads(sp.read_text()) if sp.is_file() else None
     commit = _commit()

@@ -14,13 +14,14 @@ from .paths import SPEC, SPEC_LOCK
 
 UNITS = {"ps": 1e-12, "ns": 1e-9, "GHz": 1e9, "x": 1.0, "um2": 1.0, "fJ": 1e-15, "nA": 1e-9,
          "%": 1e-2, "bool": 1.0, "sigma": 1.0, "count": 1.0}
-BENCHES = ("ff", "shifter", "block", "mc", "layout", "pex")
+BENCHES = ("ff", "shifter", "block", "mc", "layout", "pex", "scan", "scan_layout")
 BUILT = ("ff", "shifter", "block", "mc", "layout", "pex")   # benches that exist: a row of a bench that ran must have every figure
 SIMULATED = ("ff", "shifter", "block", "mc")                # the schematic benches of `make check`
+NOT_BUILT_VIEWS = {"scan": ("schematic", "post-layout"),     # phase 2, the scan-mux variant: its simulated rows
+                   "scan_layout": ("post-layout",)}          # and its layout / extraction rows
 ROW_KEYS = {"id", "parameter", "conditions", "bench", "unit", "paper", "brief", "hand_estimate",
             "decision", "reason", "frozen", "limits"}
 LIMIT_KEYS = {"corner", "figure", "max", "min", "equals", "report", "brief", "unit", "period", "brief_words"}
-REVISION_FACTOR = 2.0     # the revision rule: a revised limit lies within 1/2x .. 2x of the brief's figure
 
 
 @dataclass(frozen=True)
@@ -31,7 +32,7 @@ class Limit:
     min: float | None = None
     equals: bool | None = None
     report: bool = False
-    brief: float | None = None
+    brief: float | None = None     # the brief's figure (every max / min limit names it)
     unit: str | None = None        # overrides the row's unit for this figure
     period: str | None = None      # a figure T of the same corner: max/min/brief are fractions of T
     brief_words: str | None = None # the brief's own words, where its figure is not a plain number
@@ -44,11 +45,11 @@ class Limit:
         """The max or min (a fraction of T for a period-relative limit), or None."""
         return self.max if self.max is not None else self.min
 
-    def revision_factor(self) -> float | None:
-        """limit / brief of a revised numeric limit (None where the limit was not revised)."""
+    def eased(self) -> bool:
+        """The limit is looser than the brief's figure (a max above it, a min below it)."""
         if self.brief is None or self.bound() is None:
-            return None
-        return self.bound() / self.brief if self.brief else float("inf")
+            return False
+        return self.bound() > self.brief if self.max is not None else self.bound() < self.brief
 
 
 @dataclass(frozen=True)
@@ -105,13 +106,17 @@ def _limit(row_id: str, i: int, d: dict) -> Limit:
             raise _fail(where, "a period-relative limit is a max or min between 0 and 1 (a fraction of T)")
     if "brief_words" in d and not (isinstance(d["brief_words"], str) and d["brief_words"].strip()):
         raise _fail(where, "'brief_words' must be the brief's words (a non-empty string)")
+    if any(k in d for k in ("max", "min")) and "brief" not in d:
+        raise _fail(where, f"{d['figure']} at {d['corner']}: a max or min names the brief's figure ('brief'): "
+                           "a limit is the brief's, or tighter")
+    if "brief" in d and not any(k in d for k in ("max", "min")):
+        raise _fail(where, "'brief' goes with a max or min limit")
     lim = Limit(d["corner"], d["figure"], d.get("max"), d.get("min"), d.get("equals"),
                 bool(d.get("report", False)), d.get("brief"), d.get("unit"), d.get("period"), d.get("brief_words"))
-    f = lim.revision_factor()
-    if f is not None and not 1 / REVISION_FACTOR <= f <= REVISION_FACTOR:
-        raise _fail(where, f"{d['figure']} at {d['corner']}: limit {lim.bound():g} is {f:.3g}x the brief's "
-                           f"{lim.brief:g}, beyond the revision rule's factor {REVISION_FACTOR:g}: set it within "
-                           f"{lim.brief / REVISION_FACTOR:g} .. {lim.brief * REVISION_FACTOR:g}")
+    if lim.eased():
+        op = "<=" if lim.max is not None else ">="
+        raise _fail(where, f"{d['figure']} at {d['corner']}: limit {op} {lim.bound():g} is looser than the brief's "
+                           f"{op} {lim.brief:g}: a limit is never eased: set it to {lim.brief:g} (or tighter)")
     return lim
 
 
@@ -155,8 +160,6 @@ def load(path: Path = SPEC) -> list[Row]:
         if not isinstance(r["limits"], list) or not r["limits"]:
             raise _fail(f"row {rid}", "needs a non-empty 'limits' list")
         lims = tuple(_limit(rid, i, d) for i, d in enumerate(r["limits"]))
-        if r["decision"] == "keep" and any(l.brief is not None for l in lims):
-            raise _fail(f"row {rid}", "a kept row has no revised limits: drop 'brief' from its limits")
         rows.append(Row(rid, str(r["parameter"]), str(r["conditions"]), r["bench"], r["unit"], str(r["paper"]),
                         str(r["brief"]), str(r["hand_estimate"]), r["decision"], str(r["reason"]),
                         bool(r["frozen"]), lims))
@@ -166,15 +169,22 @@ def load(path: Path = SPEC) -> list[Row]:
 _LATER_FIELDS = ("period", "brief_words")     # limit fields added after the freeze: hashed only when set
 
 
+def _frozen_fields(l: Limit) -> dict:
+    """A limit as the lock hashes it. The brief's figure is hashed where it differs from the limit (a
+    limit at the brief's figure hashes as it did before every limit had to name the brief's)."""
+    d = {k: v for k, v in l.__dict__.items() if not (k in _LATER_FIELDS and v is None)}
+    if d.get("brief") is not None and d["brief"] == l.bound():
+        d["brief"] = None
+    return d
+
+
 def digest(row: Row) -> str:
     """What freezing a row freezes: its limits (and the decision that set them)."""
-    payload = {"decision": row.decision, "unit": row.unit,
-               "limits": [{k: v for k, v in l.__dict__.items() if not (k in _LATER_FIELDS and v is None)}
-                          for l in row.limits]}
+    payload = {"decision": row.decision, "unit": row.unit, "limits": [_frozen_fields(l) for l in row.limits]}
     return hashlib.sha256(json.dumps(payload, sort_keys=True).encode()).hexdigest()
 
 
-REVISIONS = "_revisions"    # the lock's record of the one revision each frozen row may have had since
+RESTORED = "_restored"    # the lock's record of each frozen row set back to the brief's figure (once per row)
 
 
 def _read_lock(lock_path: Path) -> dict:
@@ -187,9 +197,9 @@ def _read_lock(lock_path: Path) -> dict:
     return lock
 
 
-def revisions(lock_path: Path = SPEC_LOCK) -> dict[str, str]:
-    """{row id: what changed, when and why} of the frozen rows revised after the freeze."""
-    return dict(_read_lock(lock_path).get(REVISIONS, {})) if lock_path.is_file() else {}
+def restorations(lock_path: Path = SPEC_LOCK) -> dict[str, str]:
+    """{row id: what was restored, when and why} of the frozen rows set back to the brief's figures."""
+    return dict(_read_lock(lock_path).get(RESTORED, {})) if lock_path.is_file() else {}
 
 
 def frozen_changes(rows: list[Row], lock_path: Path = SPEC_LOCK) -> list[str]:
@@ -207,15 +217,16 @@ def frozen_changes(rows: list[Row], lock_path: Path = SPEC_LOCK) -> list[str]:
     return problems
 
 
-def write_lock(rows: list[Row], lock_path: Path = SPEC_LOCK, revised: dict[str, str] | None = None) -> None:
-    """Record the digest of every frozen row (done once, when milestone 1 freezes the table). A later
-    revision of a frozen row is recorded with its reason in `revised` ({row id: text}): once per row."""
-    old = revisions(lock_path)
-    again = sorted(set(old) & set(revised or {}))
+def write_lock(rows: list[Row], lock_path: Path = SPEC_LOCK, restored: dict[str, str] | None = None) -> None:
+    """Record the digest of every frozen row. A frozen row changes only to be set back to the brief's figure
+    (a looser limit does not even load); each restoration is recorded with its text in `restored`
+    ({row id: text}), once per row. New frozen rows (a later phase's rows) are recorded as they are."""
+    old = restorations(lock_path)
+    again = sorted(set(old) & set(restored or {}))
     if again:
-        raise LolatchError(f"{', '.join(again)} already revised once after the freeze ({old[again[0]]}): "
-                           "a limit changes once")
+        raise LolatchError(f"{', '.join(again)} already restored to the brief's figure ({old[again[0]]}): "
+                           "a row is restored once, and never eased")
     doc: dict = {r.id: digest(r) for r in rows if r.frozen}
-    if old or revised:
-        doc[REVISIONS] = {**old, **(revised or {})}
+    if old or restored:
+        doc[RESTORED] = {**old, **(restored or {})}
     lock_path.write_text(json.dumps(doc, indent=1) + "\n")

@@ -349,7 +349,7 @@ def limit_and_brief_s(rows: list[spec.Row], figure: str, corner: str) -> tuple[f
                 u = spec.UNITS[r.unit_of(l)]
                 v = l.max if l.max is not None else l.min
                 if v is not None:
-                    return v * u, (l.brief * u if l.brief is not None else None)
+                    return v * u, (l.brief * u if l.brief is not None and l.brief != v else None)
     raise LolatchError(f"the spec table has no limit for {figure} at {corner}")
 
 
@@ -360,7 +360,7 @@ class McData:
     complete: bool
     summary: dict
     limit_s: float
-    brief_s: float | None = None      # the brief's figure where the row revised the limit
+    brief_s: float | None = None      # the brief's figure where the limit is tighter than it
 
 
 def load_mc(folder: Path, limit_s: float, brief_s: float | None = None) -> McData | None:
@@ -534,7 +534,7 @@ def mc_caption(mc: McData | None, folder: Path) -> str:
             f"{sig:.1f} sigma to the limit; yield {s['yield'] * 100:.2f} % (95 % lower bound "
             f"{s['yield_lower95'] * 100:.2f} %)."
             + (f" {sum(x['clk_to_q_s'] > mc.brief_s for x in mc.samples)} of {len(mc.samples)} samples are over the "
-               f"brief's {mc.brief_s * 1e12:g} ps (the row's limit was revised)." if mc.brief_s is not None else ""))
+               f"brief's {mc.brief_s * 1e12:g} ps." if mc.brief_s is not None else ""))
 
 
 def mc_netlist_note(mc: McData | None) -> str:
@@ -626,6 +626,15 @@ def layout_section(gds: Path, png: Path | None, info: dict | None, lef_info: dic
     return "\n".join(o)
 
 
+FF8_NOTE = ("**FF8, DFFB's race.** The paper's \"no race\" for the clocked-CMOS flip-flop holds from master to "
+            "slave (an even number of inversions: in a both-high overlap each latch can only pull down), not around "
+            "the divide-by-two loop (q -> odd chain -> d): a d that changes during the overlap is taken by the "
+            "still-enabled master and passed to q when the overlap ends. The race skew is the loop delay "
+            "(t_d + t_osc, about 0.75 T_min), not a fraction of the clock period, so the brief's T/4 at f_max/6 "
+            "(1.5 T_min) is beyond any C2MOS flip-flop in this loop: `docs/hand_analysis.md`, section 6. In the "
+            "block the generator's skew (LS5, <= 15 ps) is far below either flip-flop's race skew.")
+
+
 # --------------------------------------------------------------------------------- the page
 def build(out: Path = PAGE, plots: Path = PLOTS, *, results: Path | None = None, simulate: bool = True,
           layout: bool = True, log=print) -> Path:
@@ -685,11 +694,12 @@ def build(out: Path = PAGE, plots: Path = PLOTS, *, results: Path | None = None,
              pins_section(pins, lef_info["parsed"]["pins"] if lef_info else None), "",
              conditions_section(res), "",
              "## Specification: schematic and post-layout", "",
-             "Limit: this design's (revised rows give their reason in `spec/lolatch_spec.yaml`); brief: the issue's "
-             "figure; paper: Chao & Johnston 1989 (another process, for scale only). Schematic: "
+             "Limit: the brief's figure, on every row (`spec/lolatch_spec.yaml`; no limit is eased; a figure not yet "
+             "met is on `spec/known_failures.yaml`); brief: the brief's own words; paper: Chao & Johnston 1989 "
+             "(another process, for scale only). Schematic: "
              f"`{_rel(res.sch_path)}`; post-layout: the same benches on the Magic R+C netlists "
              f"(`{_rel(res.post_path)}`); layout rows from the GDS; B7 from both.", "",
-             render_spec_table(lines), "",
+             render_spec_table(lines), "", FF8_NOTE, "",
              "## Plots", "", "### Divide-by-two (DFFA)", "", div2_md, "",
              "### Shmoo", "", f"![shmoo](plots/{shmoo_png.name})" if shmoo_png.is_file() else "", "",
              "PRBS capture at the pins over VDDL and clock (`make shmoo`). "

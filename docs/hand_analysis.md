@@ -154,28 +154,28 @@ setup/hold/skew to 0.1 ps, race to 1 ps), 2026-12-16, 4 min 11 s on 8 cores. "wi
 
 | row | brief | estimate (with layout) | simulation (pre-layout) | decision |
 |---|---|---|---|---|
-| FF1 DFFA t_s+t_d typ / slow | 120 / 220 ps | 121 (133) / 194 (213) | 125.2 / 202.3 | typical revised to **150 ps** (misses by 11 % > U); slow kept |
+| FF1 DFFA t_s+t_d typ / slow | 120 / 220 ps | 121 (133) / 194 (213) | 125.2 / 202.3 | typical revised to 150 ps (misses by 11 % > U); slow kept; issue 21: the brief's **120 ps** again |
 | FF2 DFFB t_s+t_d typ / slow | 130 / 240 ps | 107 (118) / 167 (184) | 127.3 / 204.0 | kept; the model is 16 % optimistic for DFFB, so typical has 2 % margin pre-layout: DFFB would fail it after layout |
-| FF3 t_d typ | 70 ps both | A 91 (100), B 49 (54) | A 68.5, B 50.4; t_s A 56.7, B 77.0; direct setup (10 % push-out) A 62.3, B 93.2 | DFFA revised to **110 ps**; DFFB kept |
+| FF3 t_d typ | 70 ps both | A 91 (100), B 49 (54) | A 68.5, B 50.4; t_s A 56.7, B 77.0; direct setup (10 % push-out) A 62.3, B 93.2 | DFFA revised to 110 ps; DFFB kept; issue 21: the brief's **70 ps** again |
 | FF4 f_max typ / slow / fast | 4.0 / 2.5 / 5.0 GHz | A 4.96 / 3.10 / 7.48, B 5.34 / 3.39 / 7.94 (÷1.1) | A 4.855 / 3.015 / 7.426, B 4.805 / 2.999 / 7.332 | kept |
 | FF5 ratio to dfrbp_1 | ≥ 1.8 | A 1.89 (1.72), B 2.03 | A 1.92, B 1.90 (dfrbp_1 2.529 GHz) | kept (inside U; thin after layout) |
 | FF6 skew at f_max | ≥ 0 | ≈ 0 | A t_skr 0.4-12, t_skl 5.6-16.5 ps; B t_skr 0.2-1.4, t_skl 11.6-45 ps | kept |
 | FF7 window at 0.9 f_max | ≥ ±10 ps | ±15 (fast) to ±36 (slow) | A ≥ 40 ps, B ≥ 20 ps each way, all corners | kept |
-| FF8 race at f_max/6 | A reported; B none within ±T/4 | loop delay t_d + t_osc: A 171, B 130 typ (87 fast, 205 slow) < T/4 ≈ 300 ps | A 162.2 ps; B 158 typ, 106 fast, 251 slow | DFFB revised to race skew ≥ 70 ps at every corner (see 4); issue 11: capped at the factor-2 bound, **no race for \|skew\| ≤ T/8** at every corner |
+| FF8 race at f_max/6 | A reported; B none within ±T/4 | loop delay t_d + t_osc: A 171, B 130 typ (87 fast, 205 slow) < T/4 ≈ 300 ps | A 162.2 ps; B 158 typ, 106 fast, 251 slow | DFFB revised to race skew ≥ 70 ps at every corner (see 4); issue 11: T/8; issue 21: the brief's **T/4** again, out of reach by section 6 |
 | FF9 hold | ≤ 0 | A −25 (−14 fast), B −52 | A −0.7 (slow) to −4.6; B −23 to −45 | kept; DFFA's hold is much closer to 0 than estimated (see 4) |
 | FF10 FF area | ≤ 20 µm² | A 14.7, B 13.0 | layout issue | kept |
 | LS1 function | all conditions | works: I_n/I_p,lim ≥ 5 | shifter issue | kept |
-| LS2 data delay 0.7 slow / 1.2 typ | 350 / 60 ps | 323 (355) / 104 (114) | shifter issue | 1.2 V revised to 125 ps; issue 11: capped at the factor-2 bound, **120 ps** |
+| LS2 data delay 0.7 slow / 1.2 typ | 350 / 60 ps | 323 (355) / 104 (114) | shifter issue | 1.2 V revised to 125 ps, issue 11 120 ps; issue 21: the brief's **60 ps** again |
 | LS3 clock path 0.7 slow | 400 ps | 442 (486), inside U | shifter issue | kept, at risk: the balanced VDDL stages cost 216 ps |
 | LS4 DCD at 500 MHz | ≤ 5 % | 4.4 % slow, ≤ 3.2 % elsewhere | shifter issue | kept, at risk |
 | LS5 generator skew | ≤ 15 ps, 2x inside FF7 | < 10 ps | block issue | kept |
-| LS6 static current typ / fast 125 °C | 0.5 / 50 nA | 0.39 / 119 | shifter issue | fast revised to 150 nA; issue 11: capped at the factor-2 bound, **100 nA** |
+| LS6 static current typ / fast 125 °C | 0.5 / 50 nA | 0.39 / 119 | shifter issue | fast revised to 150 nA, issue 11 100 nA; issue 21: the brief's **50 nA** again |
 | B1 block f_max 0.7 slow / 1.2 typ | 1.0 / 3.0 GHz | 1.15 / 3.34 (÷1.1) | block issue | kept |
 | B2 setup slow / hold | 150 / 20 ps | 94 / −1 | block issue | kept |
-| B3 clk_l->q 0.7 slow / 1.2 typ | 500 / 120 ps | 587 (646) / 242 (266) | block issue | revised to **705** / 290 ps; issue 11: typical capped at the factor-2 bound, **240 ps** |
-| B4 energy at 1 GHz | 60 fJ | 87 (clock alone 55) | block issue | revised to **105 fJ** |
+| B3 clk_l->q 0.7 slow / 1.2 typ | 500 / 120 ps | 587 (646) / 242 (266) | block issue | revised to 705 / 290 ps, issue 11 typical 240 ps; issue 21: the brief's **500 / 120 ps** again |
+| B4 energy at 1 GHz | 60 fJ | 87 (clock alone 55) | block issue | revised to 105 fJ; issue 21: the brief's **60 fJ** again |
 | B5 MC yield | 0 fails, ≥ 4σ | worst corner for the shifter: slow | block issue | kept; corner fixed to slow (mos_ss_mismatch) |
-| B6 block area | 60 µm² | 85 | layout issue | revised to **105 µm²** |
+| B6 block area | 60 µm² | 85 | layout issue | revised to 105 µm²; issue 21: the brief's **60 µm²** again |
 | B7 post-layout | ≤ 20 % | ≈ 10 % | layout issue | kept |
 
 ## 4. Findings
@@ -213,3 +213,33 @@ the off devices; the kit's devices also leak through the gate (30 pA/µm n, 16 p
 devices), which makes the typical 0.5 nA out of reach for a block that meets the timing rows (0.82 nA
 measured; see `docs/block.md`). The shifter model also missed that its two output edges track VDDL
 differently, which sets B2's hold at VDDL 1.2 V.
+
+## 6. FF8: DFFB's race in the divide-by-two loop is bounded by T_min, below the brief's T/4
+
+The brief asks DFFB to show no race for |skew| <= T/4 at f = f_max / 6 (issue 21 restored that limit).
+This section derives why no clocked-CMOS (or any transparent-latch) master-slave flip-flop meets it on
+the paper's divide-by-two bench; it is the analysis an `out_of_reach` record of FF8 cites.
+
+1. **What the paper's "no race" covers.** In a both-high overlap (clk risen, clkb not yet fallen) each
+   C²MOS latch has only its clocked nmos on: the master can pull x down, the slave can pull q down, but
+   neither can pull up. A d that must pass master and slave inverts twice (an even number of inversions),
+   so one of the two would have to pull up: nothing passes master -> slave *during* the overlap.
+2. **What it does not cover: the end of the overlap, around the loop.** On the bench q drives an odd
+   inverter chain into d, so d changes t_loop = t_d + t_osc after every capture edge (t_d: clk -> q,
+   t_osc: the chain). If the overlap s outlasts t_loop plus the master's pull-down time t_x, the master
+   (still enabled) has already taken the new d when clkb falls; the slave, now fully on, passes it to q in
+   the same cycle: q toggles twice, a race. So the race skew is s_race = t_loop + t_x: a delay of the
+   loop, independent of the clock period (measured in issue 21 at f_max/3, /6 and /12 alike; a longer
+   chain moves it by its own delay).
+3. **The bound.** The paper's minimum period on the same bench is T_min = t_dr + t_s = t_d + t_osc + t_s
+   (eqs. 14-15). The setup time t_s is at least the master's own pull-down time t_x (d must pass the master
+   before the edge), so
+   s_race = t_d + t_osc + t_x <= t_d + t_osc + t_s = T_min.
+   The brief's window at f_max / 6 is T/4 = 6 T_min / 4 = 1.5 T_min. A race-free window of T/4 needs
+   s_race > 1.5 T_min >= 1.5 s_race: impossible for any positive delays. Sizing moves t_d, t_osc and t_s,
+   but T_min with them; a longer chain adds the same delay to both sides. The bound holds for any
+   master-slave flip-flop whose master is transparent while clk and clkb overlap.
+4. **The measurement agrees.** DFFB's race skew over T_min (= 1 / f_max, same corner) in the long-form run
+   (`docs/reports/signoff_long.md`, FF8 and FF4 lines): about 0.75-0.78 at typical, slow and fast, i.e.
+   near T/8 at f_max / 6, against the brief's T/4 (a factor of 2 short). In the block the clocks come
+   from the local generator with at most 15 ps of skew (LS5), far below either flip-flop's race skew.

@@ -187,14 +187,14 @@ caught only when both hold.
 
 | # | fault | planted by | check |
 |---|---|---|---|
-| 1 | data shifter's pull-downs (wna, wnb) cut to 0.15 µm | instance parameters in a copy of `lolatch.sch` | B5: 30-sample seeded Monte Carlo at VDDL 0.7 V, slow |
+| 1 | data shifter's pull-downs (wna, wnb) cut to 0.15 µm | instance parameters in a copy of `lolatch.sch` | B2: setup at the pins, VDDL 0.7 V, slow (until issue 21 the B5 Monte Carlo, which the clean block fails under the brief's B3 limit) |
 | 2 | DFFB's slave clocked pmos cut to 0.15 µm | bench override of the device size | FF4: divide-by-two f_max at typical |
 | 3 | clk net opened in the layout | a 0.4 µm gap across a routed wire of clk, chosen so that the net's metal falls apart | LVS of the block |
 | 4 | Metal1 of one net moved to 0.10 µm from another's | a Metal1 extension (rule M1.b is 0.18 µm) | DRC of the block |
 | 5 | one transistor's W cut by 0.1 µm in the GDS | the active area trimmed along the gate | LVS (size) |
 | 6 | two nets shorted | a Metal1 patch between two labelled nets | LVS |
 | 7 | pin labels d_l and clk_l swapped | the label strings exchanged | LVS (port names) |
-| 8 | a `.meas` that cannot trigger | its target edge count raised past the simulated edges in a template copy | LS2 row |
+| 8 | a `.meas` that cannot trigger | its target edge count raised past the simulated edges in a template copy | LS2 row at slow, VDDL 0.7 V (the typical VDDL 1.2 V figure fails the brief's 60 ps clean) |
 
 The nets of the Metal1 shapes (faults 4 and 6) and of the clk wire (fault 3) are found from the layout's
 labels by following metal and vias, so the harness picks a real pair of nets and a real cut, not a shape
