@@ -102,7 +102,7 @@ def datasheet(mc_samples: int = 30, corners: list[str] | None = None, docs: str 
     params[MC_PARAM] = {
         "display": "B5: local mismatch, PRBS at the B1 clock, VDDL 0.7 V, slow",
         "spec": {"errors": {"display": "bit errors", "maximum": {"value": 0}},
-                 "clk_to_q": {"display": "clk_l -> q", "unit": "ps", "maximum": {"value": b3 / 1e-12}}},
+                 "clk_to_q": {"display": "clk_l -> q", "unit": "ps", "maximum": {"value": round(b3 / 1e-12, 9)}}},
         "tool": {"ngspice": {"template": f"{block.PRBS}.sch", "format": "ascii", "suffix": ".data",
                              "collate": "iterations", "variables": ["errors", "clk_to_q"]}},
         "conditions": {"corner": {"enumerate": [slow.mos + "_mismatch"]}, "temperature": {"enumerate": [slow.temp_c]},

@@ -11,7 +11,7 @@
 | LS1 shifter.function_ok at sf | ngspice              | errors               |               ​ |          ​ |            ​ |          ​ |            0 |        0.0 |   Pass ✅    |
 | LS1 shifter.function_ok at fs | ngspice              | errors               |               ​ |          ​ |            ​ |          ​ |            0 |        0.0 |   Pass ✅    |
 | LS2 shifter.data_delay_vddl07_s at slow | ngspice              | data_delay           |               ​ |          ​ |            ​ |          ​ |       350 ps | 302.734 ps |   Pass ✅    |
-| LS2 shifter.data_delay_vddl12_s at typical | ngspice              | data_delay           |               ​ |          ​ |            ​ |          ​ |       120 ps | 103.600 ps |   Pass ✅    |
+| LS2 shifter.data_delay_vddl12_s at typical | ngspice              | data_delay           |               ​ |          ​ |            ​ |          ​ |        60 ps | 103.600 ps |   Fail ❌    |
 | LS3 shifter.clk_path_vddl07_s at slow | ngspice              | clk_path             |               ​ |          ​ |            ​ |          ​ |       400 ps | 381.306 ps |   Pass ✅    |
 | LS4 shifter.dcd_vddl07 at typical | ngspice              | dcd                  |               ​ |          ​ |            ​ |          ​ |            5 |    2.33288 |   Pass ✅    |
 | LS4 shifter.dcd_vddl07 at slow | ngspice              | dcd                  |               ​ |          ​ |            ​ |          ​ |            5 |    0.16003 |   Pass ✅    |
@@ -24,12 +24,12 @@
 | LS5 block.clk_skew_s at sf | ngspice              | skew                 |               ​ |          ​ |            ​ |          ​ |        15 ps |   5.639 ps |   Pass ✅    |
 | LS5 block.clk_skew_s at fs | ngspice              | skew                 |               ​ |          ​ |            ​ |          ​ |        15 ps |  10.991 ps |   Pass ✅    |
 | LS6 shifter.static_current_a at typical | ngspice              | static_current       |               ​ |          ​ |            ​ |          ​ |       0.5 nA |   0.485 nA |   Pass ✅    |
-| LS6 shifter.static_current_125c_a at fast | ngspice              | static_current       |               ​ |          ​ |            ​ |          ​ |       100 nA | 115.638 nA |   Fail ❌    |
-| B3 block.clk_to_q_vddl07_s at slow | ngspice              | clk_to_q             |               ​ |          ​ |            ​ |          ​ |       705 ps | 478.847 ps |   Pass ✅    |
-| B3 block.clk_to_q_vddl12_s at typical | ngspice              | clk_to_q             |               ​ |          ​ |            ​ |          ​ |       240 ps | 216.423 ps |   Pass ✅    |
-| B4 block.energy_per_cycle_j at typical | ngspice              | energy               |               ​ |          ​ |            ​ |          ​ |          105 |    61.6371 |   Pass ✅    |
+| LS6 shifter.static_current_125c_a at fast | ngspice              | static_current       |               ​ |          ​ |            ​ |          ​ |        50 nA | 115.638 nA |   Fail ❌    |
+| B3 block.clk_to_q_vddl07_s at slow | ngspice              | clk_to_q             |               ​ |          ​ |            ​ |          ​ |       500 ps | 478.847 ps |   Pass ✅    |
+| B3 block.clk_to_q_vddl12_s at typical | ngspice              | clk_to_q             |               ​ |          ​ |            ​ |          ​ |       120 ps | 216.423 ps |   Fail ❌    |
+| B4 block.energy_per_cycle_j at typical | ngspice              | energy               |               ​ |          ​ |            ​ |          ​ |           60 |    61.6371 |   Fail ❌    |
 | bit errors           | ngspice              | errors               |               ​ |          ​ |            ​ |          ​ |            0 |        0.0 |   Pass ✅    |
-| clk_l -> q           | ngspice              | clk_to_q             |               ​ |          ​ |            ​ |          ​ |     705.0 ps | 507.759 ps |   Pass ✅    |
+| clk_l -> q           | ngspice              | clk_to_q             |               ​ |          ​ |            ​ |          ​ | 500.00000000000006 ps | 507.759 ps |   Fail ❌    |
 
 
 ## Plots
