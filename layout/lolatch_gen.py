@@ -253,9 +253,11 @@ def _specs(cs: dict) -> dict:
 
 
 def digital_row(cs: dict) -> bool:
-    """A cell laid out in two rows is one for a digital row (lolatch_floorplan.TWO_ROW: the rows' pitch,
-    the wells that may reach its edge, NWell ties under the rail, supply straps, pins on tracks)."""
-    return len(rows_of(cs)) == 2
+    """A cell laid out in rows of the kit's pitch (lolatch_floorplan.ROWS, or two rows) is one for a
+    digital row (lolatch_floorplan.TWO_ROW: the rows' pitch, the wells that may reach its edge, NWell
+    ties under the rail, supply straps, pins on tracks)."""
+    return len(rows_of(cs)) == 2 or ("rows" not in cs and "columns" not in cs and cs["type"] in FP.ROWS) \
+        or "rows" in cs
 
 
 def _names(cols: list) -> list[str]:
@@ -579,8 +581,8 @@ class Cell:
                 if not spans:
                     raise GenError(f"{self.name}: no well under the {net} rail")
                 keep = pya.Region(box(max(v[0] for v in spans), lo_t, min(v[1] for v in spans), hi_t))
-                for d in tall:
-                    keep -= pya.Region(box(d.X - 180 - 30 - 30, lo_t, d.right + 180 + 30 + 30, hi_t))
+                for d in tall:     # its pSD reaches 0.18 past it; the tie keeps pSD.d (0.18) from that
+                    keep -= pya.Region(box(d.X - 180 - 180 - 10, lo_t, d.right + 180 + 180 + 10, hi_t))
                 pieces = [p.bbox() for p in keep.each() if p.bbox().width() >= 300]
                 if not pieces:
                     raise GenError(f"{self.name}: no room for the {net} well's tie under the rail")
@@ -596,7 +598,10 @@ class Cell:
                 inside = [d for d in self.devs if d.row == k and d.type == "p" and left <= d.X and d.right <= right]
                 nl = min(d.X - (240 if d.tap else PL.NW_ENC) for d in inside)
                 nr = max(d.right + (240 if d.tap else PL.NW_ENC) for d in inside)
-                a, b = fr.span(k, t.pbot - PL.NW_ENC, t.height)
+                top = t.height
+                if t.rail_tie and len(fr.ts) == 1:   # one row: the well holds the rail's ties (NW.e 0.24)
+                    top = max(top, t.vdd_y + RAIL_TIE_H // 2 + 240)
+                a, b = fr.span(k, t.pbot - PL.NW_ENC, top)
                 P.rect("NWell", nl, a, nr, b)
         psd = pya.Region()
         for d in self.devs:
@@ -606,8 +611,10 @@ class Cell:
                 # under it: 0.30 past the device itself where it reaches near the rail (no tie there)
                 if not t.rail_tie:
                     over = 300
-                elif d in tall:      # across the rail (no tie there) to meet the other row's pSD
+                elif d in tall and len(fr.ts) > 1:   # across the rail (no tie there) to meet the other row's pSD
                     over = RAIL_TIE_CLEAR + RAIL // 2 + RAIL_TIE_H // 2 + 30
+                elif d in tall:      # one row: 0.30 past the device (pSD.i), no further
+                    over = 300
                 else:
                     over = RAIL_TIE_CLEAR + RAIL // 2 - RAIL_TIE_H // 2 - 30
                 a, b = fr.span(d.row, t.pbot - 300, t.ptop + over)
@@ -1230,7 +1237,7 @@ def build(ly: pya.Layout, name: str, cs: dict):
                 continue
             score = sum(v["cost_af"] * w.get(n, 1.0) for n, v in est.items())
             area = cell.bbox().width() * cell.bbox().height() / 1e6
-            over = area > FP.AREA_LIMIT.get(cs["type"], float("inf"))   # only if nothing fits
+            over = area > cs.get("area_limit_um2", float("inf"))   # (spec table) only if nothing fits
             key = (over, area if over else score * (1.0 + FP.AREA_WEIGHT * area), area)   # over the limit: the smallest
             if best is None or key < best[0]:
                 if best is not None:

@@ -4,19 +4,19 @@ K {}
 V {}
 S {}
 E {}
-T {lolatch: d_l, clk_l (VDDL domain) -> q (VDD). Data: shifter (inverting) + inverter matching the clock generator's stage; clock: shifter + local two-phase generator; DFFA captures on clk_l rising} -400 -400 0 0 0.4 0.4 {}
-C {lolatch_ls.sym} 0 0 0 0 {name=xlsd wub=0.50u wilp=1.50u wiln=0.51u lilp=0.13u wna=0.80u wnb=0.96u wla=1.25u wlb=0.64u wxa=0.51u wxb=0.45u lpa=0.18u lp=0.18u wop=0.38u won=0.59u lop=0.18u wilp2=0.60u wiln2=0.32u lilp2=0.13u}
+T {lolatch (block v2): d_l, clk_l (VDDL domain) -> q (VDD). Data: shifter (inverting, no VDDL well) + inverter matching the clock generator's stage; clock: shifter (its pull-down node cs) + local two-phase generator; DFFA captures on clk_l rising: clk_l -> cs -> clk/clkb -> slave gate -> q} -400 -400 0 0 0.4 0.4 {}
+C {lolatch_ls.sym} 0 0 0 0 {name=xlsd wnb=1.00u wlb=1.00u llb=0.13u wpb=1.00u lpb=0.13u wna=1.50u wpa=0.30u lpa=0.18u}
 C {lab_pin.sym} -80 0 0 0 {name=l1 sig_type=std_logic lab=d_l}
 C {lab_pin.sym} 80 0 0 0 {name=l2 sig_type=std_logic lab=db}
 C {lab_pin.sym} -40 -40 0 0 {name=l3 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 0 -40 0 0 {name=l4 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 40 0 0 {name=l5 sig_type=std_logic lab=vss}
-C {lolatch_inv.sym} 300 0 0 0 {name=xdi wp=0.40u wn=0.19u}
+C {lolatch_inv.sym} 300 0 0 0 {name=xdi wp=0.60u wn=0.40u}
 C {lab_pin.sym} 220 0 0 0 {name=l6 sig_type=std_logic lab=db}
 C {lab_pin.sym} 380 0 0 0 {name=l7 sig_type=std_logic lab=dff}
 C {lab_pin.sym} 300 -40 0 0 {name=l8 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 300 40 0 0 {name=l9 sig_type=std_logic lab=vss}
-C {lolatch_ls.sym} 0 400 0 0 {name=xlsc wub=0.19u wilp=2.00u wiln=0.38u lilp=0.18u wla=0.23u wlb=0.80u wxa=0.51u wxb=0.71u wna=0.56u wnb=1.00u lpa=0.18u lp=0.18u wop=0.64u won=0.72u lop=0.13u wilp2=0.64u wiln2=0.40u lilp2=0.13u}
+C {lolatch_ls.sym} 0 400 0 0 {name=xlsc wnb=1.00u wlb=1.00u llb=0.13u wpb=1.00u lpb=0.13u wna=1.50u wpa=0.30u lpa=0.18u}
 C {lab_pin.sym} -80 400 0 0 {name=l10 sig_type=std_logic lab=clk_l}
 C {lab_pin.sym} 80 400 0 0 {name=l11 sig_type=std_logic lab=cs}
 C {lab_pin.sym} -40 360 0 0 {name=l12 sig_type=std_logic lab=vddl}

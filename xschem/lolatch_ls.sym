@@ -1,13 +1,13 @@
 v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@spiceprefix@name @pinlist @symname wilp=@wilp wiln=@wiln lilp=@lilp wna=@wna wnb=@wnb wla=@wla wlb=@wlb wxa=@wxa wxb=@wxb lpa=@lpa lp=@lp wop=@wop won=@won lop=@lop wub=@wub wilp2=@wilp2 wiln2=@wiln2 lilp2=@lilp2"
-template="name=x1 wilp=2u wiln=1u lilp=0.13u wna=1.5u wnb=1.5u wla=1.2u wlb=1.2u wxa=1.5u wxb=1.5u lpa=0.13u lp=0.13u wop=0.84u won=0.5u lop=0.13u wub=0.6u wilp2=1u wiln2=0.5u lilp2=0.13u"
+format="@spiceprefix@name @pinlist @symname wnb=@wnb wlb=@wlb llb=@llb wpb=@wpb lpb=@lpb wna=@wna wpa=@wpa lpa=@lpa"
+template="name=x1 wnb=1u wlb=1u llb=0.13u wpb=1u lpb=0.13u wna=1.5u wpa=0.3u lpa=0.18u"
 }
 V {}
 S {}
 E {}
-T {VDDL->VDD shifter, out = not in_l} -60 65 0 0 0.12 0.12 {}
+T {VDDL->VDD shifter (no VDDL well), out = not in_l} -60 65 0 0 0.12 0.12 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=in_l dir=in}
 B 5 77.5 -2.5 82.5 2.5 {name=out dir=out}
 B 5 -42.5 -42.5 -37.5 -37.5 {name=vddl dir=inout}

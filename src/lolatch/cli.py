@@ -133,6 +133,18 @@ def cmd_release(args) -> int:
     return 0
 
 
+def cmd_attempt(args) -> int:
+    """Judge the block candidate in the work tree on its extracted netlist (issue 22)."""
+    from . import attempt
+    if args.table:
+        print(attempt.table(attempt.committed_records()))
+        return 0
+    rec = attempt.run(args.stages, args.note, args.jobs or len(os.sched_getaffinity(0)))
+    print(attempt.table([rec]))
+    print(f"lolatch: record {rec['path']} (copy it to docs/attempts/ once the candidate is committed)")
+    return 0
+
+
 def cmd_hand(args) -> int:
     from . import hand
     text = hand.report(parse_corners(args.corners))
@@ -245,6 +257,12 @@ def main(argv: list[str] | None = None) -> int:
     c.add_argument("--benches", default="all", choices=("all", "ff"),
                    help="all benches, or the flip-flop benches only (the CI gate while the block issue is open)")
     c.set_defaults(fn=cmd_check)
+    at = sub.add_parser("attempt", help="judge the block candidate: layout, DRC, LVS, PEX, its figures on both views")
+    at.add_argument("--stages", type=int, default=None, help="stages from clk_l to q (the candidate's count)")
+    at.add_argument("--note", default="", help="what the candidate changed")
+    at.add_argument("--jobs", type=int, default=None)
+    at.add_argument("--table", action="store_true", help="print the table of the committed records (docs/attempts/)")
+    at.set_defaults(fn=cmd_attempt)
     h = sub.add_parser("hand", help="hand analysis: device parameters, RC model, estimates")
     h.add_argument("--corners", default="extremes")
     h.add_argument("--doc", default=str(Path(__file__).resolve().parents[2] / "docs" / "hand_analysis.md"))

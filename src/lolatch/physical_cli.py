@@ -25,7 +25,7 @@ from concurrent.futures import ThreadPoolExecutor
 from .errors import guarded
 from .paths import build_dir
 
-FF_CELL = "lolatch_dffa"      # the chosen flip-flop (row FF10)
+from .signoff.layout import FF_CELL  # the chosen flip-flop (row FF10): one place
 
 
 def _report_path():

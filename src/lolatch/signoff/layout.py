@@ -45,6 +45,16 @@ def _rail_n(cell: str, devs: list[spice.Device]) -> str:
     return bodies.pop()
 
 
+FF_CELL = "lolatch_dffa"        # the chosen flip-flop (row FF10's area)
+
+
+def _area_limits_um2() -> dict[str, float]:
+    """The area limits of the spec table (B6: the block, FF10: the chosen flip-flop), for the generator's
+    choice of rows (one place for each limit)."""
+    from ..block import spec_limit
+    return {BLOCK: spec_limit("layout.block_area_um2", "typical"), FF_CELL: spec_limit("layout.ff_area_um2", "typical")}
+
+
 def layout_spec(subs: dict[str, spice.Subckt]) -> dict:
     """The generator's input: each cell's flattened devices (sizes resolved per instance), the block
     flattened to all its devices."""
@@ -53,10 +63,13 @@ def layout_spec(subs: dict[str, spice.Subckt]) -> dict:
     if [p.lower() for p in top.ports] != BLOCK_PORTS:
         raise LolatchError(f"block ports {top.ports} differ from {BLOCK_PORTS}: the layout and the "
                            f"extracted netlist keep the schematic's order")
+    limits = _area_limits_um2()
     for c in [*CELLS, BLOCK]:
         devs = spice.flatten(subs, c)
         cells[c] = {"type": c, "ports": subs[c].ports, "devices": _devices_json(devs),
                     "rail_n": _rail_n(c, devs)}
+        if c in limits:
+            cells[c]["area_limit_um2"] = limits[c]
     return {"cells": cells, "standalone": CELLS, "block": BLOCK}
 
 
