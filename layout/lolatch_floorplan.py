@@ -30,14 +30,18 @@ COLUMNS: dict[str, list[tuple[str | None, str | None]]] = {
 
 
 def shifter(p: str, tap: str | None = None) -> list:
-    """The level shifter (block v2, no VDDL well) left to right, its output b (the block's cs / db) at the
-    right end: the pmos chain a-PA-vdd-LB-pb-PB-b, the nmos MNA (a, source in_l) under MPA and MNB under
-    MLB (one GatPoly line: in_l gates both). `tap`: a substrate tie in the nmos band under MPB (the
-    block's substrate ties, in a digital row where no tap column is drawn)."""
-    return [(f"{p}MMPA", f"{p}MMNA"), (f"{p}MMLB", f"{p}MMNB"), (f"{p}MMPB", tap)]
+    """The level shifter (block v2, no VDDL well) left to right, its output b (the block's cs / db) in the
+    middle: the limiter MLB (gate in_l) alone over `tap` (a substrate tie in the nmos band: the block's
+    substrate ties, in a digital row where no tap column is drawn), then MPB over MNB (both drains on b,
+    one column), then MPA over MNA (a). The pmos chain vdd-LB-pb-PB-b | a-PA-vdd; b reaches MPA's gate in
+    the next column and the generator (or the data inverter) right after it."""
+    return [(f"{p}MMLB", tap), (f"{p}MMPB", f"{p}MMNB"), (f"{p}MMPA", f"{p}MMNA")]
 
 
 FF_GEN = {
+    # block v2: the slave gate and its inverter against the generator (clk/clkb, y and q short), then the
+    # master gate and inverter next to the data inverter (dff and x short; m runs back to the slave gate)
+    "slave_first": ["xgen.xt", "xgen.xi", "xff.xtgs", "xff.xinvs", "xff.xtgm", "xff.xinvm", "xdi"],
     # the clock generator next to the master gate; clk/clkb reach the slave across the master side
     "std": ["xgen.xi", "xgen.xt", "xff.xtgm", "xff.xinvm", "xff.xtgs", "xff.xinvs", "xdi"],
     # the slave next to the generator (y, q short, the output inverter's cs strip shared with the
@@ -50,19 +54,22 @@ FF_GEN = {
 
 
 def block(ff: str = "tg") -> list:
-    """The block in signal order, one row: clock shifter (its output cs at its right end), clock generator
-    and flip-flop, data inverter, data shifter mirrored (db at its left end, next to the inverter). One
-    well (VDD): in a digital row (ROWS) its ties lie under the VDD rail, no tap column."""
-    cols = [*shifter("xlsc.", PL_TAP)]
-    cols += [(f"{d}.MMP", f"{d}.MMN") for d in FF_GEN[ff]]
-    cols += [*reversed(shifter("xlsd.", PL_TAP))]
-    return cols
+    """The block in signal order, one row. 'tg' / 'std' / 'slave': clock shifter (its output cs next to
+    the generator), the generator and the flip-flop in that order, data inverter, data shifter mirrored.
+    'data_first': the data shifter, the data inverter and the flip-flop in signal order (dff, x, m, y
+    short), then the generator and the clock shifter mirrored (cs short; clk/clkb reach back to both
+    gates). One well (VDD): in a digital row (ROWS) its ties lie under the VDD rail, no tap column."""
+    dev = lambda names: [(f"{d}.MMP", f"{d}.MMN") for d in names]   # noqa: E731
+    if ff == "data_first":
+        return [*shifter("xlsd.", PL_TAP), *dev(["xdi", "xff.xtgm", "xff.xinvm", "xff.xtgs", "xff.xinvs",
+                                                 "xgen.xi", "xgen.xt"]), *reversed(shifter("xlsc.", PL_TAP))]
+    return [*shifter("xlsc.", PL_TAP), *dev(FF_GEN[ff]), *reversed(shifter("xlsd.", PL_TAP))]
 
 
 COLUMNS["lolatch_ls"] = [*shifter(""), T]
 COLUMNS["lolatch"] = [T, *block("tg"), T]      # the block outside a digital row (exploration)
 VARIANTS: dict[str, list] = {        # alternatives for exploration (lolatch_gen -rd variant=K)
-    "lolatch": [block(f) for f in ("std", "slave", "tg")],
+    "lolatch": [block(f) for f in ("std", "slave", "tg", "slave_first", "data_first")],
 }
 
 # Router weights: the cost of a net's capacitance relative to an ordinary net, 1 + the percentage by
@@ -101,7 +108,7 @@ AREA_WEIGHT = 0.002    # per um2: how much a larger row counts against its capac
 # rows are tried only when nothing fits them)
 
 # ---- a cell for a digital row: rows of the kit's standard-cell pitch (block v2: one row)
-ROWS: dict[str, list] = {"lolatch": [block("tg")]}   # cell type -> one column list per row (bottom first)
+ROWS: dict[str, list] = {"lolatch": [block("slave_first")]}   # cell type -> one column list per row (bottom first)
 TWO_ROW = {"pitch": 3780,             # row height (nm): the kit's standard-cell row
            "edge_wells": {"vdd"},     # the only well net that may reach the cell's edge
            "rail_ties": True}         # NWell ties under the VDD rail (no tap columns)
