@@ -52,6 +52,7 @@ LAYERS = {
     "Metal1": (8, 0), "Metal1.pin": (8, 2), "Metal1.text": (8, 25),
     "Via1": (19, 0), "Metal2": (10, 0), "Metal2.pin": (10, 2), "Metal2.text": (10, 25),
     "Via2": (29, 0), "Metal3": (30, 0), "Metal3.pin": (30, 2), "Metal3.text": (30, 25),
+    "prBnd": (189, 4),      # the placement boundary of a cell for a digital row (as the kit's cells draw it)
 }
 # routing layers: index 0 GatPoly, 1 Metal1, 2 Metal2, 3 Metal3
 POLY, M1, M2, M3 = 0, 1, 2, 3
@@ -1075,6 +1076,8 @@ def build_cell(ly: pya.Layout, name: str, cs: dict, t: Frame) -> tuple[pya.Cell,
     C.draw_routes(P, nets)
     C.draw_straps(P)
     C.draw_m3_straps(P, nets)
+    if C.block:           # a cell for a digital row: its placement box, origin at the lower left
+        P.rect("prBnd", 0, 0, C.width, len(t.ts) * FP.TWO_ROW["pitch"])
     C.check_area()
     nodes = {net.name: set(net.nodes) | {n for n, o in C.grid.fixed_owner.items() if o == net.name}
              for net in nets}
@@ -1190,7 +1193,12 @@ def _labels(P: Painter, C: Cell, ports, nodes, nets):
 
 # ----------------------------------------------------------------------------------------- record
 def record(ly: pya.Layout, cell: pya.Cell, t: Frame) -> dict:
+    """The cell's record. Its area is its placement box (prBnd) where it has one, as for the kit's
+    standard cells (their wells reach past it to merge with the next row's), else its bounding box."""
     bb = cell.dbbox()
+    li = ly.find_layer(*LAYERS["prBnd"])
+    pr = pya.Region(cell.begin_shapes_rec(li)).bbox() if li is not None else pya.Box()
+    area = pr.width() * pr.height() * ly.dbu ** 2 if not pr.empty() else bb.width() * bb.height()
     layers = {}
     for name, (l, d) in LAYERS.items():
         li = ly.find_layer(l, d)
@@ -1202,8 +1210,11 @@ def record(ly: pya.Layout, cell: pya.Cell, t: Frame) -> dict:
             n = pya.Region(cell.begin_shapes_rec(li)).merged().count()
         if n:
             layers[name] = n
-    return {"bbox_um": [round(bb.left, 3), round(bb.bottom, 3), round(bb.right, 3), round(bb.top, 3)],
-            "area_um2": round(bb.width() * bb.height(), 3), "template": t.as_dict(), "layers": layers}
+    out = {"bbox_um": [round(bb.left, 3), round(bb.bottom, 3), round(bb.right, 3), round(bb.top, 3)],
+           "area_um2": round(area, 3), "template": t.as_dict(), "layers": layers}
+    if not pr.empty():
+        out["prbnd_um"] = [round(v * ly.dbu, 3) for v in (pr.left, pr.bottom, pr.right, pr.top)]
+    return out
 
 
 def build(ly: pya.Layout, name: str, cs: dict):
@@ -1236,7 +1247,10 @@ def build(ly: pya.Layout, name: str, cs: dict):
                     ly.delete_cell(c.cell_index())
                 continue
             score = sum(v["cost_af"] * w.get(n, 1.0) for n, v in est.items())
-            area = cell.bbox().width() * cell.bbox().height() / 1e6
+            li = ly.find_layer(*LAYERS["prBnd"])
+            pr = pya.Region(cell.begin_shapes_rec(li)).bbox() if li is not None else pya.Box()
+            ab = pr if not pr.empty() else cell.bbox()
+            area = ab.width() * ab.height() / 1e6
             over = area > cs.get("area_limit_um2", float("inf"))   # (spec table) only if nothing fits
             key = (over, area if over else score * (1.0 + FP.AREA_WEIGHT * area), area)   # over the limit: the smallest
             if best is None or key < best[0]:

@@ -103,7 +103,7 @@ def _wire(ff: dict, coupling_ff: dict, total_ff: float, gds="/x/key/lolatch.gds"
 
 
 def test_report_marks_each_target_net_and_coupling():
-    v1_ff = {n: 2.0 for n in netcap.TARGET_NETS} | {"db": 1.0}
+    v1_ff = {n: 2.0 for n in (*netcap.TARGET_NETS, *netcap.ISSUE_TODAY_FF)} | {"db": 1.0}
     now_ff = {n: 1.0 for n in netcap.TARGET_NETS} | {"db": 1.5}
     now_ff["clk"], now_ff["xff.m"] = 1.002, 0.998            # 50.1 % and 49.9 % of v1
     pairs = [f"{c}->{f}" for c in netcap.CLOCK_NETS for f in netcap.FLOATING_NETS]
@@ -123,7 +123,8 @@ def test_report_marks_each_target_net_and_coupling():
     assert rows["db"].rstrip().endswith("| 1.50 |  |")      # not a target net: no verdict
     assert rows["clk -> xff.x"].rstrip().endswith("| FAIL |")
     assert rows["clkb -> xff.m"].rstrip().endswith("| pass |")
-    assert "Wire-C target met on 10 of 11 nets." in md and "Coupling target met on 5 of 6." in md
+    n = len(netcap.TARGET_NETS)
+    assert f"Wire-C target met on {n - 1} of {n} nets." in md and "Coupling target met on 5 of 6." in md
 
 
 def test_report_shows_a_target_net_missing_from_the_extraction_as_failed():

@@ -90,6 +90,7 @@ def run(stages: int | None, note: str, jobs: int) -> dict:
     cq = postlayout.clk_to_q_s([corner("typical")], jobs, None)["typical"]
     cq_x = postlayout.clk_to_q_s([corner("typical")], jobs, folder)["typical"]
     rec = {"commit": release._commit(), "date": time.strftime("%Y-%m-%d %H:%M"), "note": note, "stages": stages,
+           "estimate": estimate(),
            "area_um2": signoff.area_um2(gds, signoff.BLOCK),
            "wire_c_ff": round(json.loads((Path(folder) / "lolatch.json").read_text())["c_total_f"] * 1e15, 2),
            "schematic": sch, "extracted": post, "b7_clk_to_q_degradation_typical": cq_x / cq - 1,
@@ -101,6 +102,23 @@ def run(stages: int | None, note: str, jobs: int) -> dict:
     return rec
 
 
+def estimate() -> dict:
+    """The hand model's figures for the candidate in the work tree (lolatch.candidates), SI units."""
+    from . import candidates, hand
+    from .measure import t_osc_s
+    from .signoff import layout, spice
+    subs = spice.parse(layout.lvs_netlist().read_text())
+    devs = candidates.from_netlist(spice.flatten(subs, "lolatch"))
+    typ, slow = corner("typical"), corner("slow")
+    t_typ, t_slow = hand.tech(typ), hand.tech(slow)
+    k = t_osc_s(typ) / hand.rc_inverter_stage_s(t_typ, 1.0)["t_osc_s"]
+    return {"block.clk_to_q_vddl12_s@typical": candidates.capture_path_s(t_typ, typ, 1.2, devs, "dffa", k)["total_s"],
+            "block.clk_to_q_vddl07_s@slow": candidates.capture_path_s(t_slow, slow, 0.7, devs, "dffa", k)["total_s"],
+            "shifter.static_current_125c_a@fast": candidates.leakage_a(corner("fast").at_temp(125.0), devs),
+            "block.energy_per_cycle_j@typical": candidates.energy_j(t_typ, devs),
+            "area_um2": candidates.area_um2(devs)}
+
+
 # ----------------------------------------------------------------------------- the table
 COLUMNS = (("B3 typ 1.2 V", "block.clk_to_q_vddl12_s@typical", 1e-12, "ps"),
            ("B3 slow 0.7 V", "block.clk_to_q_vddl07_s@slow", 1e-12, "ps"),
@@ -108,6 +126,8 @@ COLUMNS = (("B3 typ 1.2 V", "block.clk_to_q_vddl12_s@typical", 1e-12, "ps"),
            ("LS2 slow 0.7 V", "shifter.data_delay_vddl07_s@slow", 1e-12, "ps"),
            ("LS3 slow", "shifter.clk_path_vddl07_s@slow", 1e-12, "ps"),
            ("B2 setup slow", "block.setup_s@slow", 1e-12, "ps"),
+           ("LS5 skew typ", "block.clk_skew_s@typical", 1e-12, "ps"),
+           ("LS5 skew slow", "block.clk_skew_s@slow", 1e-12, "ps"),
            ("LS6 typ", "shifter.static_current_a@typical", 1e-9, "nA"),
            ("LS6 fast 125 C", "shifter.static_current_125c_a@fast", 1e-9, "nA"),
            ("B4", "block.energy_per_cycle_j@typical", 1e-15, "fJ"))
@@ -125,27 +145,49 @@ def limits() -> dict[str, str]:
 
 
 def row(rec: dict) -> str:
-    """One markdown row: commit, note, stages, area, then each figure extracted (schematic)."""
-    cells = [f"`{rec['commit'][:7]}`", rec.get("note", ""), str(rec.get("stages") or "-"), f"{rec['area_um2']:.1f}"]
+    """One markdown row: commit, note, stages, area, then each figure extracted (schematic) [estimate]."""
+    est = rec.get("estimate") or {}
+    area = f"{rec['area_um2']:.1f}" + (f" [{est['area_um2']:.0f}]" if "area_um2" in est else "")
+    cells = [f"`{rec['commit'][:7]}`", rec.get("note", ""), str(rec.get("stages") or "-"), area]
     for _, key, scale, _ in COLUMNS:
         x, s = rec["extracted"].get(key), rec["schematic"].get(key)
-        cells.append("-" if x is None else f"{x / scale:.3g} ({s / scale:.3g})")
+        e = est.get(key)
+        cells.append("-" if x is None else f"{x / scale:.3g} ({s / scale:.3g})" + (f" [{e / scale:.3g}]" if e else ""))
     cells.append(f"{100 * rec['b7_clk_to_q_degradation_typical']:.1f} %")
     return "| " + " | ".join(cells) + " |"
 
 
 def table(records: list[dict]) -> str:
-    lim = limits()
-    head = ["commit", "what changed", "stages clk_l->q", "B6 area um2"] + [c[0] for c in COLUMNS] + ["B7 typ"]
+    lim = {**limits(), "block.clk_skew_s@typical": limits().get("block.clk_skew_s@all", ""),
+           "block.clk_skew_s@slow": limits().get("block.clk_skew_s@all", "")}
+    head = ["commit", "what changed", "stages clk_l->q", "B6 area um2 [estimate]"] + [c[0] for c in COLUMNS] + ["B7 typ"]
     lims = ["", "limit (the brief's)", "", lim.get("layout.block_area_um2@typical", "")] + \
            [lim.get(c[1], "") for c in COLUMNS] + [lim.get("pex.clk_to_q_degradation@all", "")]
     out = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head), "| " + " | ".join(lims) + " |"]
     out += [row(r) for r in records]
+    out += ["", "Each figure: extracted (Magic R+C, nominal RC) first, the schematic in parentheses, the hand "
+            "model's estimate in brackets where the model gives one (`src/lolatch/candidates.py`); units as the "
+            "limits. B7: clk_l -> q, extracted over schematic, the worse of VDDL 0.7 and 1.2 V, typical."]
     return "\n".join(out)
+
+
+BEGIN, END = "<!-- attempts:begin (generated by lolatch attempt --table --write) -->", "<!-- attempts:end -->"
+ATTEMPTS_DOC = DOCS / "attempts.md"
+
+
+def write_table(records: list[dict]) -> Path:
+    from .hand import insert_generated
+    insert_generated(ATTEMPTS_DOC, table(records) + "\n", BEGIN, END)
+    return ATTEMPTS_DOC
 
 
 def committed_records() -> list[dict]:
     if not RECORDS.is_dir():
         return []
+    import re
     recs = [json.loads(p.read_text()) for p in sorted(RECORDS.glob("*.json"))]
-    return sorted(recs, key=lambda r: r.get("date", ""))
+
+    def order(r):      # by the candidate number the note starts with (C0, C1, ...), then by date
+        m = re.match(r"C(\d+)", r.get("note", ""))
+        return (int(m.group(1)) if m else 10**6, r.get("date", ""))
+    return sorted(recs, key=order)

@@ -137,7 +137,10 @@ def cmd_attempt(args) -> int:
     """Judge the block candidate in the work tree on its extracted netlist (issue 22)."""
     from . import attempt
     if args.table:
-        print(attempt.table(attempt.committed_records()))
+        recs = attempt.committed_records()
+        print(attempt.table(recs))
+        if args.write:
+            print(f"lolatch: {attempt.write_table(recs)} updated")
         return 0
     rec = attempt.run(args.stages, args.note, args.jobs or len(os.sched_getaffinity(0)))
     print(attempt.table([rec]))
@@ -151,6 +154,10 @@ def cmd_hand(args) -> int:
     doc = Path(args.doc)
     hand.insert_generated(doc, text)
     print(text)
+    from . import candidates
+    ctext = candidates.report()
+    hand.insert_generated(Path(args.block_doc), ctext, candidates.BEGIN, candidates.END)
+    print(ctext)
     print(f"lolatch: generated section of {doc} updated")
     return 0
 
@@ -262,10 +269,13 @@ def main(argv: list[str] | None = None) -> int:
     at.add_argument("--note", default="", help="what the candidate changed")
     at.add_argument("--jobs", type=int, default=None)
     at.add_argument("--table", action="store_true", help="print the table of the committed records (docs/attempts/)")
+    at.add_argument("--write", action="store_true", help="with --table: write it into docs/attempts.md")
     at.set_defaults(fn=cmd_attempt)
     h = sub.add_parser("hand", help="hand analysis: device parameters, RC model, estimates")
     h.add_argument("--corners", default="extremes")
     h.add_argument("--doc", default=str(Path(__file__).resolve().parents[2] / "docs" / "hand_analysis.md"))
+    h.add_argument("--block-doc", default=str(Path(__file__).resolve().parents[2] / "docs" / "block.md"),
+                   help="where the block-v2 candidates' estimates go (docs/block.md)")
     h.set_defaults(fn=cmd_hand)
     sl = sub.add_parser("spec-lock", help="record the frozen rows' limits; a changed row needs --restore ROW --why TEXT")
     sl.add_argument("--restore", action="append", metavar="ROW",

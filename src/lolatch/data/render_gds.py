@@ -42,9 +42,23 @@ try:
         view.max_hier()
         bb = top.dbbox()
         margin = 0.03 * max(bb.width(), bb.height())
-        view.zoom_box(bb.enlarged(margin, margin))
+        # a scale bar below the cell: a ruler of a round length (1, 2 or 5 x 10^k um, about a fifth of
+        # the width), labelled with its length
+        import math
+        target = bb.width() / 5
+        k = 10 ** math.floor(math.log10(target))
+        bar_um = max(m * k for m in (1, 2, 5) if m * k <= target)
+        y = bb.bottom - 2.5 * margin
+        ruler = pya.Annotation()
+        ruler.p1 = pya.DPoint(bb.left, y)
+        ruler.p2 = pya.DPoint(bb.left + bar_um, y)
+        ruler.fmt = f"{bar_um:g} um"
+        ruler.style = pya.Annotation.StyleRuler
+        ruler.outline = pya.Annotation.OutlineDiag
+        view.insert_annotation(ruler)
+        view.zoom_box(pya.DBox(bb.left - margin, y - 2 * margin, bb.right + margin, bb.top + margin))
         view.save_image(out, width_px, height_px)
-        _write({"width_px": width_px, "height_px": height_px, "lyp": used_lyp,
+        _write({"width_px": width_px, "height_px": height_px, "lyp": used_lyp, "scale_bar_um": bar_um,
                 "bbox_um": [bb.left, bb.bottom, bb.right, bb.top]})
 except Exception as e:  # noqa: BLE001  (KLayout script: report, never hang)
     _write({"error": f"{type(e).__name__}: {e}"})

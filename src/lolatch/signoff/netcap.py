@@ -44,7 +44,7 @@ Three figures per net, all in farads (names end in `_f`):
 3. **Coupling** (`coupling_f`) of clk and clkb onto the flip-flop's floating nodes xff.x, xff.y,
    xff.m: the sum of the capacitors between the two nets, either orientation.
 
-Targets (issue 12): the wire C of each of the eleven clock-path and flip-flop nets (`TARGET_NETS`) at
+Targets (issue 12): the wire C of each clock-path and flip-flop net (`TARGET_NETS`) at
 most 50 % of the v1 layout's (`wire_target_ok`), each clk/clkb coupling onto x, y, m at most 0.1 fF
 (`coupling_ok`). v1 is the layout of the generator at the commit recorded in
 docs/reports/netcap_v1.json (`write_v1_record`); `python -m lolatch.physical_cli netcap` compares the
@@ -65,9 +65,9 @@ from ..tools import kit_root
 BLOCK = "lolatch"
 SUPPLIES = ("vdd", "vddl", "vss")
 PORTS = ("d_l", "clk_l", "q")
-# the eleven nets of the issue's target: clock path, then the flip-flop (schematic names)
-TARGET_NETS = ("xlsc.a", "xlsc.b", "xlsc.inb", "xlsc.inb2", "cs", "clk", "clkb",
-               "xff.x", "xff.y", "xff.m", "q")
+# the target nets: the clock path, then the flip-flop (schematic names). Block v2 (issue 22) has no
+# xlsc.b, xlsc.inb, xlsc.inb2 (its clock shifter's pull-down node is cs): the nets both blocks have
+TARGET_NETS = ("xlsc.a", "cs", "clk", "clkb", "xff.x", "xff.y", "xff.m", "q")
 CLOCK_NETS = ("clk", "clkb")
 FLOATING_NETS = ("xff.x", "xff.y", "xff.m")
 WIRE_RATIO_LIMIT = 0.5           # wire C of a target net <= 50 % of v1's
@@ -502,7 +502,7 @@ def judge(now: dict, v1: dict) -> dict:
 
 def report_markdown(now: dict, v1: dict, load: dict, tiny: dict, commit: str, dirty: bool) -> str:
     """docs/reports/netcap.md: every signal net (schematic load, v1 wire, current wire, ratio, the
-    eleven target nets judged), the clk/clkb couplings onto x, y, m, the totals, the method's check."""
+    target nets judged), the clk/clkb couplings onto x, y, m, the totals, the method's check."""
     j = judge(now, v1)
     cl = load["conditions"]
     nets = list(TARGET_NETS) + sorted(set(load["c_load_f"]) - set(TARGET_NETS))
@@ -520,7 +520,7 @@ def report_markdown(now: dict, v1: dict, load: dict, tiny: dict, commit: str, di
         f"{cl['corner']}, {cl['temp_c']:g} °C, VDD {cl['vdd_v']:g} V, VDDL {cl['vddl_v']:g} V.",
         "- **wire C**: Magic's C-only extraction (nominal RC): the net's capacitors to ground (vss) and "
         "its couplings to every other net, each capacitor once per net it touches.",
-        f"- **target** (the eleven nets in bold): wire C <= {WIRE_RATIO_LIMIT * 100:.0f} % of v1.",
+        f"- **target** (the {len(TARGET_NETS)} nets in bold): wire C <= {WIRE_RATIO_LIMIT * 100:.0f} % of v1.",
         "",
         "| net | schematic load (fF) | v1 wire (fF) | current wire (fF) | current / v1 | target <= 50 % of v1 |",
         "|---|---|---|---|---|---|",
@@ -555,7 +555,7 @@ def report_markdown(now: dict, v1: dict, load: dict, tiny: dict, commit: str, di
               "## Totals", "",
               "| | v1 | current |", "|---|---|---|",
               f"| wire C of the block, every capacitor once (fF) | {_ff(v1['c_total_f'])} | {_ff(now['c_total_f'])} |",
-              f"| wire C of the eleven target nets, summed (fF) | "
+              f"| wire C of the {len(TARGET_NETS)} target nets, summed (fF) | "
               f"{_ff(sum(v1['c_wire_f'][n] for n in TARGET_NETS))} | "
               f"{_ff(sum(now['c_wire_f'].get(n, 0.0) for n in TARGET_NETS))} |",
               "",
