@@ -42,6 +42,10 @@ FF_GEN = {
     # block v2: the slave gate and its inverter against the generator (clk/clkb, y and q short), then the
     # master gate and inverter next to the data inverter (dff and x short; m runs back to the slave gate)
     "slave_first": ["xgen.xt", "xgen.xi", "xff.xtgs", "xff.xinvs", "xff.xtgm", "xff.xinvm", "xdi"],
+    # block v2: the flip-flop as a chain against the generator: output inverter, slave gate, master
+    # inverter, master gate, data inverter (q, y, m, x, dff each between neighbours; clk/clkb reach the
+    # slave gate two columns and the master gate four columns from the generator)
+    "chain": ["xgen.xt", "xgen.xi", "xff.xinvs", "xff.xtgs", "xff.xinvm", "xff.xtgm", "xdi"],
     # the clock generator next to the master gate; clk/clkb reach the slave across the master side
     "std": ["xgen.xi", "xgen.xt", "xff.xtgm", "xff.xinvm", "xff.xtgs", "xff.xinvs", "xdi"],
     # the slave next to the generator (y, q short, the output inverter's cs strip shared with the
