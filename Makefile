@@ -18,7 +18,7 @@ TIMES   := build/reports/stage_times.txt
 stage = @mkdir -p build/reports; s=$$(date +%s); $(2) || { echo "lolatch: stage '$(1)' failed"; cat $(TIMES) 2>/dev/null; exit 1; }; \
 	printf '  %-72s %5d s\n' "$(1)" $$(( $$(date +%s) - s )) >> $(TIMES)
 
-.PHONY: help venv tools refs netlist hand check signoff test test-unit cace shmoo mc-long faults release clean
+.PHONY: help venv tools refs netlist hand check signoff test test-unit cace shmoo mc-long attempt attempts faults release clean
 
 help: ## list the targets
 	@grep -hE '^[a-zA-Z_-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | awk -F'\t' '{printf "  %-10s %s\n", $$1, $$2}'
@@ -82,6 +82,12 @@ test: tools refs ## the CI command: tests, layout/DRC/LVS/PEX, the short spec ch
 	$(call stage,spec check (short: typical/slow/fast + 30-sample MC) + post-layout (typical),$(BIN)/lolatch check --corners extremes --form short --post-layout --post-layout-corners typical --known-failures spec/known_failures.yaml $(JOBS_ARG))
 	$(call stage,planted faults,$(BIN)/lolatch faults $(JOBS_ARG))
 	@cat $(TIMES)
+
+attempt: tools ## judge the block candidate in the work tree on its extracted netlist (NOTE="what changed" STAGES=n); the table: make attempts
+	$(BIN)/lolatch attempt --note "$(NOTE)" $(if $(STAGES),--stages $(STAGES),) $(JOBS_ARG)
+
+attempts: venv ## write docs/attempts.md from the committed candidate records (docs/attempts/)
+	$(BIN)/lolatch attempt --table --write
 
 faults: tools ## plant the issue-5 faults in scratch copies; the real checks must catch every one
 	$(BIN)/lolatch faults $(JOBS_ARG)

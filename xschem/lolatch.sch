@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {lolatch (block v2): d_l, clk_l (VDDL domain) -> q (VDD). Data: shifter (inverting, no VDDL well) + inverter matching the clock generator's stage; clock: shifter (its pull-down node cs) + local two-phase generator; DFFA captures on clk_l rising: clk_l -> cs -> clk/clkb -> slave gate -> q} -400 -400 0 0 0.4 0.4 {}
-C {lolatch_ls.sym} 0 0 0 0 {name=xlsd wnb=1.65u wlb=2.10u llb=0.13u wpb=2.10u lpb=0.13u wna=1.65u wpa=0.18u lpa=0.15u}
+C {lolatch_ls.sym} 0 0 0 0 {name=xlsd wnb=1.30u wlb=2.10u llb=0.13u wpb=2.10u lpb=0.13u wna=1.65u wpa=0.18u lpa=0.15u}
 C {lab_pin.sym} -80 0 0 0 {name=l1 sig_type=std_logic lab=d_l}
 C {lab_pin.sym} 80 0 0 0 {name=l2 sig_type=std_logic lab=db}
 C {lab_pin.sym} -40 -40 0 0 {name=l3 sig_type=std_logic lab=vddl}
@@ -16,13 +16,13 @@ C {lab_pin.sym} 220 0 0 0 {name=l6 sig_type=std_logic lab=db}
 C {lab_pin.sym} 380 0 0 0 {name=l7 sig_type=std_logic lab=dff}
 C {lab_pin.sym} 300 -40 0 0 {name=l8 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 300 40 0 0 {name=l9 sig_type=std_logic lab=vss}
-C {lolatch_ls.sym} 0 400 0 0 {name=xlsc wnb=1.38u wlb=1.05u llb=0.15u wpb=2.10u lpb=0.13u wna=1.50u wpa=0.30u lpa=0.25u}
+C {lolatch_ls.sym} 0 400 0 0 {name=xlsc wnb=1.38u wlb=1.70u llb=0.15u wpb=2.10u lpb=0.13u wna=1.50u wpa=0.15u lpa=0.25u}
 C {lab_pin.sym} -80 400 0 0 {name=l10 sig_type=std_logic lab=clk_l}
 C {lab_pin.sym} 80 400 0 0 {name=l11 sig_type=std_logic lab=cs}
 C {lab_pin.sym} -40 360 0 0 {name=l12 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 0 360 0 0 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 440 0 0 {name=l14 sig_type=std_logic lab=vss}
-C {lolatch_clkgen.sym} 300 400 0 0 {name=xgen wip=1.00u win=0.55u lip=0.13u wtp=0.48u wtn=0.28u}
+C {lolatch_clkgen.sym} 300 400 0 0 {name=xgen wip=1.00u win=0.55u lip=0.13u wtp=0.58u wtn=0.31u}
 C {lab_pin.sym} 220 390 0 0 {name=l15 sig_type=std_logic lab=cs}
 C {lab_pin.sym} 380 390 0 0 {name=l16 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 380 410 0 0 {name=l17 sig_type=std_logic lab=clkb}

@@ -23,7 +23,7 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from . import block, postlayout, release, spec
+from . import block, postlayout, spec
 from .corners import corner
 from .errors import LolatchError
 from .netlist import EXTRACTED_ENV
@@ -72,9 +72,21 @@ def figures(extracted: str | None, jobs: int) -> dict[str, float]:
     return out
 
 
+def design_commit() -> str:
+    """HEAD, refused while the circuit or the layout (xschem/, layout/) differs from it: a candidate is
+    a commit, so that its record names what was measured."""
+    from .paths import git
+    dirty = git("status", "--porcelain", "--", "xschem", "layout")
+    if dirty:
+        raise LolatchError(f"xschem/ or layout/ has uncommitted changes ({dirty.splitlines()[0].strip()}): commit the "
+                           "candidate first, so that its record names the commit that was measured")
+    return git("rev-parse", "HEAD")
+
+
 def run(stages: int | None, note: str, jobs: int) -> dict:
     """Layout, DRC, LVS (both engines), PEX, then the figures on both views; the record (a dict)."""
     from . import signoff
+    commit = design_commit()
     t0 = time.monotonic()
     gds = signoff.build_layout(signoff.BLOCK)
     drc = signoff.run_drc(gds, signoff.BLOCK)
@@ -89,7 +101,7 @@ def run(stages: int | None, note: str, jobs: int) -> dict:
     post = figures(folder, jobs)
     cq = postlayout.clk_to_q_s([corner("typical")], jobs, None)["typical"]
     cq_x = postlayout.clk_to_q_s([corner("typical")], jobs, folder)["typical"]
-    rec = {"commit": release._commit(), "date": time.strftime("%Y-%m-%d %H:%M"), "note": note, "stages": stages,
+    rec = {"commit": commit, "date": time.strftime("%Y-%m-%d %H:%M"), "note": note, "stages": stages,
            "estimate": estimate(),
            "area_um2": signoff.area_um2(gds, signoff.BLOCK),
            "wire_c_ff": round(json.loads((Path(folder) / "lolatch.json").read_text())["c_total_f"] * 1e15, 2),

@@ -23,6 +23,7 @@ LS2 likewise; LS3 and B2 setup slow VDDL 0.7 V; LS6 the worst of the 16 input st
 | `86a3c26` | C2: C1's circuit; shifter columns regrouped (MPB over MNB), slave gate against the generator | 4 | 61.5 [41] | 130 (96.7) [99.8] | 466 (324) [236] | 59.7 (54.1) | 193 (143) | 342 (222) | 233 (175) | 16.5 (11.9) | 13.3 (10.5) | 1.24 (0.666) | 233 (84.5) [94.5] | 57.8 (40.7) [52.7] | 38.5 % |
 | `96825b4` | C3: C2 re-sized against the extracted wiring of C2 (data shifter limiter and pull-down, generator matched on routed loads, DFFA master and inverters) | 4 | 58.2 [41] | 124 (89.6) [93.2] | 405 (279) [213] | 49.8 (43.7) | 168 (116) | 314 (225) | 234 (162) | 29.3 (4.99) | 49.8 (8.38) | 0.804 (0.457) | 186 (83.3) [107] | 61.5 (43.3) [56.2] | 40.4 % |
 | `3a602bf` | C4: sized on C3's extracted netlist (shifters, generator matched on routed loads, DFFA master inverter for the capture edge) | 4 | 57.9 [56] | 115 (84.2) [98.5] | 417 (300) [228] | 47.7 (46.3) | 161 (127) | 364 (269) | 165 (153) | 11.5 (15.9) | 11.4 (15.6) | 0.802 (1.01) | 224 (116) [147] | 75.2 (61) [72.2] | 33.6 % |
+| `399519d` | C5: C4 with the generator's gate narrowed, clk/clkb skew balanced at fast, sf and fs on the extracted netlist | 4 | 58.1 [56] | 117 (86) [98.4] | 408 (300) [227] | 44.7 (46.3) | 142 (127) | 344 (266) | 140 (152) | 6.33 (12.1) | 14.7 (10.3) | 1.2 (1.01) | 303 (116) [146] | 72.3 (60.6) [71.9] | 30.7 % |
 
 Each figure: extracted (Magic R+C, nominal RC) first, the schematic in parentheses, the hand model's estimate in brackets where the model gives one (`src/lolatch/candidates.py`); units as the limits. B7: clk_l -> q, extracted over schematic, the worse of VDDL 0.7 and 1.2 V, typical.
 <!-- attempts:end -->

@@ -67,8 +67,21 @@ limiter and the slow clock edges (which close the master early for a falling d) 
 over MNB so that b is one column, MPA next to it), the generator (gate, inverter), the flip-flop's slave
 gate and output inverter (clk/clkb, y and q short), its master gate and inverter, the data inverter, the
 data shifter mirrored. One NWell (VDD) with its ties under the VDD rail; substrate ties under the
-shifters' limiter columns. Seven orders of the generator and flip-flop were built and extracted
-(typical, clk_l -> q degradation at VDDL 1.2 V from +34 % to +67 %); the one kept is the least.
+shifters' limiter columns. Nine orders of the generator and flip-flop were built and extracted with
+C1's sizes (typical, clk_l -> q degradation at VDDL 1.2 V from +34 % to +67 %); the one kept is the least.
+
+### The candidates and the choice
+
+Five candidates were laid out and extracted (`docs/attempts.md`, C0 being v1 itself under the brief's
+limits): C1 the new circuit with v1's generator and flip-flop sizes; C2 its shifter columns regrouped and
+the flip-flop's slave placed against the generator (the least degradation of nine orders); C3 re-sized
+on a schematic model loaded with C2's extracted wiring; C4 sized on C3's extracted netlist (device widths
+varied in a copy of the extraction, then laid out again); C5 C4 with the generator's gate narrowed to
+balance clk/clkb on the routed loads. **The block is C5**: of the figures `lolatch attempt` measures it
+meets B3 at both conditions, LS2, LS3, B2's setup and B6 extracted, and leaves LS5 at the sf corner, LS6,
+B4 and B7 open. Two lessons of the sizing: DFFA's master inverter sits on the capture path (it drives y
+through the slave gate when the slave opens), and the generator's skew moves with the routing of clk and
+clkb, so the gate must be matched on the extracted loads, not the schematic's.
 
 ### What limits the rows still open
 
@@ -80,11 +93,20 @@ not yet met. In short:
   the devices' own capacitance, and every node's wire adds R_drive x C_wire. Doubling every device of the
   path (hand model and schematic with the extracted wiring) still leaves about +25 %, with more area and
   leakage; three channel rows instead of two cost 30 % more area for 1 % less degradation.
-- **B2 setup (slow, VDDL 0.7 V)**: the data's slow edge crosses three stages before the flip-flop (a
-  falls, b rises, the data inverter) where the clock crosses two, and DFFA's master needs two more (gate
-  and inverter) before the capture edge; at slow, 1.08 V, each stage is 80-130 ps, and the slow clock
-  edge at VDDL 0.7 V closes the master early for a falling d. The hold margin at fast VDDL 0.7 V (the
-  data's slow edge is also its hold edge there) bounds how much faster that edge may be made.
+- **B2 setup (slow, VDDL 0.7 V)** is met by C5, narrowly: the data's slow edge crosses three stages
+  before the flip-flop (a falls, b rises, the data inverter) where the clock crosses two, and DFFA's
+  master needs two more (gate and inverter) before the capture edge; at slow, 1.08 V, each stage is
+  80-130 ps, and the slow clock edge at VDDL 0.7 V closes the master early for a falling d. The hold
+  margin at fast VDDL 0.7 V (the same data edge is the hold edge there) bounds how much faster that
+  edge may be made; C4/C5 bought the setup with wider data-shifter and flip-flop devices (energy, B4).
+- **LS5 (clk/clkb skew)**: an inverter (clk) and an always-on gate (clkb) switch at different points of
+  cs's ramp, which is slow at VDDL 0.7 V, and their n/p devices trade places between the sf and fs
+  corners (clk rises through a pmos, clkb falls mostly through an nmos), so no single gate width balances
+  every corner; the routed loads of clk and clkb move the balance by several ps from one layout to the
+  next.
+- **B4 (energy)**: the devices C4 widened for setup and clk_l -> q, and the contest in each shifter
+  while its node is pulled down (the limiter and the cross-coupled pmos conduct until the complement has
+  risen), put the energy above the brief's figure.
 - **LS6 (static current)**: the bench reads the current 15 ns after the inputs settle; with clk high and
   d != x, the master's floating node x leaks towards d and its inverter starts to conduct (a long-channel
   pmos in that inverter removes most of it at 125 °C); at fast 125 °C the off devices of any state leak

@@ -33,6 +33,15 @@
    table (`build/reports/check.md`, column `view`). Rows FF10 and B6 are the bounding-box areas of the
    generated DFFA cell and block.
 
+## Block v2 (issue 22, 2026-12-17)
+
+The block is now v2 (`docs/block.md`): one row of the kit's 3.78 µm pitch, one VDD well (ties under the
+VDD rail, substrate ties under the shifters' limiter columns), its area the placement box (prBnd) as for
+the kit's own cells. Every candidate was laid out, DRC'd on the full deck, LVS'd with both engines and
+extracted by `lolatch attempt` (`docs/attempts.md`); the long sign-off of the chosen one is
+`docs/reports/signoff_long.md`, its per-net table `docs/reports/netcap.md`. The sections below, from
+"Results (2026-12-16)" to "Layout v2", describe block v1 and stay as its record.
+
 ## Results (2026-12-16)
 
 | | DFFA | block |
@@ -187,7 +196,7 @@ caught only when both hold.
 
 | # | fault | planted by | check |
 |---|---|---|---|
-| 1 | data shifter's pull-downs (wna, wnb) cut to 0.15 µm | instance parameters in a copy of `lolatch.sch` | B2: setup at the pins, VDDL 0.7 V, slow (until issue 21 the B5 Monte Carlo, which the clean block fails under the brief's B3 limit) |
+| 1 | data shifter's pull-downs (wna: the pass device of a, wnb: the pull-down of b; block v2) cut to 0.15 µm | instance parameters in a copy of `lolatch.sch` | B2: setup at the pins, VDDL 0.7 V, slow (until issue 21 the B5 Monte Carlo, which the clean block fails under the brief's B3 limit) |
 | 2 | DFFB's slave clocked pmos cut to 0.15 µm | bench override of the device size | FF4: divide-by-two f_max at typical |
 | 3 | clk net opened in the layout | a 0.4 µm gap across a routed wire of clk, chosen so that the net's metal falls apart | LVS of the block |
 | 4 | Metal1 of one net moved to 0.10 µm from another's | a Metal1 extension (rule M1.b is 0.18 µm) | DRC of the block |
