@@ -13,58 +13,58 @@
   corner: typical
   figure: dffa.ts_plus_td_s
   view: schematic
-  measured: 129.9 ps
+  measured: 134.3 ps
   limit: <= 120 ps
-  issue: 22
-  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
-    slow, fast, sf, fs, results of 2026-12-17 01:50:44
+  issue: 23
+  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
 - row: FF1
   corner: typical
   figure: dffa.ts_plus_td_s
   view: post-layout
-  measured: 133.2 ps
+  measured: 144.1 ps
   limit: <= 120 ps
-  issue: 22
-  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
-    slow, fast, sf, fs, results of 2026-12-17 01:50:44
-- row: FF3
-  corner: typical
-  figure: dffa.t_d_s
-  view: schematic
-  measured: 74.68 ps
-  limit: <= 70 ps
-  issue: 22
-  note: '2026-12-17, `lolatch check` form short (CI): 74.68 ps; the long form (make signoff) measures 69.8 ps and
-    passes: t_d by the paper''s method moves with the run length (docs/hand_analysis.md section 4)'
+  issue: 23
+  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
+- row: FF1
+  corner: slow
+  figure: dffa.ts_plus_td_s
+  view: post-layout
+  measured: 236.4 ps
+  limit: <= 220 ps
+  issue: 23
+  note: make signoff (long form, five corners), block v2 (candidate C8, docs/attempts.md), 2026-12-17
 - row: FF3
   corner: typical
   figure: dffa.t_d_s
   view: post-layout
-  measured: 71.82 ps
+  measured: 73.38 ps
   limit: <= 70 ps
-  issue: 22
-  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
-    slow, fast, sf, fs, results of 2026-12-17 01:50:44
+  issue: 23
+  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
+- row: FF5
+  corner: typical
+  figure: dffa.f_max_ratio_to_dfrbp
+  view: post-layout
+  measured: 1.753 x
+  limit: '>= 1.8 x'
+  issue: 23
+  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
 - row: FF8
   corner: typical
   figure: dffb.race_break_s
   view: schematic
-  measured: 158 ps
+  measured: 157.8 ps
   limit: '>= T/4 (dffb.race_period_s)'
   issue: 24
-  note: '2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
-    slow, fast, sf, fs, results of 2026-12-17 01:50:44; bounded by the loop delay (docs/hand_analysis.md section
-    6): an out_of_reach record is issue 24''s'
+  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
 - row: FF8
   corner: slow
   figure: dffb.race_break_s
   view: schematic
-  measured: 250.8 ps
+  measured: 250.5 ps
   limit: '>= T/4 (dffb.race_period_s)'
   issue: 24
-  note: '2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
-    slow, fast, sf, fs, results of 2026-12-17 01:50:44; bounded by the loop delay (docs/hand_analysis.md section
-    6): an out_of_reach record is issue 24''s'
+  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
 - row: FF8
   corner: fast
   figure: dffb.race_break_s
@@ -72,9 +72,7 @@
   measured: 106.1 ps
   limit: '>= T/4 (dffb.race_period_s)'
   issue: 24
-  note: '2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
-    slow, fast, sf, fs, results of 2026-12-17 01:50:44; bounded by the loop delay (docs/hand_analysis.md section
-    6): an out_of_reach record is issue 24''s'
+  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
 - row: FF8
   corner: sf
   figure: dffb.race_break_s
@@ -82,9 +80,7 @@
   measured: 157.5 ps
   limit: '>= T/4 (dffb.race_period_s)'
   issue: 24
-  note: '2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
-    slow, fast, sf, fs, results of 2026-12-17 01:50:44; bounded by the loop delay (docs/hand_analysis.md section
-    6): an out_of_reach record is issue 24''s'
+  note: make signoff (long form, five corners), block v2 (candidate C8, docs/attempts.md), 2026-12-17
 - row: FF8
   corner: fs
   figure: dffb.race_break_s
@@ -92,9 +88,7 @@
   measured: 156.5 ps
   limit: '>= T/4 (dffb.race_period_s)'
   issue: 24
-  note: '2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
-    slow, fast, sf, fs, results of 2026-12-17 01:50:44; bounded by the loop delay (docs/hand_analysis.md section
-    6): an out_of_reach record is issue 24''s'
+  note: make signoff (long form, five corners), block v2 (candidate C8, docs/attempts.md), 2026-12-17
 - row: FF8
   corner: typical
   figure: dffb.race_break_s
@@ -102,9 +96,7 @@
   measured: 157.6 ps
   limit: '>= T/4 (dffb.race_period_s)'
   issue: 24
-  note: '2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
-    slow, fast, sf, fs, results of 2026-12-17 01:50:44; bounded by the loop delay (docs/hand_analysis.md section
-    6): an out_of_reach record is issue 24''s'
+  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
 - row: FF8
   corner: slow
   figure: dffb.race_break_s
@@ -112,9 +104,7 @@
   measured: 247.5 ps
   limit: '>= T/4 (dffb.race_period_s)'
   issue: 24
-  note: '2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
-    slow, fast, sf, fs, results of 2026-12-17 01:50:44; bounded by the loop delay (docs/hand_analysis.md section
-    6): an out_of_reach record is issue 24''s'
+  note: make signoff (long form, five corners), block v2 (candidate C8, docs/attempts.md), 2026-12-17
 - row: FF8
   corner: fast
   figure: dffb.race_break_s
@@ -122,9 +112,7 @@
   measured: 105.6 ps
   limit: '>= T/4 (dffb.race_period_s)'
   issue: 24
-  note: '2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
-    slow, fast, sf, fs, results of 2026-12-17 01:50:44; bounded by the loop delay (docs/hand_analysis.md section
-    6): an out_of_reach record is issue 24''s'
+  note: make signoff (long form, five corners), block v2 (candidate C8, docs/attempts.md), 2026-12-17
 - row: FF8
   corner: sf
   figure: dffb.race_break_s
@@ -132,9 +120,7 @@
   measured: 158 ps
   limit: '>= T/4 (dffb.race_period_s)'
   issue: 24
-  note: '2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
-    slow, fast, sf, fs, results of 2026-12-17 01:50:44; bounded by the loop delay (docs/hand_analysis.md section
-    6): an out_of_reach record is issue 24''s'
+  note: make signoff (long form, five corners), block v2 (candidate C8, docs/attempts.md), 2026-12-17
 - row: FF8
   corner: fs
   figure: dffb.race_break_s
@@ -142,292 +128,191 @@
   measured: 156.5 ps
   limit: '>= T/4 (dffb.race_period_s)'
   issue: 24
-  note: '2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
-    slow, fast, sf, fs, results of 2026-12-17 01:50:44; bounded by the loop delay (docs/hand_analysis.md section
-    6): an out_of_reach record is issue 24''s'
-- row: FF9
-  corner: slow
-  figure: dffa.t_hold_s
-  view: post-layout
-  measured: 0.9863 ps
-  limit: <= 0 ps
-  issue: 23
-  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
-    slow, fast, sf, fs, results of 2026-12-17 01:50:44
-- row: FF9
-  corner: fs
-  figure: dffa.t_hold_s
-  view: post-layout
-  measured: 0.0514 ps
-  limit: <= 0 ps
-  issue: 23
-  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
-    slow, fast, sf, fs, results of 2026-12-17 01:50:44
-- row: LS2
+  note: make signoff (long form, five corners), block v2 (candidate C8, docs/attempts.md), 2026-12-17
+- row: LS5
   corner: typical
-  figure: shifter.data_delay_vddl12_s
+  figure: block.clk_skew_s
   view: schematic
-  measured: 103.6 ps
-  limit: <= 60 ps
-  issue: 22
-  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
-    slow, fast, sf, fs, results of 2026-12-17 01:50:44
-- row: LS2
+  measured: 15.07 ps
+  limit: <= 15 ps
+  issue: 23
+  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
+- row: LS5
+  corner: fast
+  figure: block.clk_skew_s
+  view: schematic
+  measured: 18.48 ps
+  limit: <= 15 ps
+  issue: 23
+  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
+- row: LS5
+  corner: fast
+  figure: block.skew_window_margin
+  view: schematic
+  measured: 1.674 x
+  limit: '>= 2 x'
+  issue: 23
+  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
+- row: LS5
+  corner: fs
+  figure: block.clk_skew_s
+  view: schematic
+  measured: 20.08 ps
+  limit: <= 15 ps
+  issue: 23
+  note: make signoff (long form, five corners), block v2 (candidate C8, docs/attempts.md), 2026-12-17
+- row: LS5
+  corner: fs
+  figure: block.clk_skew_s
+  view: post-layout
+  measured: 15.59 ps
+  limit: <= 15 ps
+  issue: 23
+  note: make signoff (long form, five corners), block v2 (candidate C8, docs/attempts.md), 2026-12-17
+- row: LS6
   corner: typical
-  figure: shifter.data_delay_vddl12_s
-  view: post-layout
-  measured: 119.9 ps
-  limit: <= 60 ps
-  issue: 22
-  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
-    slow, fast, sf, fs, results of 2026-12-17 01:50:44
-- row: LS2
-  corner: slow
-  figure: shifter.data_delay_vddl07_s
-  view: post-layout
-  measured: 378 ps
-  limit: <= 350 ps
-  issue: 23
-  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
-    slow, fast, sf, fs, results of 2026-12-17 01:50:44
-- row: LS3
-  corner: slow
-  figure: shifter.clk_path_vddl07_s
-  view: post-layout
-  measured: 472.5 ps
-  limit: <= 400 ps
-  issue: 23
-  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
-    slow, fast, sf, fs, results of 2026-12-17 01:50:44
+  figure: shifter.static_current_a
+  view: schematic
+  measured: 0.6933 nA
+  limit: <= 0.5 nA
+  issue: 24
+  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
 - row: LS6
   corner: fast
   figure: shifter.static_current_125c_a
   view: schematic
-  measured: 115.6 nA
+  measured: 119.5 nA
   limit: <= 50 nA
-  issue: 22
-  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
-    slow, fast, sf, fs, results of 2026-12-17 01:50:44
+  issue: 24
+  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
 - row: LS6
   corner: typical
   figure: shifter.static_current_a
   view: post-layout
-  measured: 3.787 nA
+  measured: 1.48 nA
   limit: <= 0.5 nA
-  issue: 22
-  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
-    slow, fast, sf, fs, results of 2026-12-17 01:50:44
+  issue: 24
+  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
 - row: LS6
   corner: fast
   figure: shifter.static_current_125c_a
   view: post-layout
-  measured: 554.7 nA
+  measured: 256.1 nA
   limit: <= 50 nA
-  issue: 23
-  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
-    slow, fast, sf, fs, results of 2026-12-17 01:50:44
+  issue: 24
+  note: make signoff (long form, five corners), block v2 (candidate C8, docs/attempts.md), 2026-12-17
 - row: B1
   corner: typical
   figure: block.f_max_vddl12_hz
   view: post-layout
-  measured: 2.969 GHz
+  measured: 2.922 GHz
   limit: '>= 3 GHz'
-  issue: 22
-  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
-    slow, fast, sf, fs, results of 2026-12-17 01:50:44
+  issue: 23
+  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
 - row: B2
   corner: slow
   figure: block.setup_s
-  view: post-layout
-  measured: 252.4 ps
+  view: schematic
+  measured: 151.5 ps
   limit: <= 150 ps
   issue: 23
-  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
-    slow, fast, sf, fs, results of 2026-12-17 01:50:44
-- row: B3
-  corner: typical
-  figure: block.clk_to_q_vddl12_s
-  view: schematic
-  measured: 216.4 ps
-  limit: <= 120 ps
-  issue: 22
-  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
-    slow, fast, sf, fs, results of 2026-12-17 01:50:44
+  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
 - row: B3
   corner: typical
   figure: block.clk_to_q_vddl12_s
   view: post-layout
-  measured: 258.3 ps
+  measured: 120.4 ps
   limit: <= 120 ps
-  issue: 22
-  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
-    slow, fast, sf, fs, results of 2026-12-17 01:50:44
-- row: B3
-  corner: slow
-  figure: block.clk_to_q_vddl07_s
-  view: post-layout
-  measured: 594.5 ps
-  limit: <= 500 ps
   issue: 23
-  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
-    slow, fast, sf, fs, results of 2026-12-17 01:50:44
-- row: B4
-  corner: typical
-  figure: block.energy_per_cycle_j
-  view: schematic
-  measured: 61.64 fJ
-  limit: <= 60 fJ
-  issue: 22
-  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
-    slow, fast, sf, fs, results of 2026-12-17 01:50:44
+  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
 - row: B4
   corner: typical
   figure: block.energy_per_cycle_j
   view: post-layout
-  measured: 75.63 fJ
+  measured: 72.1 fJ
   limit: <= 60 fJ
-  issue: 22
-  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
-    slow, fast, sf, fs, results of 2026-12-17 01:50:44
-- row: B5
-  corner: slow
-  figure: mc.failures
-  view: schematic
-  measured: 4 count
-  limit: <= 0 count
-  issue: 22
-  note: '2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
-    slow, fast, sf, fs, results of 2026-12-17 01:50:44; per-sample limits are B1/B3/LS1''s: the brief''s B3 500
-    ps since issue 21'
-- row: B5
-  corner: slow
-  figure: mc.sigma_margin
-  view: schematic
-  measured: 1.463 sigma
-  limit: '>= 4 sigma'
-  issue: 22
-  note: '2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
-    slow, fast, sf, fs, results of 2026-12-17 01:50:44; per-sample limits are B1/B3/LS1''s: the brief''s B3 500
-    ps since issue 21'
-- row: B5
-  corner: slow
-  figure: mc.failures
-  view: post-layout
-  measured: 30 count
-  limit: <= 0 count
   issue: 24
-  note: '2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
-    slow, fast, sf, fs, results of 2026-12-17 01:50:44; per-sample limits are B1/B3/LS1''s: the brief''s B3 500
-    ps since issue 21'
-- row: B5
-  corner: slow
-  figure: mc.sigma_margin
-  view: post-layout
-  measured: -3.489 sigma
-  limit: '>= 4 sigma'
-  issue: 24
-  note: '2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
-    slow, fast, sf, fs, results of 2026-12-17 01:50:44; per-sample limits are B1/B3/LS1''s: the brief''s B3 500
-    ps since issue 21'
-- row: B6
-  corner: typical
-  figure: layout.block_area_um2
-  view: post-layout
-  measured: 103.3 um2
-  limit: <= 60 um2
-  issue: 22
-  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
-    slow, fast, sf, fs, results of 2026-12-17 01:50:44
+  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
 - row: B7
   corner: typical
   figure: pex.clk_to_q_degradation
   view: post-layout
-  measured: 23.06 %
+  measured: 33.77 %
   limit: <= 20 %
-  issue: 22
-  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
-    slow, fast, sf, fs, results of 2026-12-17 01:50:44
+  issue: 24
+  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
 - row: B7
   corner: typical
   figure: pex.rows_hold
   view: post-layout
   measured: 'no'
   limit: 'yes'
-  issue: 22
-  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
-    slow, fast, sf, fs, results of 2026-12-17 01:50:44
+  issue: 24
+  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
 - row: B7
   corner: slow
   figure: pex.clk_to_q_degradation
   view: post-layout
-  measured: 24.15 %
+  measured: 38.94 %
   limit: <= 20 %
-  issue: 23
-  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
-    slow, fast, sf, fs, results of 2026-12-17 01:50:44
+  issue: 24
+  note: make signoff (long form, five corners), block v2 (candidate C8, docs/attempts.md), 2026-12-17
 - row: B7
   corner: slow
   figure: pex.rows_hold
   view: post-layout
   measured: 'no'
   limit: 'yes'
-  issue: 23
-  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
-    slow, fast, sf, fs, results of 2026-12-17 01:50:44
+  issue: 24
+  note: make signoff (long form, five corners), block v2 (candidate C8, docs/attempts.md), 2026-12-17
 - row: B7
   corner: fast
   figure: pex.clk_to_q_degradation
   view: post-layout
-  measured: 20.57 %
+  measured: 28.92 %
   limit: <= 20 %
-  issue: 23
-  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
-    slow, fast, sf, fs, results of 2026-12-17 01:50:44
+  issue: 24
+  note: make signoff (long form, five corners), block v2 (candidate C8, docs/attempts.md), 2026-12-17
 - row: B7
   corner: fast
   figure: pex.rows_hold
   view: post-layout
   measured: 'no'
   limit: 'yes'
-  issue: 23
-  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
-    slow, fast, sf, fs, results of 2026-12-17 01:50:44
+  issue: 24
+  note: make signoff (long form, five corners), block v2 (candidate C8, docs/attempts.md), 2026-12-17
 - row: B7
   corner: sf
   figure: pex.clk_to_q_degradation
   view: post-layout
-  measured: 23.42 %
+  measured: 34.04 %
   limit: <= 20 %
-  issue: 23
-  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
-    slow, fast, sf, fs, results of 2026-12-17 01:50:44
+  issue: 24
+  note: make signoff (long form, five corners), block v2 (candidate C8, docs/attempts.md), 2026-12-17
 - row: B7
   corner: sf
   figure: pex.rows_hold
   view: post-layout
   measured: 'no'
   limit: 'yes'
-  issue: 23
-  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
-    slow, fast, sf, fs, results of 2026-12-17 01:50:44
+  issue: 24
+  note: make signoff (long form, five corners), block v2 (candidate C8, docs/attempts.md), 2026-12-17
 - row: B7
   corner: fs
   figure: pex.clk_to_q_degradation
   view: post-layout
-  measured: 22.47 %
+  measured: 33.9 %
   limit: <= 20 %
-  issue: 23
-  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
-    slow, fast, sf, fs, results of 2026-12-17 01:50:44
+  issue: 24
+  note: make signoff (long form, five corners), block v2 (candidate C8, docs/attempts.md), 2026-12-17
 - row: B7
   corner: fs
   figure: pex.rows_hold
   view: post-layout
   measured: 'no'
   limit: 'yes'
-  issue: 23
-  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
-    slow, fast, sf, fs, results of 2026-12-17 01:50:44
+  issue: 24
+  note: make signoff (long form, five corners), block v2 (candidate C8, docs/attempts.md), 2026-12-17
 - row: SC1
   corner: all
   figure: scan.function_ok
@@ -435,7 +320,7 @@
   measured: not built
   limit: 'yes'
   issue: 21
-  note: 'phase 2 of the brief (the scan-mux variant): in the table since issue 21; no issue builds it yet'
+  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
 - row: SC1
   corner: all
   figure: scan.function_ok
@@ -443,7 +328,7 @@
   measured: not built
   limit: 'yes'
   issue: 21
-  note: 'phase 2 of the brief (the scan-mux variant): in the table since issue 21; no issue builds it yet'
+  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
 - row: SC2
   corner: slow
   figure: scan.setup_d_s
@@ -451,7 +336,7 @@
   measured: not built
   limit: <= 200 ps
   issue: 21
-  note: 'phase 2 of the brief (the scan-mux variant): in the table since issue 21; no issue builds it yet'
+  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
 - row: SC2
   corner: slow
   figure: scan.setup_se_s
@@ -459,7 +344,7 @@
   measured: not built
   limit: <= 250 ps
   issue: 21
-  note: 'phase 2 of the brief (the scan-mux variant): in the table since issue 21; no issue builds it yet'
+  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
 - row: SC2
   corner: slow
   figure: scan.setup_si_s
@@ -467,7 +352,7 @@
   measured: not built
   limit: <= 250 ps
   issue: 21
-  note: 'phase 2 of the brief (the scan-mux variant): in the table since issue 21; no issue builds it yet'
+  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
 - row: SC2
   corner: slow
   figure: scan.setup_d_s
@@ -475,7 +360,7 @@
   measured: not built
   limit: <= 200 ps
   issue: 21
-  note: 'phase 2 of the brief (the scan-mux variant): in the table since issue 21; no issue builds it yet'
+  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
 - row: SC2
   corner: slow
   figure: scan.setup_se_s
@@ -483,7 +368,7 @@
   measured: not built
   limit: <= 250 ps
   issue: 21
-  note: 'phase 2 of the brief (the scan-mux variant): in the table since issue 21; no issue builds it yet'
+  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
 - row: SC2
   corner: slow
   figure: scan.setup_si_s
@@ -491,7 +376,7 @@
   measured: not built
   limit: <= 250 ps
   issue: 21
-  note: 'phase 2 of the brief (the scan-mux variant): in the table since issue 21; no issue builds it yet'
+  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
 - row: SC3
   corner: all
   figure: scan.hold_d_s
@@ -499,7 +384,7 @@
   measured: not built
   limit: <= 20 ps
   issue: 21
-  note: 'phase 2 of the brief (the scan-mux variant): in the table since issue 21; no issue builds it yet'
+  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
 - row: SC3
   corner: all
   figure: scan.hold_se_s
@@ -507,7 +392,7 @@
   measured: not built
   limit: <= 20 ps
   issue: 21
-  note: 'phase 2 of the brief (the scan-mux variant): in the table since issue 21; no issue builds it yet'
+  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
 - row: SC3
   corner: all
   figure: scan.hold_si_s
@@ -515,7 +400,7 @@
   measured: not built
   limit: <= 20 ps
   issue: 21
-  note: 'phase 2 of the brief (the scan-mux variant): in the table since issue 21; no issue builds it yet'
+  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
 - row: SC3
   corner: all
   figure: scan.hold_d_s
@@ -523,7 +408,7 @@
   measured: not built
   limit: <= 20 ps
   issue: 21
-  note: 'phase 2 of the brief (the scan-mux variant): in the table since issue 21; no issue builds it yet'
+  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
 - row: SC3
   corner: all
   figure: scan.hold_se_s
@@ -531,7 +416,7 @@
   measured: not built
   limit: <= 20 ps
   issue: 21
-  note: 'phase 2 of the brief (the scan-mux variant): in the table since issue 21; no issue builds it yet'
+  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
 - row: SC3
   corner: all
   figure: scan.hold_si_s
@@ -539,7 +424,7 @@
   measured: not built
   limit: <= 20 ps
   issue: 21
-  note: 'phase 2 of the brief (the scan-mux variant): in the table since issue 21; no issue builds it yet'
+  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
 - row: SC4
   corner: typical
   figure: scan.clk_to_q_vddl12_s
@@ -547,7 +432,7 @@
   measured: not built
   limit: <= 120 ps
   issue: 21
-  note: 'phase 2 of the brief (the scan-mux variant): in the table since issue 21; no issue builds it yet'
+  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
 - row: SC4
   corner: slow
   figure: scan.clk_to_q_vddl07_s
@@ -555,7 +440,7 @@
   measured: not built
   limit: <= 500 ps
   issue: 21
-  note: 'phase 2 of the brief (the scan-mux variant): in the table since issue 21; no issue builds it yet'
+  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
 - row: SC4
   corner: typical
   figure: scan.clk_to_q_vddl12_s
@@ -563,7 +448,7 @@
   measured: not built
   limit: <= 120 ps
   issue: 21
-  note: 'phase 2 of the brief (the scan-mux variant): in the table since issue 21; no issue builds it yet'
+  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
 - row: SC4
   corner: slow
   figure: scan.clk_to_q_vddl07_s
@@ -571,7 +456,7 @@
   measured: not built
   limit: <= 500 ps
   issue: 21
-  note: 'phase 2 of the brief (the scan-mux variant): in the table since issue 21; no issue builds it yet'
+  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
 - row: SC5
   corner: typical
   figure: scan.static_current_a
@@ -579,7 +464,7 @@
   measured: not built
   limit: <= 0.75 nA
   issue: 21
-  note: 'phase 2 of the brief (the scan-mux variant): in the table since issue 21; no issue builds it yet'
+  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
 - row: SC5
   corner: fast
   figure: scan.static_current_125c_a
@@ -587,7 +472,7 @@
   measured: not built
   limit: <= 75 nA
   issue: 21
-  note: 'phase 2 of the brief (the scan-mux variant): in the table since issue 21; no issue builds it yet'
+  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
 - row: SC5
   corner: typical
   figure: scan.static_current_a
@@ -595,7 +480,7 @@
   measured: not built
   limit: <= 0.75 nA
   issue: 21
-  note: 'phase 2 of the brief (the scan-mux variant): in the table since issue 21; no issue builds it yet'
+  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
 - row: SC5
   corner: fast
   figure: scan.static_current_125c_a
@@ -603,7 +488,7 @@
   measured: not built
   limit: <= 75 nA
   issue: 21
-  note: 'phase 2 of the brief (the scan-mux variant): in the table since issue 21; no issue builds it yet'
+  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
 - row: SC6
   corner: typical
   figure: scan_layout.area_um2
@@ -611,7 +496,7 @@
   measured: not built
   limit: <= 80 um2
   issue: 21
-  note: 'phase 2 of the brief (the scan-mux variant): in the table since issue 21; no issue builds it yet'
+  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
 - row: SC7
   corner: all
   figure: scan_layout.clk_to_q_degradation
@@ -619,7 +504,7 @@
   measured: not built
   limit: <= 20 %
   issue: 21
-  note: 'phase 2 of the brief (the scan-mux variant): in the table since issue 21; no issue builds it yet'
+  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
 - row: SC7
   corner: all
   figure: scan_layout.rows_hold
@@ -627,4 +512,4 @@
   measured: not built
   limit: 'yes'
   issue: 21
-  note: 'phase 2 of the brief (the scan-mux variant): in the table since issue 21; no issue builds it yet'
+  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical

@@ -133,9 +133,13 @@ def test_liberty_refuses_holes_and_negative_leakage(tmp_path):
     with pytest.raises(LolatchError, match="holes"):
         libview.render(bad, "lolatch_typ_x", PINS, None)
     bad = copy.deepcopy(rec)
-    bad["libs"]["lolatch_typ_x"]["leakage"][0]["p_vddl_w"] = -1e-12
+    bad["libs"]["lolatch_typ_x"]["leakage"][0]["p_vddl_w"] = -1.01 * libview.NEG_LEAK_TOL_W     # just past
     with pytest.raises(LolatchError, match="negative"):
         libview.render(bad, "lolatch_typ_x", PINS, None)
+    ok = copy.deepcopy(rec)                     # a pass device's gate leakage into vddl: written as 0, said
+    ok["libs"]["lolatch_typ_x"]["leakage"][0]["p_vddl_w"] = -0.99 * libview.NEG_LEAK_TOL_W
+    text = libview.render(ok, "lolatch_typ_x", PINS, None)
+    assert "vddl receives up to 9.9 pW" in text and "value : -" not in text
     with pytest.raises(LolatchError, match="pins"):
         libview.render(rec, "lolatch_typ_x", {**PINS, "rst": "in"}, None)
 

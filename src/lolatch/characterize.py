@@ -40,7 +40,8 @@ class Form:
     mc_samples: int      # Monte Carlo samples in the check (make mc-long runs 3000)
 
 
-FORMS = {"short": Form("short", 12, 10, 10, 24, 30), "long": Form("long", 24, 12, 20, 40, 30)}
+FORMS = {"short": Form("short", 12, 10, 10, 40, 30), "long": Form("long", 24, 12, 20, 40, 30)}
+# the PRBS stream is as long in both forms: 24 bits missed the pattern that fails block v2 at 2.92 GHz (B1)
 MC_SEED = 1000           # the fixed seed of the check's Monte Carlo (sample i uses MC_SEED + i)
 
 

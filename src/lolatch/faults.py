@@ -19,9 +19,12 @@ from typing import Callable
 from . import block, check, measure, spec
 from .benches import flipflop
 from .corners import corner
-from .errors import LolatchError, MeasurementError
+from .errors import LolatchError
 from .paths import XSCHEM, build_dir
 from .template import TEMPLATES
+
+MC_SEED = 1000        # the CI Monte Carlo's seed (B5): the same samples in the clean and the planted run
+MC_SAMPLES = 30
 
 
 
@@ -82,24 +85,21 @@ def set_instance_param(sch: Path, inst: str, param: str, value: str) -> None:
 
 # ----------------------------------------------------------------------------- the simulation faults
 def shifter_pulldown(inst: str = "xlsd", width: str = "0.15u", jobs: int = 2) -> Fault:
-    """Fault 1: the data shifter's (xlsd) pull-downs cut to the minimum W: the block's setup at the pins
-    (B2, slow, VDDL 0.7 V, the worse data polarity) must exceed its limit. (Until issue 21 this fault was
-    judged by the B5 Monte Carlo; with the brief's B3 limit the clean block fails B5 itself, and a check
-    that fails the clean design proves nothing.)"""
+    """Fault 1: the data shifter's (xlsd) pull-downs (wna: the pass device of a, wnb: the pull-down of b)
+    cut to the minimum W: the seeded Monte Carlo at VDDL 0.7 V (B5) must report failures. (In issue 21,
+    while block v1 failed B5 under the brief's B3 limit, this fault was judged by B2's setup instead.)"""
     def run(planted: bool, scratch: Path) -> Outcome:
         x = XSCHEM
         if planted:
             x = _copy_xschem(scratch)
             for p in ("wna", "wnb"):
                 set_instance_param(x / "lolatch.sch", inst, p, width)
-        try:       # as the check does: a search that finds no boundary is a failed figure, not a pass
-            value = max(block.setup_hold_at_pins(corner("slow"), 0.7, b, "setup", xschem_dir=x) for b in (0, 1))
-        except MeasurementError as e:
-            value = {"error": str(e)}
-        ok, text = _row_verdict({"block.setup_s": value}, "slow")
-        return Outcome(ok, text)
-    return Fault(f"shifter pull-down {inst}.wna/wnb = {width}", "B2 setup at the pins, VDDL 0.7 V slow",
-                 "setup over the B2 limit", run)
+        s = block.mc_run(corner("slow"), MC_SAMPLES, MC_SEED, jobs, scratch / ("mc-planted" if planted else "mc-clean"),
+                         nbits=24, log=lambda *_: None, xschem_dir=x)
+        ok, text = _row_verdict({"mc.failures": s["failures"], "mc.sigma_margin": s["sigma_margin"]}, "slow")
+        return Outcome(ok, f"{s['failures']} of {s['samples']} fail; {text}")
+    return Fault(f"shifter pull-down {inst}.wna/wnb = {width}", "B5 Monte Carlo, 30 seeded samples, VDDL 0.7 V slow",
+                 "failures > 0", run)
 
 
 def dffb_clocked_device(param: str = "c2s_wpc", width: str = "0.15u", corner_name: str = "typical") -> Fault:

@@ -72,6 +72,9 @@ def pin_caps(lib: dict) -> dict[str, tuple[float, float]]:
             "d_l": (max(x["c_d_f"] for x in a if x["bit"] == 1), max(x["c_d_f"] for x in a if x["bit"] == 0))}
 
 
+NEG_LEAK_TOL_W = 1e-11     # 10 pW: a supply may receive this much (gate leakage of a pass device into vddl)
+
+
 def leakage_states(lib: dict) -> list[dict]:
     return lib["leakage"]
 
@@ -89,9 +92,11 @@ def render(record: dict, key: str, pins: dict[str, str], area_um2: float | None)
     caps = pin_caps(lib)
     leak = leakage_states(lib)
     tot = [s["p_vdd_w"] + s["p_vddl_w"] for s in leak]
-    if min(min(s["p_vdd_w"], s["p_vddl_w"]) for s in leak) < 0:
-        raise LolatchError(f"{key}: a supply delivers negative leakage power (current into the supply): "
-                           "check the leakage runs")
+    worst = min(min(s["p_vdd_w"], s["p_vddl_w"]) for s in leak)
+    if worst < -NEG_LEAK_TOL_W:
+        raise LolatchError(f"{key}: a supply delivers negative leakage power ({worst / PW:.3g} pW, current into "
+                           "the supply) beyond the gate leakage a pass device's drain sends into vddl: check the "
+                           "leakage runs")
     src = record["source"]
     slo, shi = round(SLEW_LO * 100), round(SLEW_HI * 100)
     o: list[str] = []
@@ -102,7 +107,10 @@ def render(record: dict, key: str, pins: dict[str, str], area_um2: float | None)
       f"   Corner {lib['corner']} ({lib['mos']}, {lib['temp_c']:g} C), VDD {lib['vdd_v']:g} V, VDDL {lib['vddl_v']:g} V.\n"
       f"   Setup/hold: d_l 50 % to clk_l 50 % at 10 % clk_l->q push-out (q load {_f(record['form']['constraint_load_f'] / PF)} pF).\n"
       f"   Pin capacitance: charge delivered by the pin's source over its edge / VDDL (worst over the runs).\n"
-      f"   The flip-flop is dynamic (DFFA): q holds only while clk_l toggles; see docs/block.md. */\n")
+      f"   The flip-flop is dynamic (DFFA): q holds only while clk_l toggles; see docs/block.md."
+      + (f"\n   vddl receives up to {-worst / PW:.3g} pW in some states (the shifters' pass devices, gate on vddl,\n"
+         f"   drain at VDD: gate-drain leakage into vddl); a pg_pin's leakage_power is written as max(0, value)."
+         if worst < 0 else "") + " */\n")
     w(f"library ({key}) {{\n")
     for line in ["technology (cmos);", "delay_model : table_lookup;", "capacitive_load_unit (1,pf);",
                  'current_unit : "1uA";', 'leakage_power_unit : "1pW";', 'pulling_resistance_unit : "1kohm";',
@@ -134,7 +142,7 @@ def render(record: dict, key: str, pins: dict[str, str], area_um2: float | None)
     for s, t in zip(leak, tot):
         cond = " & ".join(f"{'' if s[k] else '!'}{n}" for k, n in (("q", "q"), ("d", "d_l"), ("clk", "clk_l")))
         for pg, key_p in (("vdd", "p_vdd_w"), ("vddl", "p_vddl_w")):
-            w(f"    leakage_power () {{\n      when : \"{cond}\";\n      value : {_f(s[key_p] / PW)};\n"
+            w(f"    leakage_power () {{\n      when : \"{cond}\";\n      value : {_f(max(0.0, s[key_p]) / PW)};\n"
               f"      related_pg_pin : {pg};\n    }}\n")
     w("    pg_pin (vdd) {\n      pg_type : primary_power;\n      voltage_name : vdd;\n    }\n")
     w("    pg_pin (vddl) {\n      pg_type : primary_power;\n      voltage_name : vddl;\n    }\n")

@@ -11,7 +11,7 @@ Status (2026-12-17): milestone 1 (flip-flops, the paper's analysis, the spec tab
 is done. Since issue 21 **every limit is the brief's figure**. The block is **block v2** (issue 22,
 `docs/block.md`): single-supply level shifters with no VDDL-domain device, the clock generator driven
 straight from the clock shifter's pull-down node, DFFA; four stages from clk_l to q, one VDD well, one
-row of the kit's 3.78 µm pitch. Five candidates (v1 among them) were laid out, DRC- and LVS-clean, and
+row of the kit's 3.78 µm pitch. Nine candidates (v1 among them) were laid out, DRC- and LVS-clean, and
 judged on their extracted netlists (`docs/attempts.md`). The block is **not signed off**: every figure it
 does not yet meet, on the schematic or extracted, and each figure of the scan-mux variant (phase 2, not
 built), is an entry of `spec/known_failures.yaml`, with its value from the last long sign-off run

@@ -24,6 +24,9 @@ LS2 likewise; LS3 and B2 setup slow VDDL 0.7 V; LS6 the worst of the 16 input st
 | `96825b4` | C3: C2 re-sized against the extracted wiring of C2 (data shifter limiter and pull-down, generator matched on routed loads, DFFA master and inverters) | 4 | 58.2 [41] | 124 (89.6) [93.2] | 405 (279) [213] | 49.8 (43.7) | 168 (116) | 314 (225) | 234 (162) | 29.3 (4.99) | 49.8 (8.38) | 0.804 (0.457) | 186 (83.3) [107] | 61.5 (43.3) [56.2] | 40.4 % |
 | `3a602bf` | C4: sized on C3's extracted netlist (shifters, generator matched on routed loads, DFFA master inverter for the capture edge) | 4 | 57.9 [56] | 115 (84.2) [98.5] | 417 (300) [228] | 47.7 (46.3) | 161 (127) | 364 (269) | 165 (153) | 11.5 (15.9) | 11.4 (15.6) | 0.802 (1.01) | 224 (116) [147] | 75.2 (61) [72.2] | 33.6 % |
 | `399519d` | C5: C4 with the generator's gate narrowed, clk/clkb skew balanced at fast, sf and fs on the extracted netlist | 4 | 58.1 [56] | 117 (86) [98.4] | 408 (300) [227] | 44.7 (46.3) | 142 (127) | 344 (266) | 140 (152) | 6.33 (12.1) | 14.7 (10.3) | 1.2 (1.01) | 303 (116) [146] | 72.3 (60.6) [71.9] | 30.7 % |
+| `c654a2b` | C6: C5 with the clock shifter's MPA weakened (function at slow -40 C, VDDL 0.7 V) and its limiter widened (B1: the release edge), the generator's gate and the data shifter's pull-down re-balanced | 4 | 59.9 [56] | 122 (84.8) [98] | 420 (303) [224] | 43.2 (44.4) | 137 (123) | 277 (213) | 129 (142) | 6.72 (15.7) | 8.62 (14.7) | 1.51 (0.658) | 258 (116) [149] | 71.5 (58.7) [71.9] | 33.3 % |
+| `057032c` | C7: C6 with the clock shifter's pull-down and the slave gate's nmos widened (clk_l -> q at typical VDDL 1.2 V) | 4 | 61.8 [56] | 114 (83.4) [98.2] | 385 (284) [219] | 44 (44.4) | 142 (123) | 267 (208) | 136 (152) | 5.07 (15.2) | 10.3 (14.8) | 4.03 (0.708) | 340 (120) [150] | 69.8 (59.4) [72.6] | 30.8 % |
+| `b6145f2` | C8: C7 with the slave gate's nmos at one finger (0.82 um): the row back within B6 | 4 | 59.9 [56] | 120 (83.3) [98] | 394 (283) [219] | 43.2 (44.4) | 137 (123) | 270 (208) | 143 (151) | 6.36 (15.1) | 7.39 (14.6) | 1.48 (0.693) | 256 (119) [150] | 72.1 (59.3) [72.5] | 33.8 % |
 
 Each figure: extracted (Magic R+C, nominal RC) first, the schematic in parentheses, the hand model's estimate in brackets where the model gives one (`src/lolatch/candidates.py`); units as the limits. B7: clk_l -> q, extracted over schematic, the worse of VDDL 0.7 and 1.2 V, typical.
 <!-- attempts:end -->

@@ -196,7 +196,7 @@ caught only when both hold.
 
 | # | fault | planted by | check |
 |---|---|---|---|
-| 1 | data shifter's pull-downs (wna: the pass device of a, wnb: the pull-down of b; block v2) cut to 0.15 µm | instance parameters in a copy of `lolatch.sch` | B2: setup at the pins, VDDL 0.7 V, slow (until issue 21 the B5 Monte Carlo, which the clean block fails under the brief's B3 limit) |
+| 1 | data shifter's pull-downs (wna: the pass device of a, wnb: the pull-down of b; block v2) cut to 0.15 µm | instance parameters in a copy of `lolatch.sch` | B5: 30-sample seeded Monte Carlo at VDDL 0.7 V, slow (in issue 21, while block v1 failed B5 under the brief's B3 limit, B2's setup) |
 | 2 | DFFB's slave clocked pmos cut to 0.15 µm | bench override of the device size | FF4: divide-by-two f_max at typical |
 | 3 | clk net opened in the layout | a 0.4 µm gap across a routed wire of clk, chosen so that the net's metal falls apart | LVS of the block |
 | 4 | Metal1 of one net moved to 0.10 µm from another's | a Metal1 extension (rule M1.b is 0.18 µm) | DRC of the block |

@@ -1,38 +1,30 @@
 # lolatch: per-net capacitance, schematic load against layout wiring (issue 12, item 4)
 
-Written by `python -m lolatch.physical_cli netcap` at commit 93679402ad with uncommitted changes; layout 015a31aceca52ca3. v1: the layout of commit 93679402ad (`docs/reports/netcap_v1.json`). Method: `src/lolatch/signoff/netcap.py` (module docstring).
+Written by `python -m lolatch.physical_cli netcap` at commit b6145f26ea with uncommitted changes; layout ef6bd1e015121b28. v1: the layout of commit 93679402ad (`docs/reports/netcap_v1.json`). Method: `src/lolatch/signoff/netcap.py` (module docstring).
 
 - **schematic load**: gate + diffusion self capacitance of the net from the kit's PSP models (ngspice on the flattened schematic; every net held at its operating point, 1 V AC on the net alone, C = -Im(I)/(2 pi f)), mean of the four static input states (d_l, clk_l each 0 or VDDL), mos_tt, 27 °C, VDD 1.2 V, VDDL 0.9 V.
 - **wire C**: Magic's C-only extraction (nominal RC): the net's capacitors to ground (vss) and its couplings to every other net, each capacitor once per net it touches.
-- **target** (the eleven nets in bold): wire C <= 50 % of v1.
+- **target** (the 8 nets in bold): wire C <= 50 % of v1.
 
 | net | schematic load (fF) | v1 wire (fF) | current wire (fF) | current / v1 | target <= 50 % of v1 |
 |---|---|---|---|---|---|
-| **xlsc.a** | 2.35 | 1.21 | 1.21 | 1.00 | FAIL |
-| **xlsc.b** | 4.86 | 2.07 | 2.07 | 1.00 | FAIL |
-| **xlsc.inb** | 4.08 | 1.86 | 1.86 | 1.00 | FAIL |
-| **xlsc.inb2** | 2.48 | 1.91 | 1.91 | 1.00 | FAIL |
-| **cs** | 4.05 | 2.29 | 2.29 | 1.00 | FAIL |
-| **clk** | 2.50 | 1.75 | 1.75 | 1.00 | FAIL |
-| **clkb** | 1.86 | 1.21 | 1.21 | 1.00 | FAIL |
-| **xff.x** | 2.72 | 2.06 | 2.06 | 1.00 | FAIL |
-| **xff.y** | 2.83 | 1.26 | 1.26 | 1.00 | FAIL |
-| **xff.m** | 2.22 | 2.15 | 2.15 | 1.00 | FAIL |
-| **q** (port) | 1.30 | 0.88 | 0.88 | 1.00 | FAIL |
-| clk_l (port) | 7.10 | 1.68 | 1.68 | 1.00 |  |
-| d_l (port) | 8.28 | 1.74 | 1.74 | 1.00 |  |
-| db | 1.87 | 0.88 | 0.88 | 1.00 |  |
-| dff | 1.39 | 2.19 | 2.19 | 1.00 |  |
-| xlsc.pa | 0.86 | 1.03 | 1.03 | 1.00 |  |
-| xlsc.pb | 1.73 | 0.19 | 0.19 | 1.00 |  |
-| xlsd.a | 2.15 | 1.62 | 1.62 | 1.00 |  |
-| xlsd.b | 4.45 | 2.09 | 2.09 | 1.00 |  |
-| xlsd.inb | 3.45 | 1.25 | 1.26 | 1.00 |  |
-| xlsd.inb2 | 2.06 | 1.37 | 1.37 | 1.00 |  |
-| xlsd.pa | 2.02 | 0.64 | 0.64 | 1.00 |  |
-| xlsd.pb | 1.26 | 0.25 | 0.25 | 1.00 |  |
+| **xlsc.a** | 4.59 | 1.21 | 2.41 | 2.00 | FAIL |
+| **cs** | 6.90 | 2.29 | 3.30 | 1.44 | FAIL |
+| **clk** | 3.72 | 1.75 | 2.87 | 1.64 | FAIL |
+| **clkb** | 3.30 | 1.21 | 3.78 | 3.12 | FAIL |
+| **xff.x** | 6.72 | 2.06 | 2.97 | 1.44 | FAIL |
+| **xff.y** | 2.80 | 1.26 | 1.58 | 1.25 | FAIL |
+| **xff.m** | 5.15 | 2.15 | 2.73 | 1.27 | FAIL |
+| **q** (port) | 0.74 | 0.88 | 0.89 | 1.00 | FAIL |
+| clk_l (port) | 6.73 | 1.68 | 2.53 | 1.50 |  |
+| d_l (port) | 6.81 | 1.74 | 2.08 | 1.20 |  |
+| db | 6.14 | 0.88 | 1.96 | 2.23 |  |
+| dff | 3.39 | 2.19 | 2.83 | 1.29 |  |
+| xlsc.pb | 3.89 | 0.19 | 1.43 | 7.66 |  |
+| xlsd.a | 4.74 | 1.62 | 1.51 | 0.93 |  |
+| xlsd.pb | 4.19 | 0.25 | 1.18 | 4.74 |  |
 
-Wire-C target met on 0 of 11 nets.
+Wire-C target met on 0 of 8 nets.
 
 ## Coupling of clk and clkb onto the flip-flop's floating nodes
 
@@ -40,23 +32,23 @@ Target: each <= 0.1 fF.
 
 | coupling | v1 (fF) | current (fF) | target <= 0.1 fF |
 |---|---|---|---|
-| clk -> xff.x | 0.454 | 0.454 | FAIL |
-| clk -> xff.y | 0.048 | 0.048 | pass |
-| clk -> xff.m | 0.110 | 0.110 | FAIL |
-| clkb -> xff.x | 0.068 | 0.068 | pass |
-| clkb -> xff.y | 0.023 | 0.023 | pass |
-| clkb -> xff.m | 0.013 | 0.013 | pass |
+| clk -> xff.x | 0.454 | 0.544 | FAIL |
+| clk -> xff.y | 0.048 | 0.058 | pass |
+| clk -> xff.m | 0.110 | 0.353 | FAIL |
+| clkb -> xff.x | 0.068 | 0.232 | FAIL |
+| clkb -> xff.y | 0.023 | 0.285 | FAIL |
+| clkb -> xff.m | 0.013 | 0.345 | FAIL |
 
-Coupling target met on 4 of 6.
+Coupling target met on 1 of 6.
 
 ## Totals
 
 | | v1 | current |
 |---|---|---|
-| wire C of the block, every capacitor once (fF) | 28.31 | 28.31 |
-| wire C of the eleven target nets, summed (fF) | 18.66 | 18.66 |
+| wire C of the block, every capacitor once (fF) | 28.31 | 27.47 |
+| wire C of the 8 target nets, summed (fF) | 12.82 | 20.53 |
 
-Schematic load summed over the signal nets: 67.89 fF (each device capacitance between two signal nets counted on both).
+Schematic load summed over the signal nets: 69.83 fF (each device capacitance between two signal nets counted on both).
 
 ## v1 against the issue's figures (Magic, nominal RC)
 
