@@ -1,6 +1,6 @@
 # lolatch: per-net capacitance, schematic load against layout wiring (issue 12, item 4)
 
-Written by `python -m lolatch.physical_cli netcap` at commit b6145f26ea with uncommitted changes; layout ef6bd1e015121b28. v1: the layout of commit 93679402ad (`docs/reports/netcap_v1.json`). Method: `src/lolatch/signoff/netcap.py` (module docstring).
+Written by `python -m lolatch.physical_cli netcap` at commit b739c13d3b; layout ef6bd1e015121b28. v1: the layout of commit 93679402ad (`docs/reports/netcap_v1.json`). Method: `src/lolatch/signoff/netcap.py` (module docstring).
 
 - **schematic load**: gate + diffusion self capacitance of the net from the kit's PSP models (ngspice on the flattened schematic; every net held at its operating point, 1 V AC on the net alone, C = -Im(I)/(2 pi f)), mean of the four static input states (d_l, clk_l each 0 or VDDL), mos_tt, 27 °C, VDD 1.2 V, VDDL 0.9 V.
 - **wire C**: Magic's C-only extraction (nominal RC): the net's capacitors to ground (vss) and its couplings to every other net, each capacitor once per net it touches.
