@@ -114,8 +114,11 @@ AREA_WEIGHT = 0.002    # per um2: how much a larger row counts against its capac
 # ---- a cell for a digital row: rows of the kit's standard-cell pitch (block v2: one row)
 ROWS: dict[str, list] = {"lolatch": [block("slave_first")]}   # cell type -> one column list per row (bottom first)
 TWO_ROW = {"pitch": 3780,             # row height (nm): the kit's standard-cell row
+           "site": 480,               # site width (nm): the OpenROAD platform's CoreSite (tests/test_rowfit.py)
            "edge_wells": {"vdd"},     # the only well net that may reach the cell's edge
            "rail_ties": True}         # NWell ties under the VDD rail (no tap columns)
 EDGE_CLEAR = 1800                     # other wells keep NW.b1 from the edge (a neighbour's well may be there)
 PIN_TRACK_PITCH = 420                 # Metal2 routing tracks of the digital flow (x from the cell origin)
 STRAP_VIA_PITCH = 2000                # via stacks between a rail and its Metal3 strap, at least this far apart
+FREE_STRAPS = ("vddl",)               # supplies with no rail (only gates on them): a Metal3 strap across the cell
+FREE_STRAP_Y = 700                    # nm: its row, the Metal3 row nearest this height (over the nmos band)

@@ -128,6 +128,12 @@ class Template:
         self.vdd_lo = self.ptop + vdd_clear      # VDD rail: drain strips' Metal1 0.18 um below it
         self.vdd_y = self.vdd_lo + RAIL // 2
         self.height = self.vdd_lo + RAIL
+        # the VDD rail's grid row (its Metal2/3 and vias): on the rail's centre; in a row of a fixed
+        # height, where that centre is the cell's top edge, one via landing below it, so that nothing
+        # above Metal1 crosses the edge (a neighbour row's cells and wires lie there), the rail's Metal1
+        # reaching down under the landings (rail_lo)
+        self.vdd_row_y = self.vdd_y if pitch is None else pitch - VPAD[1]
+        self.rail_lo = min(self.vdd_lo, self.vdd_row_y - VPAD[1])
         nrows, y = [], self.ntop - 150
         while y >= NBOT + 150:
             nrows.append(y)
@@ -136,7 +142,9 @@ class Template:
         while y <= self.ptop - 150:
             prows.append(y)
             y += BAND_PITCH
-        self.rows = [self.vss_y] + sorted(nrows) + self.chan + prows + [self.vdd_y]
+        self.rows = [self.vss_y] + sorted(nrows) + self.chan + prows + [self.vdd_row_y]
+        if self.vdd_row_y - self.rows[-2] < METAL_PITCH or self.rail_lo - (self.ptop + 180) < 0:
+            raise GenError(f"the VDD rail's row at {self.vdd_row_y} nm leaves no room above the pmos band")
         self.n_rows = [self.rows.index(v) for v in nrows]
         self.p_rows = [self.rows.index(v) for v in prows]
         self.ch_rows = [self.rows.index(v) for v in self.chan]
@@ -215,7 +223,7 @@ class Frame:
         """(low, high) of the Metal1 rail on grid row `row` (a row's VSS rail, or the VDD rail)."""
         if row == self.r_vdd:
             t0 = self.ts[0]
-            return self.span(0, t0.vdd_lo, t0.height)
+            return self.span(0, t0.rail_lo, t0.height)
         return self.span(self.r_vss.index(row), 0, RAIL)
 
     def band(self, k: int, typ: str) -> tuple[int, int]:
@@ -483,6 +491,9 @@ class Cell:
             raise GenError(f"{name}: {e}") from None
         if not any(self.groups):
             raise GenError(f"{name}: no pmos, no NWell")
+        if self.block:     # a cell for a digital row: a whole number of the platform's sites wide
+            site = FP.TWO_ROW["site"]
+            self.width = -(-self.width // site) * site
         self._check_wells()
         # rails: (net, left, right, kind, grid row); a VSS rail per row, the VDD rail's segments per well
         self.rails = [(self.rail_n, 0, self.width, "n", fr.r_vss[k]) for k in range(len(fr.ts))]
@@ -568,7 +579,7 @@ class Cell:
             # NWell ties under the VDD rail: Activ strips per rail segment, inside its wells by 0.24
             # (NW.e), contacts up into the rail; where a pmos reaches too near (its gate needs pSD 0.30
             # beyond it, pSD.i, and the pSD stops 0.03 short of the tie) the tie leaves its x out
-            yc = fr.rows[fr.r_vdd]
+            yc = fr.gy(0, fr.ts[0].vdd_y)          # the rail's centre line
             lo_t, hi_t = yc - RAIL_TIE_H // 2, yc + RAIL_TIE_H // 2
             for d in self.devs:
                 if d.type == "p" and not d.tap and (d.y1 > lo_t - PSD_GATE - 30 and d.y1 < yc
@@ -748,12 +759,26 @@ class Cell:
         # a cell for a digital row: its supplies are Metal3 straps over the rails (the power grid's
         # way in), so Metal3 on a rail row belongs to that rail's supply
         self.m3_straps = []
+        self.free_straps = {}          # supply port without a rail -> its Metal3 strap's nodes (routed to)
         if self.block:
             for rnet, a, b, kind, row in self.rails:
                 cols = [c for c, x in enumerate(self.xs) if a + VPAD[0] <= x <= b - VPAD[0]]
                 for c in cols:
                     g.fixed_owner[(M3, c, row)] = rnet
                 self.m3_straps.append((rnet, a, b, row, cols))
+            # a supply port with no rail (vddl of block v2: only gates on it): a Metal3 strap across the
+            # cell on a Metal3 row of its own (FP.FREE_STRAP_ROW), which the router reaches like a pin
+            rail_nets = {r[0] for r in self.rails}
+            for net in FP.FREE_STRAPS:
+                if net not in self.cs["ports"] or net in rail_nets:
+                    continue
+                row = self._free_strap_row()
+                cols = [c for c, x in enumerate(self.xs) if VPAD[0] <= x <= self.width - VPAD[0]]
+                nodes = [(M3, c, row) for c in cols]
+                for n in nodes:
+                    g.fixed_owner[n] = net
+                self.free_straps[net] = nodes
+                self.m3_straps.append((net, 0, self.width, row, cols))
         for net, x, kind, ds in self.gate_terms:
             c = self.col[x]
             k = ds[0].row
@@ -770,6 +795,14 @@ class Cell:
                     raise GenError(f"{self.name}: gate stubs of {net} and {g.fixed_owner[n]} overlap")
                 g.fixed_owner[n] = net
             self.terms.setdefault(net, []).append(("gate", (x, kind, ds), nodes))
+
+    def _free_strap_row(self) -> int:
+        """The Metal3 row of a free strap: the Metal2/3 row nearest FP.FREE_STRAP_Y (nm) that is not a rail."""
+        t = self.t
+        cand = [r for r in t.metal_rows if r not in t.rails]
+        if not cand:
+            raise GenError(f"{self.name}: no Metal3 row for a supply strap")
+        return min(cand, key=lambda r: abs(t.rows[r] - FP.FREE_STRAP_Y))
 
     def pin_nodes(self, net: str) -> list:
         """Where a signal port's pin may sit: a Metal2 node on a routing track of the digital flow
@@ -802,6 +835,9 @@ class Cell:
                     if i == 0:
                         common.add(len(groups))
                     groups.append(nodes + self.rail_nodes.get((net, row), []))
+            elif net in self.free_straps:       # routed to its strap (the strap is its pin)
+                self.pin_group[net] = len(groups)
+                groups.append(list(self.free_straps[net]))
             elif net in ports:
                 self.pin_group[net] = len(groups)
                 groups.append(self.pin_nodes(net))
@@ -934,6 +970,8 @@ class Cell:
             y = t.rows[row]
             x0, x1 = self.xs[cols[0]] - VPAD[0], self.xs[cols[-1]] + VPAD[0]
             P.rect("Metal3", x0, y - WIRE[M3], x1, y + WIRE[M3])
+            if rnet in self.free_straps:        # no rail under it: its gates are routed to it
+                continue
             placed = []
             half = (MIN_AREA[M2] + 4000) // (2 * VPAD[1]) // 2 // 5 * 5 + 5    # a pad of the minimum area
             for c in cols:

@@ -1,7 +1,6 @@
-"""Fit for a digital row (issue 12, item 2): the rules of lolatch.views.rowfit on synthetic cases, each
-failing just past its limit and passing just inside; the platform and GDS readers on small fake files;
-the real platform's numbers. (The block itself is checked against them once its two-row layout lands:
-today's one-row block does not fit a digital row, see docs/signoff.md, 'Layout v2'.)
+"""Fit for a digital row (issues 12 and 23): the rules of lolatch.views.rowfit on synthetic cases, each
+failing just past its limit and passing just inside; the platform, kit and GDS readers on small fake
+files; the real platform's and kit's numbers; the real block (its layout and the LEF made from it) fits.
 
 Needs: klayout (the fake GDS tests), $FLOW_HOME's ihp-sg13g2 platform and $PDK_ROOT/ihp-sg13g2 (marked
 `tools` / `sim`): a missing one fails naming the fix.
@@ -171,8 +170,59 @@ def test_origin_off_by_5_nm_fails(plat):
     assert any("ORIGIN is None" in p for p in probs(plat, lef=lef_text(origin=None), rule="a"))
     assert any("ORIGIN is 0 0.005" in p for p in probs(plat, lef=lef_text(origin=(0, 0.005)), rule="a"))
     g = good_gds()
-    g["boundary"] = [0.0, 0.0, W, H - 0.005]
-    assert any("outside the prBoundary" in p for p in probs(plat, gds=g, rule="a"))
+    g["boundary"] = [0.0, 0.0, W, H - 0.005]        # the wells and straps now reach 5 nm past its top
+    got = probs(plat, gds=g, rule="a")
+    assert "(a) GDS NWell reaches 0.005 µm past the top of the prBoundary; the kit's own cells reach 0 µm " \
+           "past theirs on NWell (0.005 µm over)" in got
+    assert any("LEF SIZE 26.88 BY 7.56 differs from the GDS prBoundary" in p for p in got)
+    g = good_gds()
+    g["boundary"] = [0.005, 0.0, W + 0.005, H]      # a prBoundary 5 nm off the origin
+    assert any(p.startswith("(a) GDS origin: the prBoundary starts at (0.005, 0)") for p in probs(plat, gds=g, rule="a"))
+
+
+KIT_OVER = {"NWell": [0.3, 0.0, 0.3, 0.39], "Metal1": [0.0, 0.22, 0.005, 0.22]}
+
+
+def _past(plat, layer_net: tuple, box: tuple, kind: str = "metal") -> list[str]:
+    """Problems of rule (a) for the good block with its prBoundary drawn and one more shape."""
+    g = good_gds()
+    g["boundary"] = [0.0, 0.0, W, H]
+    layer, net = layer_net
+    if kind == "nwell":
+        g["nwells"].append({"net": net, "rect": list(box)})
+    else:
+        g["metal"].append({"net": net, "layer": layer, "rect": list(box)})
+    return probs(plat, gds=g, rule="a")
+
+
+@pytest.mark.parametrize("top,bad", [(H + 0.39, False), (H + 0.395, True)])
+def test_a_vdd_well_may_reach_past_the_top_as_far_as_the_kits_cells(plat, top, bad):
+    plat = {**plat, "overhang": KIT_OVER}
+    got = _past(plat, ("NWell", "vdd"), (-0.3, H - 2.0, 4.0, top), kind="nwell")
+    assert bool(got) == bad
+    if bad:
+        assert got == ["(a) GDS NWell reaches 0.395 µm past the top of the prBoundary; the kit's own cells "
+                       "reach 0.39 µm past theirs on NWell (0.005 µm over)"]
+
+
+@pytest.mark.parametrize("left,bad", [(-0.3, False), (-0.305, True)])
+def test_a_well_past_the_side_as_far_as_the_kits_cells(plat, left, bad):
+    got = _past({**plat, "overhang": KIT_OVER}, ("NWell", "vdd"), (left, H - 2.0, 4.0, H), kind="nwell")
+    assert bool(got) == bad
+
+
+def test_metal2_may_not_reach_past_the_boundary_at_all(plat):
+    got = _past({**plat, "overhang": KIT_OVER}, ("Metal2", "vdd"), (1.0, H - 0.2, 3.0, H + 0.005))
+    assert got == ["(a) GDS Metal2 reaches 0.005 µm past the top of the prBoundary; the kit's own cells reach "
+                   "0 µm past theirs on Metal2 (0.005 µm over)"]
+
+
+@pytest.mark.parametrize("net,bad", [("vss", False), ("vdd", False), ("n1", True), ("vddl", True)])
+def test_only_a_rails_metal1_reaches_past_the_boundary(plat, net, bad):
+    got = _past({**plat, "overhang": KIT_OVER}, ("Metal1", net), (0.0, -0.22, W, 0.2))
+    assert bool(got) == bad
+    if bad:
+        assert got[0].startswith(f"(a) GDS Metal1 of {net} at (0 -0.22 26.88 0.2) reaches past the prBoundary")
 
 
 def test_size_must_be_the_gds_box(plat):
@@ -182,7 +232,8 @@ def test_size_must_be_the_gds_box(plat):
 
 # ----------------------------------------------------------------------------- (b) rows and sites
 @pytest.mark.parametrize("w,h,bad", [(W, H, []), (W + 0.005, H, ["width"]), (W, H + 0.005, ["height"]),
-                                     (W - 0.005, H - 0.005, ["height", "width"]), (0.48, 3.78, [])])
+                                     (W - 0.005, H - 0.005, ["height", "width"]), (0.48, 3.78, []),
+                                     (15.84, 3.78, []), (15.84, 3.77, ["height"]), (15.835, 3.78, ["width"])])
 def test_height_in_rows_and_width_in_sites(plat, w, h, bad):
     g = good_gds()
     g["bbox"] = [0.0, 0.0, w, h]
@@ -443,3 +494,51 @@ def test_the_real_platforms_numbers():
     assert (p["site"]["name"], p["site"]["width"], p["site"]["height"]) == ("CoreSite", 0.48, 3.78)
     assert p["grid_layer"] == "TopMetal1" and p["nw_b1"] == 1.8
     assert p["tracks"]["Metal2"]["x"] == (0.0, 0.42) and p["layers"]["Metal2"]["direction"] == "VERTICAL"
+
+
+@pytest.mark.tools
+def test_the_kits_cells_reach_past_their_boundary_only_with_wells_ties_and_rails(tmp_path):
+    from lolatch.tools import kit_root
+    need_tools("klayout", kit=True, what="the kit's standard-cell overhang")
+    over = rowfit.kit_overhang(kit_root(), tmp_path)
+    assert over["NWell"] == [0.3, 0.0, 0.3, 0.39]
+    assert over["Metal1"][1] == over["Metal1"][3] == 0.22       # the rails, 0.44 um wide on the row edges
+    assert not any(k.startswith(("Metal2", "Metal3", "Via", "TopMetal")) for k in over), over
+
+
+@pytest.mark.tools
+def test_the_kit_reader_names_a_missing_gds(tmp_path):
+    with pytest.raises(LolatchError, match="standard-cell GDS"):
+        rowfit.kit_overhang(tmp_path / "nokit", tmp_path / "w")
+
+
+@pytest.mark.tools
+def test_the_generators_site_and_row_are_the_platforms():
+    """The layout generator's row pitch and site (layout/lolatch_floorplan.py) are the platform's SITE."""
+    import sys
+    from lolatch.paths import ROOT
+    sys.path.insert(0, str(ROOT / "layout"))
+    import lolatch_floorplan as FP
+    site = _real_platform()["site"]
+    assert (FP.TWO_ROW["site"] / 1000, FP.TWO_ROW["pitch"] / 1000) == (site["width"], site["height"])
+    assert FP.PIN_TRACK_PITCH / 1000 == _real_platform()["tracks"]["Metal2"]["x"][1]
+    assert FP.EDGE_CLEAR / 1000 == _real_platform()["nw_b1"]
+
+
+@pytest.mark.sim
+def test_the_block_fits_a_digital_row(tmp_path):
+    """The real block: its layout (built as `make layout` builds it) and the LEF made from it as `make
+    views` makes it fit every rule; the LEF's supply pins are its straps."""
+    from lolatch import signoff
+    from lolatch.tools import kit_root
+    from lolatch.views import build, dropin, lef
+    need_tools("klayout", "xschem", kit=True, what="the row fit of the block")
+    gds = signoff.build_layout(signoff.BLOCK)
+    pins = build.symbol()
+    text = lef.render(lef.gds_geometry(gds, signoff.BLOCK, tmp_path / "lef"), pins)
+    (tmp_path / "lolatch.lef").write_text(text)
+    assert rowfit.run(gds, signoff.BLOCK, tmp_path / "lolatch.lef", dropin.platform(), kit_root(), tmp_path) == []
+    parsed = lef.parse(text)
+    for name in rowfit.SUPPLIES:
+        assert set(parsed["pins"][name]["shapes"]) == {"Metal3"}, name       # the straps, nothing grown
+    assert parsed["foreign"][1:] == (0.0, 0.0) and parsed["origin"] == (0.0, 0.0)

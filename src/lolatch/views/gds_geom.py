@@ -9,6 +9,8 @@ the geometry a LEF needs, read from the GDS, written as JSON (µm).
   net anywhere on its metal;
 - obs: per metal, the drawn shapes less the pin shapes and the ports of that metal, merged.
 Labels that touch no pin shape are listed in `unpinned` (the caller decides: it is an error).
+A pin named in `-rd straps=a,b` (the supplies of a cell for a digital row) is its .pin shapes only, not
+grown: a power grid reaches it on its straps, and the rest of its metal (rails, drops) is OBS.
 """
 import json
 
@@ -44,7 +46,7 @@ def _polys(region, dbu):
     return out
 
 
-def main(gds, cell, out):
+def main(gds, cell, out, straps):
     ly = db.Layout()
     ly.read(gds)
     top = ly.cell(cell)
@@ -86,6 +88,11 @@ def main(gds, cell, out):
     used = {m: db.Region() for m in METALS}
     for pname, seed in seeds.items():
         port = {m: seed.get(m, db.Region()).dup() for m in METALS}
+        if pname in straps:                      # a supply: its straps are its pin
+            res["pins"][pname] = {m: r for m, r in port.items() if not r.is_empty()}
+            for m, r in port.items():
+                used[m] += r
+            continue
         # the net's metal: drawn shapes touching the port on each metal, and through the vias between
         # metals, until nothing grows (Cont and below are not followed: the port is metal only)
         for _ in range(50):
@@ -112,4 +119,4 @@ def main(gds, cell, out):
     json.dump(res, open(out, "w"), indent=1)
 
 
-main(gds, cell, out)  # noqa: F821 -- given by klayout -rd
+main(gds, cell, out, [n for n in globals().get("straps", "").split(",") if n])  # noqa: F821 -- given by klayout -rd

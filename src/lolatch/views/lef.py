@@ -2,7 +2,8 @@
 then read back and checked against a fresh read of the GDS (size, pin names, pin shapes).
 
 Pin names and directions come from the xschem symbol; every symbol pin must be a labelled pin shape
-in the GDS and nothing else may be. Supplies: vdd and vddl USE POWER, vss USE GROUND.
+in the GDS and nothing else may be. Supplies: vdd and vddl USE POWER, vss USE GROUND, each pin its
+labelled .pin shapes only (the straps a power grid vias down to), the rest of its metal OBS.
 """
 from __future__ import annotations
 
@@ -21,15 +22,16 @@ GRID_UM = 0.005           # the kit's manufacturing grid
 _DIR = {"in": "INPUT", "out": "OUTPUT", "inout": "INOUT"}
 
 
-def klayout_json(script: Path, gds: Path, cell: str, out: Path, timeout_s: float = 600) -> dict:
-    """Run a KLayout script (-rd gds, cell, out) that writes JSON to `out`; the dict it wrote. A script
-    that writes {"error": ...} or fails raises LolatchError with that message."""
+def klayout_json(script: Path, gds: Path, cell: str, out: Path, timeout_s: float = 600, **rd: str) -> dict:
+    """Run a KLayout script (-rd gds, cell, out and each of `rd`) that writes JSON to `out`; the dict it
+    wrote. A script that writes {"error": ...} or fails raises LolatchError with that message."""
     if not Path(gds).is_file():
         raise LolatchError(f"no GDS {gds}: build the layout first (`make layout`)")
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).unlink(missing_ok=True)
     r = subprocess.run([require("klayout"), "-zz", "-r", str(script), "-rd", f"gds={gds}", "-rd", f"cell={cell}",
-                        "-rd", f"out={out}"], capture_output=True, text=True, timeout=timeout_s)
+                        "-rd", f"out={out}", *[a for k, v in rd.items() for a in ("-rd", f"{k}={v}")]],
+                       capture_output=True, text=True, timeout=timeout_s)
     if r.returncode != 0 or not Path(out).is_file():
         raise LolatchError(f"KLayout could not read {gds} (exit {r.returncode}): {r.stderr.strip()[-600:]}")
     geom = json.loads(Path(out).read_text())
@@ -39,8 +41,9 @@ def klayout_json(script: Path, gds: Path, cell: str, out: Path, timeout_s: float
 
 
 def gds_geometry(gds: Path, cell: str, work: Path) -> dict:
-    """Run the KLayout script; the geometry as a dict (µm)."""
-    return klayout_json(SCRIPT, gds, cell, Path(work) / f"{cell}_geom.json", 300)
+    """Run the KLayout script; the geometry as a dict (µm). The supplies' pins are their straps (the
+    .pin shapes, Metal2 or above in a cell for a digital row), the rest of their metal OBS."""
+    return klayout_json(SCRIPT, gds, cell, Path(work) / f"{cell}_geom.json", 300, straps=",".join(POWER + GROUND))
 
 
 def _num(x: float) -> str:

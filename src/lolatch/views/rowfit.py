@@ -2,8 +2,11 @@
 platform ($FLOW_HOME/platforms/ihp-sg13g2)? Checked on the LEF and on the GDS together.
 
 Rules (each problem names what is off and by how much):
- (a) origin: the GDS bounding box starts at (0, 0) (and a drawn prBoundary is that box); the LEF says
-     ORIGIN 0 0 and FOREIGN <cell> 0 0, and its SIZE is the GDS box;
+ (a) origin: the cell's frame (its prBoundary; without one, the bounding box of every shape) starts at
+     (0, 0); the LEF says ORIGIN 0 0 and FOREIGN <cell> 0 0, and its SIZE is the frame. Past the frame
+     a layer reaches no further than the kit's own standard cells reach past theirs on that layer (read
+     from the kit's standard-cell GDS: the wells, implants, ties and Metal1 rails a row's neighbours
+     share; nothing on Metal2 or above), and metal past it is a supply's (vdd, vss);
  (b) size: the height is a whole number of rows and the width a whole number of sites, both read from
      the platform's SITE (config.mk PLACE_SITE, defined in its tech or cell LEF);
  (c) wells: only an NWell on net vdd (the net of the row's own NWell) may come near the cell boundary;
@@ -28,7 +31,8 @@ the nets named by the labels on the metals' .text layers. A well is on net vdd o
 metal that carries the label vdd and no other label; a floating well, or one whose tie reaches two
 labels, is not. Pmos bodies are not followed: a well without a tie is on no net.
 
-`read_platform` reads the platform and the kit, `read_gds` the GDS (through KLayout), `check` is pure.
+`read_platform` reads the platform and the kit, `kit_overhang` the kit's standard cells and `read_gds`
+the GDS (both through KLayout), `check` is pure.
 """
 from __future__ import annotations
 
@@ -40,6 +44,15 @@ from pathlib import Path
 from ..errors import LolatchError
 
 SUPPLIES = {"vdd": "POWER", "vddl": "POWER", "vss": "GROUND"}
+RAIL_NETS = ("vdd", "vss")           # the row's rails: the only nets whose metal may reach past the frame
+# GDS layer/datatype -> name (messages and the overhang table; a layer not named here is 'L/D')
+LAYER_NAMES = {(1, 0): "Activ", (5, 0): "GatPoly", (6, 0): "Cont", (7, 0): "nSD", (14, 0): "pSD",
+               (31, 0): "NWell", (46, 0): "PWell", (8, 0): "Metal1", (8, 2): "Metal1.pin", (19, 0): "Via1",
+               (10, 0): "Metal2", (10, 2): "Metal2.pin", (29, 0): "Via2", (30, 0): "Metal3",
+               (30, 2): "Metal3.pin", (49, 0): "Via3", (50, 0): "Metal4", (50, 2): "Metal4.pin",
+               (66, 0): "Via4", (67, 0): "Metal5", (67, 2): "Metal5.pin", (125, 0): "TopVia1",
+               (126, 0): "TopMetal1", (126, 2): "TopMetal1.pin", (133, 0): "TopVia2", (134, 0): "TopMetal2"}
+KIT_CELLS_GDS = ("libs.ref", "sg13g2_stdcell", "gds", "sg13g2_stdcell.gds")   # under the kit folder
 WELL_NET = "vdd"                     # the only net whose NWell may reach the cell boundary
 SIGNALS = ("d_l", "clk_l", "q")
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
@@ -200,7 +213,13 @@ def main(gds, cell, out):
     bb = bnd.bbox()
     res = {"gds": gds, "cell": cell, "dbu": dbu, "bbox": [um(b.left), um(b.bottom), um(b.right), um(b.top)],
            "boundary": None if bnd.is_empty() else [um(bb.left), um(bb.bottom), um(bb.right), um(bb.top)],
-           "nwells": [], "pins": [], "metal": [], "labels": []}
+           "nwells": [], "pins": [], "metal": [], "labels": [], "extents": {}}
+    for li in ly.layer_indexes():          # every drawn layer's box (texts and the boundary aside)
+        info = ly.get_info(li)
+        e = top.bbox(li)
+        if info.datatype == TEXT or info.layer == 189 or e.empty():
+            continue
+        res["extents"]["%d/%d" % (info.layer, info.datatype)] = [um(e.left), um(e.bottom), um(e.right), um(e.top)]
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, top, []))
 
     def layer(l, d, name, text=False):
@@ -261,6 +280,69 @@ main(gds, cell, out)  # noqa: F821 -- given by klayout -rd
 '''
 
 
+KIT_SCRIPT = r'''
+import json
+import klayout.db as db
+
+
+def main(gds, out):
+    # how far each layer of the kit's standard cells reaches past the cell's prBoundary, per side
+    ly = db.Layout()
+    ly.read(gds)
+    over, cells = {}, 0
+    bl = [ly.find_layer(189, d) for d in (4, 0)]
+    bl = [li for li in bl if li is not None]
+    for c in ly.each_cell():
+        bnd = db.Region()
+        for li in bl:
+            bnd += db.Region(c.begin_shapes_rec(li))
+        if bnd.is_empty():
+            continue
+        cells += 1
+        b = bnd.bbox()
+        for li in ly.layer_indexes():
+            info = ly.get_info(li)
+            e = c.dbbox(li)
+            if info.datatype == 25 or info.layer == 189 or e.empty():
+                continue
+            d = [b.left * ly.dbu - e.left, b.bottom * ly.dbu - e.bottom, e.right - b.right * ly.dbu,
+                 e.top - b.top * ly.dbu]
+            k = "%d/%d" % (info.layer, info.datatype)
+            o = over.setdefault(k, [0.0, 0.0, 0.0, 0.0])
+            for i in range(4):
+                o[i] = max(o[i], round(d[i], 6))
+    json.dump({"overhang": over, "cells": cells}, open(out, "w"))
+
+
+main(gds, out)  # noqa: F821 -- given by klayout -rd
+'''
+
+
+def kit_overhang(kit: Path, work: Path) -> dict:
+    """{layer: [left, bottom, right, top] µm}: how far the kit's own standard cells reach past their
+    prBoundary on each layer (the most of any cell; a layer none reaches past is absent), read from the
+    kit's standard-cell GDS by KLayout. A row's neighbours share what lies there (rails, wells)."""
+    from .lef import klayout_json
+    gds = Path(kit).joinpath(*KIT_CELLS_GDS)
+    if not gds.is_file():
+        raise LolatchError(f"no {gds}: the kit's standard-cell GDS tells how far a cell may reach past its "
+                           "boundary (PDK_ROOT must hold ihp-sg13g2)")
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    script = work / "rowfit_kit.py"
+    script.write_text(KIT_SCRIPT)
+    res = klayout_json(script, gds, "", work / "kit_overhang.json")
+    if not res.get("cells"):
+        raise LolatchError(f"{gds} has no cell with a prBoundary (189/4 or 189/0)")
+    return {layer_name(k): v for k, v in res["overhang"].items() if any(x > EPS for x in v)}
+
+
+def layer_name(key: str) -> str:
+    """'31/0' -> 'NWell' (LAYER_NAMES), an unnamed layer keeps its 'L/D'."""
+    l, d = (int(v) for v in key.split("/"))
+    return LAYER_NAMES.get((l, d), key)
+
+
 def read_gds(gds: Path, cell: str, work: Path) -> dict:
     """The geometry `check` needs, read from the GDS by KLayout (µm): bbox (every shape), boundary (the
     prBoundary's box or None), nwells [{net, rect|polygon}], pins (the .pin shapes: [{net, layer, labels
@@ -273,6 +355,7 @@ def read_gds(gds: Path, cell: str, work: Path) -> dict:
     script = work / "rowfit_gds.py"
     script.write_text(GDS_SCRIPT)
     geom = klayout_json(script, gds, cell, work / f"{cell}_rowfit.json")
+    geom["extents"] = {layer_name(k): v for k, v in geom.get("extents", {}).items()}
     for p in geom["pins"]:                     # the labels that sit on each .pin shape (same metal)
         rs = rects(p)
         p["labels"] = sorted({lb["name"] for lb in geom["labels"] if lb["layer"] == p["layer"]
@@ -390,6 +473,22 @@ def _multiple(v: float, unit: float) -> tuple[bool, float]:
     return abs(n - round(n)) * unit <= 5e-4, n
 
 
+def _extents(gds: dict) -> dict:
+    """{layer: box} of the GDS: the reader's per-layer boxes, else (a hand-made case) the boxes of its
+    metal, pin and well shapes."""
+    if gds.get("extents"):
+        return dict(gds["extents"])
+    out: dict = {}
+    for kind, shapes in (("", gds.get("metal", [])), (".pin", gds.get("pins", [])),
+                         ("NWell", gds.get("nwells", []))):
+        for sh in shapes:
+            layer = "NWell" if kind == "NWell" else sh["layer"] + kind
+            b = _bbox(rects(sh))
+            o = out.get(layer)
+            out[layer] = b if o is None else (min(o[0], b[0]), min(o[1], b[1]), max(o[2], b[2]), max(o[3], b[3]))
+    return out
+
+
 def check(lef_text: str, gds: dict, platform: dict) -> list[str]:
     """Every problem with the block's fit for a digital row (empty: it fits). `gds` as `read_gds` returns
     it (or a dict of the same keys), `platform` as `read_platform` returns it."""
@@ -397,15 +496,32 @@ def check(lef_text: str, gds: dict, platform: dict) -> list[str]:
     probs: list[str] = []
     lef = parse(lef_text)
     layers = platform["routing"]
-    # (a) origin and size
-    bx1, by1, bx2, by2 = gds["bbox"]
-    if abs(bx1) > EPS or abs(by1) > EPS:
-        probs.append(f"(a) GDS origin: the bounding box starts at ({_fmt(bx1)}, {_fmt(by1)}), not (0, 0): "
-                     f"move the layout by ({_fmt(-bx1)}, {_fmt(-by1)}) µm")
+    # (a) origin and size: the frame is the prBoundary (else the bounding box)
     bnd = gds.get("boundary")
-    if bnd and any(abs(a - b) > EPS for a, b in zip(bnd, gds["bbox"])):
-        probs.append("(a) GDS shapes outside the prBoundary: bbox " + _box([tuple(gds["bbox"])])
-                     + " vs prBoundary " + _box([tuple(bnd)]))
+    frame = tuple(bnd) if bnd else tuple(gds["bbox"])
+    what = "prBoundary" if bnd else "bounding box"
+    bx1, by1, bx2, by2 = frame
+    if abs(bx1) > EPS or abs(by1) > EPS:
+        probs.append(f"(a) GDS origin: the {what} starts at ({_fmt(bx1)}, {_fmt(by1)}), not (0, 0): "
+                     f"move the layout by ({_fmt(-bx1)}, {_fmt(-by1)}) µm")
+    if bnd:
+        kit = platform.get("overhang", {})
+        sides = ("left", "bottom", "right", "top")
+        for layer, (x1, y1, x2, y2) in sorted(_extents(gds).items()):
+            past = (bx1 - x1, by1 - y1, x2 - bx2, y2 - by2)
+            allowed = kit.get(layer, [0.0] * 4)
+            for side, d, a in zip(sides, past, allowed):
+                if d > a + EPS:
+                    probs.append(f"(a) GDS {layer} reaches {_fmt(d)} µm past the {side} of the prBoundary; the "
+                                 f"kit's own cells reach {_fmt(a)} µm past theirs on {layer} ({_fmt(d - a)} µm over)")
+        for m in gds["metal"]:
+            if m["net"].lower() in RAIL_NETS:
+                continue
+            x1, y1, x2, y2 = _bbox(rects(m))
+            if x1 < bx1 - EPS or y1 < by1 - EPS or x2 > bx2 + EPS or y2 > by2 + EPS:
+                other = m["net"] if m["net"] and not m["net"].startswith("$") else "an unnamed net"
+                probs.append(f"(a) GDS {m['layer']} of {other} at {_box(rects(m))} reaches past the prBoundary "
+                             f"{_box([frame])}: only the rails ({', '.join(RAIL_NETS)}) may")
     origin = lef.get("origin")
     if origin is None or any(abs(v) > EPS for v in origin):
         probs.append(f"(a) LEF ORIGIN is {origin and ' '.join(_fmt(v) for v in origin)}, not 0 0")
@@ -424,7 +540,7 @@ def check(lef_text: str, gds: dict, platform: dict) -> list[str]:
         probs.append("(a) LEF has no SIZE")
         size = (gw, gh)
     elif abs(size[0] - gw) > EPS or abs(size[1] - gh) > EPS:
-        probs.append(f"(a) LEF SIZE {_fmt(size[0])} BY {_fmt(size[1])} differs from the GDS bbox "
+        probs.append(f"(a) LEF SIZE {_fmt(size[0])} BY {_fmt(size[1])} differs from the GDS {what} "
                      f"{_fmt(gw)} x {_fmt(gh)} by {_fmt(size[0] - gw)} x {_fmt(size[1] - gh)} µm")
     # (b) rows and sites
     site = platform["site"]
@@ -539,4 +655,6 @@ def run(gds: Path, cell: str, lef_path: Path, platform_dir: Path, kit: Path, wor
     """Read the platform, the kit, the GDS and the LEF; the problems `check` finds."""
     if not Path(lef_path).is_file():
         raise LolatchError(f"no LEF {lef_path}: run `make views`")
-    return check(Path(lef_path).read_text(), read_gds(gds, cell, work), read_platform(platform_dir, kit))
+    platform = read_platform(platform_dir, kit)
+    platform["overhang"] = kit_overhang(kit, work)
+    return check(Path(lef_path).read_text(), read_gds(gds, cell, work), platform)
