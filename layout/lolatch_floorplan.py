@@ -120,5 +120,6 @@ TWO_ROW = {"pitch": 3780,             # row height (nm): the kit's standard-cell
 EDGE_CLEAR = 1800                     # other wells keep NW.b1 from the edge (a neighbour's well may be there)
 PIN_TRACK_PITCH = 420                 # Metal2 routing tracks of the digital flow (x from the cell origin)
 STRAP_VIA_PITCH = 2000                # via stacks between a rail and its Metal3 strap, at least this far apart
-FREE_STRAPS = ("vddl",)               # supplies with no rail (only gates on them): a Metal3 strap across the cell
+FREE_STRAPS = ("vddl",)               # supplies with no rail (only gates on them): a Metal4 strap across the cell
 FREE_STRAP_Y = 700                    # nm: its row, the Metal3 row nearest this height (over the nmos band)
+FREE_STRAP_REACH = 600                # nm: its Metal3 landings, the row's nodes this near each of its gates

@@ -52,6 +52,7 @@ LAYERS = {
     "Metal1": (8, 0), "Metal1.pin": (8, 2), "Metal1.text": (8, 25),
     "Via1": (19, 0), "Metal2": (10, 0), "Metal2.pin": (10, 2), "Metal2.text": (10, 25),
     "Via2": (29, 0), "Metal3": (30, 0), "Metal3.pin": (30, 2), "Metal3.text": (30, 25),
+    "Via3": (49, 0), "Metal4": (50, 0), "Metal4.pin": (50, 2), "Metal4.text": (50, 25),   # free straps only
     "prBnd": (189, 4),      # the placement boundary of a cell for a digital row (as the kit's cells draw it)
 }
 # routing layers: index 0 GatPoly, 1 Metal1, 2 Metal2, 3 Metal3
@@ -759,26 +760,41 @@ class Cell:
         # a cell for a digital row: its supplies are Metal3 straps over the rails (the power grid's
         # way in), so Metal3 on a rail row belongs to that rail's supply
         self.m3_straps = []
-        self.free_straps = {}          # supply port without a rail -> its Metal3 strap's nodes (routed to)
+        self.free_straps = {}          # supply port without a rail -> its Metal3 landings per gate group (routed to)
         if self.block:
             for rnet, a, b, kind, row in self.rails:
                 cols = [c for c, x in enumerate(self.xs) if a + VPAD[0] <= x <= b - VPAD[0]]
                 for c in cols:
                     g.fixed_owner[(M3, c, row)] = rnet
                 self.m3_straps.append((rnet, a, b, row, cols))
-            # a supply port with no rail (vddl of block v2: only gates on it): a Metal3 strap across the
-            # cell on a Metal3 row of its own (FP.FREE_STRAP_ROW), which the router reaches like a pin
+            # a supply port with no rail (vddl of block v2: only gates on it): a Metal4 strap across the
+            # cell over a Metal3 row (FP.FREE_STRAP_Y), the pin a power grid reaches; under it, near
+            # each of the net's gates (FP.FREE_STRAP_REACH), a few Metal3 nodes of that row are its
+            # landings (joined by the strap, not by the router), the rest of the row stays for routing
             rail_nets = {r[0] for r in self.rails}
             for net in FP.FREE_STRAPS:
                 if net not in self.cs["ports"] or net in rail_nets:
                     continue
                 row = self._free_strap_row()
-                cols = [c for c, x in enumerate(self.xs) if VPAD[0] <= x <= self.width - VPAD[0]]
-                nodes = [(M3, c, row) for c in cols]
-                for n in nodes:
-                    g.fixed_owner[n] = net
-                self.free_straps[net] = nodes
-                self.m3_straps.append((net, 0, self.width, row, cols))
+                gx = sorted({x for n, x, _, _ in self.gate_terms if n == net})
+                if not gx:
+                    raise GenError(f"{self.name}: supply {net} has no gate to strap")
+                segs: list[list[int]] = []
+                for x0 in gx:
+                    cols = [c for c, x in enumerate(self.xs) if abs(x - x0) <= FP.FREE_STRAP_REACH
+                            and VPAD[0] <= x <= self.width - VPAD[0] and (M3, c, row) not in g.fixed_owner]
+                    if segs and cols and cols[0] <= segs[-1][-1] + 1:
+                        segs[-1] = sorted(set(segs[-1]) | set(cols))
+                    elif cols:
+                        segs.append(cols)
+                if not segs:
+                    raise GenError(f"{self.name}: no free Metal3 near the gates of {net} for its strap's landings")
+                self.free_straps[net] = [[(M3, c, row) for c in cols] for cols in segs]
+                for nodes in self.free_straps[net]:
+                    for n in nodes:
+                        g.fixed_owner[n] = net
+                allc = [c for c, x in enumerate(self.xs) if VPAD[0] <= x <= self.width - VPAD[0]]
+                self.m3_straps.append((net, 0, self.width, row, allc))
         for net, x, kind, ds in self.gate_terms:
             c = self.col[x]
             k = ds[0].row
@@ -835,9 +851,11 @@ class Cell:
                     if i == 0:
                         common.add(len(groups))
                     groups.append(nodes + self.rail_nodes.get((net, row), []))
-            elif net in self.free_straps:       # routed to its strap (the strap is its pin)
+            elif net in self.free_straps:       # routed to its strap's landings (the strap is its pin)
                 self.pin_group[net] = len(groups)
-                groups.append(list(self.free_straps[net]))
+                for nodes in self.free_straps[net]:
+                    common.add(len(groups))
+                    groups.append(list(nodes))
             elif net in ports:
                 self.pin_group[net] = len(groups)
                 groups.append(self.pin_nodes(net))
@@ -969,9 +987,22 @@ class Cell:
                 raise GenError(f"{self.name}: the {rnet} rail [{a}, {b}] is too short for a strap")
             y = t.rows[row]
             x0, x1 = self.xs[cols[0]] - VPAD[0], self.xs[cols[-1]] + VPAD[0]
-            P.rect("Metal3", x0, y - WIRE[M3], x1, y + WIRE[M3])
-            if rnet in self.free_straps:        # no rail under it: its gates are routed to it
+            if rnet in self.free_straps:        # no rail under it: a Metal4 strap over its landings
+                P.rect("Metal4", x0, y - VPAD[1], x1, y + VPAD[1])
+                used = {n for net in nets if net.name == rnet for n in net.nodes}
+                hit = 0
+                for seg in self.free_straps[rnet]:
+                    on = sorted(n for n in seg if n in used)
+                    if not on:
+                        continue
+                    x = self.xs[on[len(on) // 2][1]]
+                    P.rect("Metal3", x - VPAD[0], y - VPAD[1], x + VPAD[0], y + VPAD[1])
+                    P.rect("Via3", x - 95, y - 95, x + 95, y + 95)
+                    hit += 1
+                if not hit:
+                    raise GenError(f"{self.name}: no route of {rnet} reached its strap")
                 continue
+            P.rect("Metal3", x0, y - WIRE[M3], x1, y + WIRE[M3])
             placed = []
             half = (MIN_AREA[M2] + 4000) // (2 * VPAD[1]) // 2 // 5 * 5 + 5    # a pad of the minimum area
             for c in cols:
@@ -1172,9 +1203,10 @@ def _pins(P: Painter, C: Cell, ports, nodes, nets):
             if rnet in ports and cols:
                 x0, x1 = C.xs[cols[0]] - VPAD[0], C.xs[cols[-1]] + VPAD[0]
                 y = t.rows[row]
-                P.rect("Metal3.pin", x0, y - WIRE[M3], x1, y + WIRE[M3])
+                ly, hw = ("Metal4", VPAD[1]) if rnet in C.free_straps else ("Metal3", WIRE[M3])
+                P.rect(ly + ".pin", x0, y - hw, x1, y + hw)
                 if rnet not in done:
-                    P.text("Metal3.text", rnet, (x0 + x1) // 2, y)
+                    P.text(ly + ".text", rnet, (x0 + x1) // 2, y)
                     done.add(rnet)
         by_name = {n.name: n for n in nets}
         for port in ports:

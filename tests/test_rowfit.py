@@ -539,6 +539,10 @@ def test_the_block_fits_a_digital_row(tmp_path):
     (tmp_path / "lolatch.lef").write_text(text)
     assert rowfit.run(gds, signoff.BLOCK, tmp_path / "lolatch.lef", dropin.platform(), kit_root(), tmp_path) == []
     parsed = lef.parse(text)
-    for name in rowfit.SUPPLIES:
-        assert set(parsed["pins"][name]["shapes"]) == {"Metal3"}, name       # the straps, nothing grown
+    width = parsed["size"][0]
+    for name in rowfit.SUPPLIES:         # one strap across the cell each, nothing grown from it
+        (layer, shapes), = parsed["pins"][name]["shapes"].items()
+        assert layer in ("Metal3", "Metal4") and len(shapes) == 1, (name, layer, shapes)
+        kind, (x1, _, x2, _) = shapes[0]
+        assert kind == "rect" and x2 - x1 > 0.9 * width, (name, shapes)
     assert parsed["foreign"][1:] == (0.0, 0.0) and parsed["origin"] == (0.0, 0.0)
