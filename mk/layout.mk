@@ -15,7 +15,7 @@ drc: tools ## the kit's full KLayout DRC (deep, density off) on every cell and t
 lvs: tools ## LVS of every cell and the block against xschem (the kit's KLayout deck and netgen), ports compared both ways
 	$(PHYS) lvs $(PHYS_ARGS)
 
-pex: tools ## Magic R+C extraction of the block and DFFA into build/pex/extracted, ngspice smoke test
+pex: tools ## Magic R+C extraction of the block and DFFA at each RC style the spec pairs (build/pex/extracted/<style>), ngspice smoke test
 	$(PHYS) pex
 
 physical: tools ## layout, DRC, LVS and PEX in one run with one summary (build/reports/physical.json)

@@ -20,6 +20,21 @@
 #   brief_words  the brief's own words where its figure is not a plain number
 # bench: ff | shifter | block | mc | layout | pex (built); scan | scan_layout (phase 2, the scan-mux
 # variant: not built, each of its figures on the list as `measured: not built`)
+#
+# rc_corners: the one place that pairs each device corner with the RC corner of the extracted wiring it
+# is judged on post-layout (`lolatch check --post-layout`, `lolatch attempt`, `make pex`; loaded by
+# lolatch.spec.rc_pairs). `pairs` maps every corner above to one of Magic's extraction styles for the
+# kit: ngspice() nominal, ngspice(hrhc) | (lrhc) | (hrlc) | (lrlc) high/low R x high/low C. `reason`
+# says why. Not a limit: the lock (spec/lolatch_spec.lock) hashes the rows only.
+
+rc_corners:
+  pairs: {typical: "ngspice()", slow: "ngspice(hrhc)", fast: "ngspice(lrlc)", sf: "ngspice()", fs: "ngspice()"}
+  reason: >-
+    Each device corner is judged on the wiring that makes it worst for what it checks. Slow (ss, 125 C,
+    1.08 V) is judged on the slowest wiring, high R and high C: the delay, setup and f_max rows hold there
+    with the heaviest interconnect. Fast (ff, -40 C, 1.32 V) is judged on the lightest wiring, low R and
+    low C, where edges are sharpest and races and hold are worst. Typical and the cross corners sf / fs are
+    at nominal temperature and supply on nominal wiring, so that sf and fs isolate the n/p skew.
 
 rows:
 - id: FF1

@@ -11,8 +11,10 @@ extracted netlist with the project's own benches (the same templates and searche
     B7  clk_l -> q degradation, typical (worse of VDDL 0.7 / 1.2 V, extracted over schematic)
     B2  setup at the pins, slow VDDL 0.7 V
 
-The record (build/attempts/<commit>.json) names the commit, the stage count given with --stages, and
-every figure with its corner and view; `lolatch attempt --table` prints the rows of docs/attempts.md
+Each extracted figure is measured on its corner's RC corner (spec.rc_pairs: typical on nominal wiring,
+slow on the slow pair's, fast on the fast pair's). The record (build/attempts/<commit>.json) names the
+commit, the stage count given with --stages, the RC style of each corner (`rc_corners`), and every
+figure with its corner and view; `lolatch attempt --table` prints the rows of docs/attempts.md
 from the committed records in docs/attempts/.
 """
 from __future__ import annotations
@@ -35,6 +37,7 @@ DIRECT_FIGURES = (("block.clk_to_q_vddl12_s", "typical"), ("block.clk_to_q_vddl0
                   ("shifter.clk_path_vddl07_s", "slow"), ("shifter.static_current_a", "typical"),
                   ("shifter.static_current_125c_a", "fast"), ("block.energy_per_cycle_j", "typical"),
                   ("block.clk_skew_s", "typical"), ("block.clk_skew_s", "slow"))
+ATTEMPT_CORNERS = tuple(dict.fromkeys(cn for _, cn in DIRECT_FIGURES))    # extracted at their RC pairs' styles
 
 
 def _direct_run(args: tuple) -> tuple:
@@ -57,15 +60,18 @@ def _setup_run(args: tuple) -> tuple:
     return bit, block.setup_hold_at_pins(corner("slow"), 0.7, bit, "setup")
 
 
-def figures(extracted: str | None, jobs: int) -> dict[str, float]:
-    """{'<figure>@<corner>': value (SI)} on the schematic (extracted None) or on the extracted folder."""
-    tasks = [(f, cn, k, extracted) for f, cn in DIRECT_FIGURES for k in range(len(block.DIRECT[f].grid))]
+def figures(extracted: dict[str, str] | None, jobs: int) -> dict[str, float]:
+    """{'<figure>@<corner>': value (SI)} on the schematic (extracted None) or, each figure at its corner,
+    on that corner's extracted folder ({corner: folder}, as postlayout.extract_all returns it)."""
+    def at(cn: str) -> str | None:
+        return extracted[cn] if extracted else None
+    tasks = [(f, cn, k, at(cn)) for f, cn in DIRECT_FIGURES for k in range(len(block.DIRECT[f].grid))]
     out: dict[str, float] = {}
     with ProcessPoolExecutor(jobs) as ex:
         raw: dict[tuple, list] = {}
         for f, cn, k, v in ex.map(_direct_run, tasks):
             raw.setdefault((f, cn), []).append((k, v))
-        setups = list(ex.map(_setup_run, [(b, extracted) for b in (0, 1)]))
+        setups = list(ex.map(_setup_run, [(b, at("slow")) for b in (0, 1)]))
     for (f, cn), runs in raw.items():
         out[f"{f}@{cn}"] = block.reduce_direct(block.DIRECT[f], [v for _, v in sorted(runs)])
     out["block.setup_s@slow"] = max(v for _, v in setups)
@@ -95,16 +101,19 @@ def run(stages: int | None, note: str, jobs: int) -> dict:
     if drc["count"] or not lvs["match"] or not ng["match"]:
         raise LolatchError(f"the candidate's layout is not clean: DRC {drc['count']} errors, LVS "
                            f"{'match' if lvs['match'] else 'no match'}, netgen {'match' if ng['match'] else 'no match'}")
-    folder = postlayout.extract_all()
+    folders = postlayout.extract_all(ATTEMPT_CORNERS)
     t_phys = time.monotonic() - t0
     sch = figures(None, jobs)
-    post = figures(folder, jobs)
+    post = figures(folders, jobs)
     cq = postlayout.clk_to_q_s([corner("typical")], jobs, None)["typical"]
-    cq_x = postlayout.clk_to_q_s([corner("typical")], jobs, folder)["typical"]
+    cq_x = postlayout.clk_to_q_s([corner("typical")], jobs, folders)["typical"]
+    pairs = spec.rc_pairs()
     rec = {"commit": commit, "date": time.strftime("%Y-%m-%d %H:%M"), "note": note, "stages": stages,
            "estimate": estimate(),
            "area_um2": signoff.area_um2(gds, signoff.BLOCK),
-           "wire_c_ff": round(json.loads((Path(folder) / "lolatch.json").read_text())["c_total_f"] * 1e15, 2),
+           "wire_c_ff": round(json.loads((Path(folders["typical"]) / "lolatch.json").read_text())["c_total_f"] * 1e15,
+                              2),
+           "rc_corners": {cn: pairs[cn] for cn in ATTEMPT_CORNERS},
            "schematic": sch, "extracted": post, "b7_clk_to_q_degradation_typical": cq_x / cq - 1,
            "physical_s": round(t_phys, 1), "runtime_s": round(time.monotonic() - t0, 1)}
     out = build_dir() / "attempts" / f"{rec['commit'][:12]}.json"
@@ -177,7 +186,9 @@ def table(records: list[dict]) -> str:
            [lim.get(c[1], "") for c in COLUMNS] + [lim.get("pex.clk_to_q_degradation@all", "")]
     out = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head), "| " + " | ".join(lims) + " |"]
     out += [row(r) for r in records]
-    out += ["", "Each figure: extracted (Magic R+C, nominal RC) first, the schematic in parentheses, the hand "
+    rc = ("each corner on its RC pair (spec `rc_corners`; nominal RC for records without one)"
+          if any("rc_corners" in r for r in records) else "nominal RC")
+    out += ["", f"Each figure: extracted (Magic R+C, {rc}) first, the schematic in parentheses, the hand "
             "model's estimate in brackets where the model gives one (`src/lolatch/candidates.py`); units as the "
             "limits. B7: clk_l -> q, extracted over schematic, the worse of VDDL 0.7 and 1.2 V, typical."]
     return "\n".join(out)

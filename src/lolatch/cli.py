@@ -13,7 +13,6 @@ from pathlib import Path
 from . import characterize, check, release, spec
 from .corners import CORNERS, parse_corners
 from .errors import LolatchError, guarded
-from .netlist import EXTRACTED_ENV
 from .paths import KNOWN_FAILURES, build_dir
 
 
@@ -46,6 +45,8 @@ def cmd_check(args) -> int:
     post_corners = parse_corners(args.post_layout_corners) if args.post_layout_corners else corners
     if args.post_layout and any(c.name not in {x.name for x in corners} for c in post_corners):
         raise LolatchError("--post-layout-corners must be among --corners (the schematic run to compare with)")
+    if args.post_layout:
+        spec.rc_pairs()               # the RC corner of each device corner: a malformed pairing refused before any run
     if args.run:
         print(f"lolatch: {fm.name} benches at {', '.join(c.name for c in corners)} ...", flush=True)
         res = characterize.run(corners, fm, jobs=args.jobs, blocks=(args.benches == "all"))
@@ -70,22 +71,21 @@ def cmd_check(args) -> int:
         missing = [c.name for c in post_corners if c.name not in post]
         if missing:
             raise LolatchError(f"post-layout results have no corner {', '.join(missing)}: run without --no-run")
+        pcn = [c.name for c in post_corners]
+        postlayout.require_rc_pairs(post, pcn)
         cq = post["_meta"].get("clk_to_q_s", {})
         cq_pre, cq_post = cq.get("schematic", {}), cq.get("extracted", {})
-        pcn = [c.name for c in post_corners]
         postlayout.merge(phys, postlayout.pex_figures(rows, res, post, pcn, cq_pre, cq_post))
         phys_ran += ("pex",)
     elif args.post_layout:
-        folder = postlayout.extract_all()
+        folders = postlayout.extract_all([c.name for c in post_corners])
         jobs = args.jobs or len(os.sched_getaffinity(0))
-        print(f"lolatch: post-layout benches on the extracted netlists in {folder} ...", flush=True)
-        os.environ[EXTRACTED_ENV] = folder
-        try:
-            post = characterize.run(post_corners, fm, jobs=args.jobs, blocks=True, reference=True)
-        finally:
-            os.environ.pop(EXTRACTED_ENV, None)
+        print("lolatch: post-layout benches on the extracted netlists: "
+              + ", ".join(f"{cn} in {f}" for cn, f in folders.items()) + " ...", flush=True)
+        post = postlayout.run_benches(
+            post_corners, lambda cs: characterize.run(cs, fm, jobs=args.jobs, blocks=True, reference=True), folders)
         cq_pre = postlayout.clk_to_q_s(post_corners, jobs, None)
-        cq_post = postlayout.clk_to_q_s(post_corners, jobs, folder)
+        cq_post = postlayout.clk_to_q_s(post_corners, jobs, folders)
         post["_meta"]["clk_to_q_s"] = {"schematic": cq_pre, "extracted": cq_post}   # B7's pair, kept for the datasheet
         characterize.write(post, "pex")
         pcn = [c.name for c in post_corners]
@@ -112,12 +112,18 @@ def cmd_check(args) -> int:
     meta = res.get("_meta", {})
     out.write_text(f"# lolatch spec check\n\n{time.strftime('%Y-%m-%d')}, form {meta.get('form')}, corners "
                    f"{', '.join(c.label() for c in corners)}"
-                   + (f"; post-layout at {', '.join(pcn)}" if args.post_layout else "")
+                   + (f"; post-layout at {post_text(pcn, post)}" if args.post_layout else "")
                    + f"; benches {meta.get('runtime_s', 0):.0f} s on {meta.get('jobs')} jobs.\n\n```\n{table}\n```\n")
     bad = check.failed(lines)
     if args.run:      # a sign-off is a run on this commit; judging stored results again never counts as one
         release.write_check_status(fm.name, [c.name for c in corners], pcn if args.post_layout else [], bad)
     return 1 if bad else 0
+
+
+def post_text(corners: list[str], post: dict | None) -> str:
+    """The post-layout corners with the RC style each ran on (as the run recorded it in _meta)."""
+    rc = (post or {}).get("_meta", {}).get("rc_corners", {})
+    return ", ".join(f"{cn} (RC {rc[cn]})" if cn in rc else f"{cn} (RC style not recorded)" for cn in corners)
 
 
 def cmd_known_failures(args) -> int:

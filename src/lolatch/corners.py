@@ -55,3 +55,17 @@ def parse_corners(text: str) -> list[Corner]:
     if not names:
         raise LolatchError("no corner given: use e.g. CORNERS=typical,slow,fast, 'extremes' or 'all'")
     return [corner(n) for n in names]
+
+
+# Magic's RC extraction styles for this kit (`extract style ...`, variants of its `ngspice` style in
+# libs.tech/magic/ihp-sg13g2-extract.tech): nominal wiring, and high/low R x high/low C. Which device
+# corner is judged on which one is the spec's (spec/lolatch_spec.yaml `rc_corners`, spec.rc_pairs).
+NOMINAL_RC = "ngspice()"
+RC_STYLES = (NOMINAL_RC, "ngspice(hrhc)", "ngspice(lrhc)", "ngspice(hrlc)", "ngspice(lrlc)")
+
+
+def rc_tag(style: str) -> str:
+    """A style's folder name: 'nominal' for ngspice(), else its variant ('hrhc', 'lrlc', ...)."""
+    if style not in RC_STYLES:
+        raise LolatchError(f"unknown RC style {style!r}: use one of {', '.join(RC_STYLES)}")
+    return "nominal" if style == NOMINAL_RC else style[len("ngspice("):-1]

@@ -4,7 +4,8 @@
     python -m lolatch.physical_cli drc [--cells ..]  # the kit's full DRC, 0 errors required
     python -m lolatch.physical_cli lvs [--cells ..]  # the kit's LVS with port names compared, then netgen
                                                      # on Magic's LVS extraction (both must match)
-    python -m lolatch.physical_cli pex               # Magic R+C of the block (and DFFA), ngspice smoke test
+    python -m lolatch.physical_cli pex               # Magic R+C of the block (and DFFA) at every RC style the
+                                                     # spec pairs with a corner, ngspice smoke test (typical's)
     python -m lolatch.physical_cli all               # all four, one summary table
     python -m lolatch.physical_cli netcap [--record-v1]   # per-net C: schematic load, v1 and current wiring
                                                          # -> docs/reports/netcap.md (issue 12)
@@ -112,24 +113,31 @@ def cmd_lvs(args) -> int:
 def cmd_pex(args) -> int:
     from . import signoff
     from .netlist import netlist_cells
+    from .postlayout import rc_plan
     from .signoff import pex
+    from .spec import rc_pairs
     gds = signoff.build_layout()
-    out = {}
-    for c in (signoff.BLOCK, FF_CELL):
-        t0 = time.monotonic()
-        p = signoff.extract(gds, c)
-        s = json.loads(p.with_suffix(".json").read_text())
-        out[c] = {**s, "runtime_s": round(time.monotonic() - t0, 2)}
-        print(f"  PEX {c:16s} {s['devices']} devices, {s['resistors']} R, {s['capacitors']} C "
-              f"({s['c_total_f'] * 1e15:.1f} fF)  {out[c]['runtime_s']:.1f} s  -> {p}")
-    post = pex.smoke(signoff.extracted_dir() / f"{signoff.BLOCK}.spice")
+    typical = rc_pairs()["typical"]
+    out: dict = {"rc_styles": {}}
+    for style, corners in rc_plan().items():
+        for c in (signoff.BLOCK, FF_CELL):
+            t0 = time.monotonic()
+            p = signoff.extract(gds, c, style=style)
+            s = json.loads(p.with_suffix(".json").read_text())
+            s = {**s, "runtime_s": round(time.monotonic() - t0, 2)}
+            out["rc_styles"].setdefault(style, {})[c] = s
+            if style == typical:
+                out[c] = s        # the typical corner's extraction, as before
+            print(f"  PEX {c:16s} {style:14s} {s['devices']} devices, {s['resistors']} R, {s['capacitors']} C "
+                  f"({s['c_total_f'] * 1e15:.1f} fF)  {s['runtime_s']:.1f} s  -> {p}  [{', '.join(corners)}]")
+    post = pex.smoke(signoff.extracted_dir(typical) / f"{signoff.BLOCK}.spice")
     pre = pex.smoke(netlist_cells([signoff.BLOCK], schematic=True))
     deg = 100.0 * (post["clk_to_q_s"] / pre["clk_to_q_s"] - 1.0)
     print(f"  ngspice smoke test (typical, VDDL 0.9 V): q {post['q_v']} {'ok' if post['ok'] else 'FAIL'}; "
           f"clk_l->q {pre['clk_to_q_s'] * 1e12:.0f} ps schematic, {post['clk_to_q_s'] * 1e12:.0f} ps extracted "
           f"({deg:+.0f} %)")
     out["smoke"] = {"post": post, "pre": pre, "clk_to_q_degradation_pct": deg}
-    out["extracted_dir"] = str(signoff.extracted_dir())
+    out["extracted_dir"] = str(signoff.extracted_dir(typical))
     _save("pex", out)
     return 0 if post["ok"] and pre["ok"] else 1
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import yaml
 
-from .corners import CORNERS
+from .corners import CORNERS, RC_STYLES
 from .errors import LolatchError
 from .paths import SPEC, SPEC_LOCK
 
@@ -164,6 +164,32 @@ def load(path: Path = SPEC) -> list[Row]:
                         str(r["brief"]), str(r["hand_estimate"]), r["decision"], str(r["reason"]),
                         bool(r["frozen"]), lims))
     return rows
+
+
+def rc_pairs(path: Path = SPEC) -> dict[str, str]:
+    """{device corner: Magic RC style} from the table's `rc_corners` section (the one place of the pairs),
+    every corner of lolatch.corners paired with one of its RC_STYLES; a LolatchError names the fix."""
+    doc = read_yaml(path, f"no specification table at {path}")
+    sec = doc.get("rc_corners") if isinstance(doc, dict) else None
+    fix = (f"give it a top-level 'rc_corners:' mapping with 'pairs: {{corner: style}}' for {', '.join(CORNERS)} "
+           "and a 'reason:'")
+    if not isinstance(sec, dict) or not isinstance(sec.get("pairs"), dict) \
+            or not (isinstance(sec.get("reason"), str) and sec["reason"].strip()):
+        raise LolatchError(f"{path.name}: no valid rc_corners section: {fix}")
+    pairs = sec["pairs"]
+    unknown = [c for c in pairs if c not in CORNERS]
+    if unknown:
+        raise LolatchError(f"{path.name}: rc_corners pairs unknown corner {unknown[0]!r}: pair only "
+                           f"{', '.join(CORNERS)}")
+    missing = [c for c in CORNERS if c not in pairs]
+    if missing:
+        raise LolatchError(f"{path.name}: rc_corners pairs no RC style with corner {', '.join(missing)}: "
+                           f"add '{missing[0]}: \"ngspice()\"' (or another style) under pairs")
+    bad = [(c, s) for c, s in pairs.items() if s not in RC_STYLES]
+    if bad:
+        raise LolatchError(f"{path.name}: rc_corners: {bad[0][0]} is paired with {bad[0][1]!r}, not a Magic RC "
+                           f"style of the kit: use one of {', '.join(RC_STYLES)}")
+    return {c: pairs[c] for c in CORNERS}
 
 
 _LATER_FIELDS = ("period", "brief_words")     # limit fields added after the freeze: hashed only when set

@@ -5,11 +5,13 @@
     signoff.run_drc(gds, "lolatch")                       # {'count': 0, 'by_rule': {}, 'runtime_s': ...}
     signoff.run_lvs(gds, "lolatch", signoff.cdl_path("lolatch"))   # {'match': True, ...}
     signoff.run_netgen(gds, "lolatch")                    # the same with Magic + netgen
-    signoff.extract(gds, "lolatch")                       # build/pex/extracted/lolatch.spice
+    signoff.extract(gds, "lolatch")                       # build/pex/extracted/nominal/lolatch.spice
+    signoff.extract(gds, "lolatch", style="ngspice(hrhc)")   # build/pex/extracted/hrhc/lolatch.spice
     signoff.area_um2(gds, "lolatch")
 
-The extracted netlists land in one folder, `extracted_dir()`, as `<cell>.spice`: point
-$LOLATCH_EXTRACTED at it and `lolatch.netlist.netlist_cells` simulates those cells from them.
+The extracted netlists land in one folder per Magic RC style, `extracted_dir(style)`, as `<cell>.spice`
+(with a summary `<cell>.json` that records the style): point $LOLATCH_EXTRACTED at it and
+`lolatch.netlist.netlist_cells` simulates those cells from them.
 Everything is written under build/; nothing here writes into the source tree except
 `write_record()` (the committed text record layout/lolatch.layout.txt).
 """
@@ -18,6 +20,7 @@ from __future__ import annotations
 import json
 from pathlib import Path
 
+from ..corners import NOMINAL_RC, rc_tag
 from ..errors import LolatchError
 from ..paths import build_dir
 from . import kit, layout, netgen, pex, spice
@@ -75,16 +78,19 @@ def run_netgen(gds: Path, top: str, cdl: Path | None = None, run_dir: Path | Non
     return netgen.run_lvs(Path(gds), top, cdl, run_dir or build_dir() / "lvs_netgen" / top, ports(top))
 
 
-def extracted_dir() -> Path:
-    return build_dir() / "pex" / "extracted"
+def extracted_dir(style: str = NOMINAL_RC) -> Path:
+    """build/pex/extracted/<tag>: the netlists extracted with the RC style (tag 'nominal', 'hrhc', ...)."""
+    return build_dir() / "pex" / "extracted" / rc_tag(style)
 
 
-def extract(gds: Path, top: str = BLOCK, out: Path | None = None) -> Path:
-    """Magic R+C extraction of `top` as a drop-in subckt `top` (schematic port order, for the block
-    d_l clk_l q vddl vdd vss; devices X... sg13_lv_nmos/pmos with w, l, ng, pre_layout=0).
-    Returns the netlist path (default extracted_dir()/<top>.spice); a summary beside it (.json)."""
-    out = Path(out) if out else extracted_dir() / f"{top}.spice"
-    summary = pex.extract(Path(gds), top, ports(top), build_dir() / "pex" / "run" / top, out)
+def extract(gds: Path, top: str = BLOCK, out: Path | None = None, style: str = NOMINAL_RC) -> Path:
+    """Magic R+C extraction of `top` with the RC style `style` as a drop-in subckt `top` (schematic port
+    order, for the block d_l clk_l q vddl vdd vss; devices X... sg13_lv_nmos/pmos with w, l, ng,
+    pre_layout=0). Returns the netlist path (default extracted_dir(style)/<top>.spice); a summary beside
+    it (.json, with 'rc_style')."""
+    out = Path(out) if out else extracted_dir(style) / f"{top}.spice"
+    run_dir = build_dir() / "pex" / "run" / rc_tag(style) / top
+    summary = pex.extract(Path(gds), top, ports(top), run_dir, out, style=style)
     out.with_suffix(".json").write_text(json.dumps(summary, indent=1))
     return out
 

@@ -29,6 +29,7 @@ import subprocess
 import time
 from pathlib import Path
 
+from ..corners import NOMINAL_RC
 from ..errors import LolatchError
 from ..tools import kit_root, require
 from .pex import MAGIC_EXTRACT
@@ -98,7 +99,7 @@ def schematic_netlist(cdl_text: str) -> str:
 
 def run_magic(gds: Path, top: str, run_dir: Path) -> Path:
     """Magic's LVS extraction of `top` (no parasitics) in `run_dir`: the netlist path."""
-    (run_dir / "extract_lvs.tcl").write_text(_TCL.format(gds=Path(gds).resolve(), top=top))
+    (run_dir / "extract_lvs.tcl").write_text(_TCL.format(gds=Path(gds).resolve(), top=top, style=NOMINAL_RC))
     rc = kit_root() / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
     env = dict(os.environ, PDK="ihp-sg13g2")
     r = subprocess.run([require("magic"), "-dnull", "-noconsole", "-rcfile", str(rc), "extract_lvs.tcl"],

@@ -29,6 +29,11 @@ Two Magic pitfalls are handled here (both measured on this block):
   every one of its 26 nets, to 0.0001 fF, as with the labels on 8/25 / 10/25, and 6 layout pins instead
   of 26. A text on the generic TEXT layer 63/0 does not work: Magic reads it onto its comment layer, not
   onto the metal (the net stays unnamed), and the LVS deck reads 63/0 texts for its device markers.
+
+RC corners: every extraction names its style (`extract style ngspice(hrhc)` before `extract all`; the
+styles are lolatch.corners.RC_STYLES, the pairs with the device corners spec.rc_pairs). Magic does not stop
+on a style it does not know: it says so and extracts with the one it had. So the style is checked against
+the kit's tech file before the run (kit_rc_styles) and against what Magic reports after it (style_problem).
 """
 from __future__ import annotations
 
@@ -37,10 +42,12 @@ import subprocess
 import time
 from pathlib import Path
 
+from ..corners import NOMINAL_RC
 from ..errors import LolatchError
 from ..tools import kit_root, require
 
-# Magic reads the GDS (the kit's PCells flattened, so it recognises their devices) and extracts `top`;
+# Magic reads the GDS (the kit's PCells flattened, so it recognises their devices) and extracts `top`
+# with the RC style `style` (the bare `extract style` after it prints the style Magic took: style_problem);
 # the parasitic and the LVS extraction (netgen.py) both start so
 MAGIC_EXTRACT = """\
 gds flatglob *nmos*
@@ -51,6 +58,8 @@ load {top}
 select top cell
 extract path .
 extract do local
+extract style {style}
+extract style
 extract all
 """
 _TCL = MAGIC_EXTRACT + """\
@@ -73,21 +82,63 @@ NET_LABEL_LAYERS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Met
                     "Metal5": (67, 0)}
 
 
-def run_magic(gds: Path, top: str, run_dir: Path) -> tuple[Path, Path]:
-    """Magic extraction of `top`: (the R+C netlist, the C-only netlist) as Magic writes them."""
+def kit_rc_styles() -> tuple[str, ...]:
+    """The extraction styles the kit's Magic tech declares (`style ngspice variants (),(lvs),...` in its
+    extract section, included files read): ('ngspice()', 'ngspice(lvs)', 'ngspice(hrhc)', ...)."""
+    folder = kit_root() / "libs.tech" / "magic"
+    tech = folder / "ihp-sg13g2.tech"
+    if not tech.is_file():
+        raise LolatchError(f"no Magic tech file {tech}: the kit under $PDK_ROOT/ihp-sg13g2 is incomplete")
+    lines: list[str] = []
+    for ln in tech.read_text().splitlines():
+        inc = re.fullmatch(r"\s*include\s+(\S+?)(\.tech)?\s*", ln)
+        part = folder / f"{inc.group(1)}.tech" if inc else None
+        lines += part.read_text().splitlines() if part and part.is_file() else [ln]
+    out, inside = [], False
+    for ln in lines:
+        if ln.split("#")[0].strip() in ("extract", "end"):
+            inside = ln.strip() == "extract"
+        m = re.fullmatch(r"\s*style\s+(\S+)\s+variants\s+(\S+)\s*", ln) if inside else None
+        if m:
+            out += [m.group(1) + v for v in m.group(2).split(",")]
+    return tuple(out)
+
+
+def style_problem(log: str, style: str) -> str | None:
+    """What is wrong with the RC style of a Magic run (its log; the script asks `extract style` after
+    setting it), or None when Magic extracted with `style`."""
+    if "is not one of the extraction styles Magic knows" in log:
+        known = re.search(r"The extraction styles are: (.*?)\.?$", log, re.M)
+        return f"Magic does not know the RC style {style}" + (f" (it knows {known.group(1)})" if known else "")
+    said = re.findall(r'The current style is "([^"]*)"', log)
+    if not said or said[-1] != style:
+        return f"Magic extracted with {said[-1] if said else 'an unreported style'}, not {style}"
+    return None
+
+
+def run_magic(gds: Path, top: str, run_dir: Path, style: str = NOMINAL_RC) -> tuple[Path, Path]:
+    """Magic extraction of `top` with the RC style `style`: (the R+C netlist, the C-only netlist) as Magic
+    writes them."""
     from .kit import fresh_run
+    known = kit_rc_styles()
+    if style not in known:
+        raise LolatchError(f"the kit's Magic tech has no extraction style {style}: use one of {', '.join(known)}")
     gds = Path(gds)
     fresh_run([gds], run_dir)
     rc = kit_root() / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
-    (run_dir / "extract.tcl").write_text(_TCL.format(gds=gds.resolve(), top=top))
+    (run_dir / "extract.tcl").write_text(_TCL.format(gds=gds.resolve(), top=top, style=style))
     import os
     env = dict(os.environ, PDK="ihp-sg13g2")
     r = subprocess.run([require("magic"), "-dnull", "-noconsole", "-rcfile", str(rc), "extract.tcl"],
                        cwd=run_dir, capture_output=True, text=True, env=env, timeout=900)
-    (run_dir / "magic.log").write_text(r.stdout + r.stderr)
+    log = run_dir / "magic.log"
+    log.write_text(r.stdout + r.stderr)
     out, conly = run_dir / f"{top}_magic.spice", run_dir / f"{top}_conly.spice"
     if r.returncode != 0 or not out.is_file() or not conly.is_file():
-        raise LolatchError(f"Magic extraction of {top} failed (exit {r.returncode}, see {run_dir / 'magic.log'})")
+        raise LolatchError(f"Magic extraction of {top} failed (exit {r.returncode}, see {log})")
+    bad = style_problem(r.stdout + r.stderr, style)
+    if bad:
+        raise LolatchError(f"Magic extraction of {top}: {bad} (see {log}): use one of {', '.join(known)}")
     return out, conly
 
 
@@ -262,17 +313,18 @@ def _num(v: str) -> float:
     return float(m.group(1)) * _SFX[m.group(2).lower()]
 
 
-def extract(gds: Path, top: str, ports: list[str], run_dir: Path, out: Path, ground: str = "vss") -> dict:
-    """Extract `top` into `out` (a drop-in .spice); {'path', 'runtime_s', summary...}. `ground` is the
-    net the substrate is tied to (the nmos body net)."""
+def extract(gds: Path, top: str, ports: list[str], run_dir: Path, out: Path, ground: str = "vss",
+            style: str = NOMINAL_RC) -> dict:
+    """Extract `top` with the RC style `style` into `out` (a drop-in .spice); {'path', 'runtime_s',
+    'rc_style', summary...}. `ground` is the net the substrate is tied to (the nmos body net)."""
     t0 = time.monotonic()
-    raw, conly = run_magic(gds, top, run_dir)
+    raw, conly = run_magic(gds, top, run_dir, style)
     text, summary = dropin(raw.read_text(), top, ports, conly.read_text(), ground)
     out.parent.mkdir(parents=True, exist_ok=True)
     tmp = out.with_suffix(".tmp")
     tmp.write_text(text)
     tmp.replace(out)
-    summary.update({"path": str(out), "runtime_s": round(time.monotonic() - t0, 2)})
+    summary.update({"path": str(out), "rc_style": style, "runtime_s": round(time.monotonic() - t0, 2)})
     return summary
 
 

@@ -19,14 +19,19 @@
    reads and the LVS deck does not). A second engine, netgen, compares Magic's LVS extraction of the
    same GDS with the flat CDL (its `M` devices written as the kit's `X` subcircuits): it must match too,
    ports both ways (`lolatch.signoff.netgen`).
-4. **PEX** (`make pex`): Magic R+C (`extresist`) of the block, DFFA and DFFB into `build/pex/extracted/`,
-   each a drop-in `.subckt` with the schematic's port order and `pre_layout=0` on every device (the
-   model's own layout estimate would otherwise count the parasitics twice). Magic's R+C recipe counts
-   coupling twice; the flow rescales the ground capacitance so that the total equals Magic's C-only
-   extraction, and checks it.
+4. **PEX** (`make pex`): Magic R+C (`extresist`) of the block, DFFA and DFFB into
+   `build/pex/extracted/<style>/`, once per RC corner: the spec pairs each device corner with one of
+   Magic's extraction styles for the kit (`rc_corners` in `spec/lolatch_spec.yaml`, with its reason), and
+   each extraction runs with `extract style <style>` (nominal `ngspice()` in `nominal/`, `ngspice(hrhc)` in
+   `hrhc/`, ...); a style the kit's tech or Magic does not know fails. Each netlist is a drop-in
+   `.subckt` with the schematic's port order and `pre_layout=0` on every device (the model's own layout
+   estimate would otherwise count the parasitics twice). Magic's R+C recipe counts coupling twice; the
+   flow rescales the ground capacitance so that the total equals Magic's C-only extraction, and checks it.
 5. **The spec check, schematic and extracted** (`lolatch check --post-layout`): every bench runs on the
-   schematic, then again with `$LOLATCH_EXTRACTED` pointing at the extracted netlists (the netlister swaps
-   the block and the flip-flop cells for their layouts; the benches' own inverter chains stay schematic).
+   schematic, then again with `$LOLATCH_EXTRACTED` pointing at the extracted netlists of each corner's
+   RC style, one group of corners per style (the report's header names each corner's style; the
+   netlister swaps the block and the flip-flop cells for their layouts; the benches' own inverter chains
+   stay schematic).
    Row B7: `pex.rows_hold` (every row the benches measure passes on the extracted netlist at that corner),
    `pex.ts_td_degradation` (DFFA's t_s + t_d) and `pex.clk_to_q_degradation` (the worse of VDDL 0.7 and
    1.2 V); `pex.rows_hold` is only their summary: every row has its own post-layout line in the one
