@@ -90,5 +90,14 @@ def test_a_candidate_with_uncommitted_design_changes_is_refused(monkeypatch):
     monkeypatch.setattr(paths, "git", lambda *a: " M xschem/lolatch.sch" if a[0] == "status" else "f" * 40)
     with pytest.raises(LolatchError, match="commit the candidate first"):
         attempt.design_commit()
-    monkeypatch.setattr(paths, "git", lambda *a: "" if a[0] == "status" else "f" * 40)
+    calls = []
+    monkeypatch.setattr(paths, "git", lambda *a: calls.append(a) or ("" if a[0] == "status" else "f" * 40))
     assert attempt.design_commit() == "f" * 40
+    assert calls[-1] == ("log", "-1", "--format=%H", "--", "xschem", "layout")   # the candidate, not HEAD
+
+
+def test_the_candidate_is_the_last_commit_that_changed_the_design():
+    from lolatch.paths import git
+    c = attempt.design_commit()
+    assert git("diff", "--name-only", c, "HEAD", "--", "xschem", "layout") == ""
+    assert any(p.startswith(("xschem/", "layout/")) for p in git("show", "--name-only", "--format=", c).split())

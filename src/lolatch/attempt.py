@@ -79,14 +79,15 @@ def figures(extracted: dict[str, str] | None, jobs: int) -> dict[str, float]:
 
 
 def design_commit() -> str:
-    """HEAD, refused while the circuit or the layout (xschem/, layout/) differs from it: a candidate is
-    a commit, so that its record names what was measured."""
+    """The last commit that changed the circuit or the layout (xschem/, layout/), refused while either
+    differs from it: a candidate is a commit, so that its record names what was measured (later commits
+    that change only the flow judge the same candidate)."""
     from .paths import git
     dirty = git("status", "--porcelain", "--", "xschem", "layout")
     if dirty:
         raise LolatchError(f"xschem/ or layout/ has uncommitted changes ({dirty.splitlines()[0].strip()}): commit the "
                            "candidate first, so that its record names the commit that was measured")
-    return git("rev-parse", "HEAD")
+    return git("log", "-1", "--format=%H", "--", "xschem", "layout")
 
 
 def run(stages: int | None, note: str, jobs: int) -> dict:
