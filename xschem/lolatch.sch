@@ -16,7 +16,7 @@ C {lab_pin.sym} 220 0 0 0 {name=l6 sig_type=std_logic lab=db}
 C {lab_pin.sym} 380 0 0 0 {name=l7 sig_type=std_logic lab=dff}
 C {lab_pin.sym} 300 -40 0 0 {name=l8 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 300 40 0 0 {name=l9 sig_type=std_logic lab=vss}
-C {lolatch_ls.sym} 0 400 0 0 {name=xlsc wnb=1.52u wlb=1.70u llb=0.14u wpb=2.10u lpb=0.13u wna=1.50u wpa=0.15u lpa=0.25u}
+C {lolatch_ls.sym} 0 400 0 0 {name=xlsc wnb=1.65u wlb=1.70u llb=0.14u wpb=2.10u lpb=0.13u wna=1.50u wpa=0.15u lpa=0.25u}
 C {lab_pin.sym} -80 400 0 0 {name=l10 sig_type=std_logic lab=clk_l}
 C {lab_pin.sym} 80 400 0 0 {name=l11 sig_type=std_logic lab=cs}
 C {lab_pin.sym} -40 360 0 0 {name=l12 sig_type=std_logic lab=vddl}
