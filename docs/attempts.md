@@ -27,6 +27,9 @@ LS2 likewise; LS3 and B2 setup slow VDDL 0.7 V; LS6 the worst of the 16 input st
 | `c654a2b` | C6: C5 with the clock shifter's MPA weakened (function at slow -40 C, VDDL 0.7 V) and its limiter widened (B1: the release edge), the generator's gate and the data shifter's pull-down re-balanced | 4 | 59.9 [56] | 122 (84.8) [98] | 420 (303) [224] | 43.2 (44.4) | 137 (123) | 277 (213) | 129 (142) | 6.72 (15.7) | 8.62 (14.7) | 1.51 (0.658) | 258 (116) [149] | 71.5 (58.7) [71.9] | 33.3 % |
 | `057032c` | C7: C6 with the clock shifter's pull-down and the slave gate's nmos widened (clk_l -> q at typical VDDL 1.2 V) | 4 | 61.8 [56] | 114 (83.4) [98.2] | 385 (284) [219] | 44 (44.4) | 142 (123) | 267 (208) | 136 (152) | 5.07 (15.2) | 10.3 (14.8) | 4.03 (0.708) | 340 (120) [150] | 69.8 (59.4) [72.6] | 30.8 % |
 | `b6145f2` | C8: C7 with the slave gate's nmos at one finger (0.82 um): the row back within B6 | 4 | 59.9 [56] | 120 (83.3) [98] | 394 (283) [219] | 43.2 (44.4) | 137 (123) | 270 (208) | 143 (151) | 6.36 (15.1) | 7.39 (14.6) | 1.48 (0.693) | 256 (119) [150] | 72.1 (59.3) [72.5] | 33.8 % |
+| `2e034de` | C8 fitted to a digital row: 33 sites (clock shifter MLB 0.14 um long), prBoundary at the origin, VDD strap inside the edge, vddl a Metal3 strap along a routing row | 4 | 59.9 [56] | 122 (83.2) [98] | 403 (282) [219] | 41.9 (44.4) | 128 (123) | 265 (204) | 127 (152) | 3.65 (15.1) | 7.48 (14.6) | 0.591 (0.706) | 169 (119) [152] | 71.3 (59.2) [72.5] | 37.8 % |
+| `ad6cb6b` | C9 with vddl's pin a Metal4 strap across the cell over Metal3 landings near its gates, joined by the strap, not routed along a Metal3 row (the row C9 took is free again) | 4 | 59.9 [56] | 112 (83.2) [98] | 401 (282) [219] | 43.1 (44.4) | 142 (123) | 278 (204) | 131 (152) | 9.38 (15.1) | 5.31 (14.6) | 1.04 (0.706) | 254 (119) [152] | 70.7 (59.2) [72.5] | 30.9 % |
+| `8921f77` | C10 with the clock shifter's pull-down MNB 1.52 -> 1.65 um (two fingers of 0.825 um, no area): the shifter's falling edge at VDDL 0.7 V is the slow stage of clk_l -> q extracted | 4 | 59.9 [56] | 110 (81.5) [97.5] | 379 (267) [214] | 43.1 (44.4) | 142 (123) | 280 (205) | 148 (164) | 8.95 (14.2) | 5.23 (14) | 1.05 (0.783) | 259 (121) [152] | 71 (59.5) [72.7] | 31.0 % |
 
-Each figure: extracted (Magic R+C, nominal RC) first, the schematic in parentheses, the hand model's estimate in brackets where the model gives one (`src/lolatch/candidates.py`); units as the limits. B7: clk_l -> q, extracted over schematic, the worse of VDDL 0.7 and 1.2 V, typical.
+Each figure: extracted (Magic R+C, each corner on its RC pair (spec `rc_corners`; nominal RC for records without one)) first, the schematic in parentheses, the hand model's estimate in brackets where the model gives one (`src/lolatch/candidates.py`); units as the limits. B7: clk_l -> q, extracted over schematic, the worse of VDDL 0.7 and 1.2 V, typical.
 <!-- attempts:end -->
