@@ -995,8 +995,16 @@ class Cell:
                     on = sorted(n for n in seg if n in used)
                     if not on:
                         continue
-                    x = self.xs[on[len(on) // 2][1]]
-                    P.rect("Metal3", x - VPAD[0], y - VPAD[1], x + VPAD[0], y + VPAD[1])
+                    c0 = on[len(on) // 2][1]
+                    x = self.xs[c0]
+                    # the via's pad covers the net's whole Metal3 run along the row through it: a pad on a
+                    # thinner wire would leave a step the kit's M3.b counts as a notch next to a jog
+                    lo = hi = c0
+                    while (M3, lo - 1, row) in used:
+                        lo -= 1
+                    while (M3, hi + 1, row) in used:
+                        hi += 1
+                    P.rect("Metal3", self.xs[lo] - VPAD[0], y - VPAD[1], self.xs[hi] + VPAD[0], y + VPAD[1])
                     P.rect("Via3", x - 95, y - 95, x + 95, y + 95)
                     hit += 1
                 if not hit:
