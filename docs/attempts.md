@@ -3,7 +3,7 @@
 Every candidate is a commit of this repository that changed the circuit (`xschem/`) or its layout
 (`layout/lolatch_floorplan.py`), measured by `lolatch attempt` on that commit: the generator lays the
 block out in one row of the kit's 3.78 µm pitch, the kit's full DRC and LVS with both engines must be
-clean, Magic extracts it (R+C, nominal RC), and the project's own benches (the templates and searches of
+clean, Magic extracts it (R+C; C0 to C9 on nominal RC, from C10 on each corner on its RC pair, the spec's `rc_corners`: slow on high R and C, fast on low, typical on nominal), and the project's own benches (the templates and searches of
 `lolatch check`) measure each figure on the schematic and on the extracted netlist. The record of each
 (`docs/attempts/<commit>.json`) holds every figure with its corner; the table below is written from them
 (`lolatch attempt --table --write`). The hand model's estimate (`src/lolatch/candidates.py`, computed on
@@ -30,6 +30,20 @@ LS2 likewise; LS3 and B2 setup slow VDDL 0.7 V; LS6 the worst of the 16 input st
 | `2e034de` | C8 fitted to a digital row: 33 sites (clock shifter MLB 0.14 um long), prBoundary at the origin, VDD strap inside the edge, vddl a Metal3 strap along a routing row | 4 | 59.9 [56] | 122 (83.2) [98] | 403 (282) [219] | 41.9 (44.4) | 128 (123) | 265 (204) | 127 (152) | 3.65 (15.1) | 7.48 (14.6) | 0.591 (0.706) | 169 (119) [152] | 71.3 (59.2) [72.5] | 37.8 % |
 | `ad6cb6b` | C9 with vddl's pin a Metal4 strap across the cell over Metal3 landings near its gates, joined by the strap, not routed along a Metal3 row (the row C9 took is free again) | 4 | 59.9 [56] | 112 (83.2) [98] | 401 (282) [219] | 43.1 (44.4) | 142 (123) | 278 (204) | 131 (152) | 9.38 (15.1) | 5.31 (14.6) | 1.04 (0.706) | 254 (119) [152] | 70.7 (59.2) [72.5] | 30.9 % |
 | `8921f77` | C10 with the clock shifter's pull-down MNB 1.52 -> 1.65 um (two fingers of 0.825 um, no area): the shifter's falling edge at VDDL 0.7 V is the slow stage of clk_l -> q extracted | 4 | 59.9 [56] | 110 (81.5) [97.5] | 379 (267) [214] | 43.1 (44.4) | 142 (123) | 280 (205) | 148 (164) | 8.95 (14.2) | 5.23 (14) | 1.05 (0.783) | 259 (121) [152] | 71 (59.5) [72.7] | 31.0 % |
+| `c99f15e` | C11 with the generator's inverter nmos 0.55 -> 0.47 um and gate pmos 0.58 -> 0.45 um (LS5 at fs); the vddl landing pad covers its Metal3 run (C12, gate nmos 0.24 um, was not clean: M3.b, and 34 sites) | 4 | 59.9 [56] | 108 (81) [96.7] | 371 (262) [211] | 43.7 (44.4) | 144 (123) | 278 (207) | 174 (169) | 5.65 (10.6) | 11.4 (10) | 1.7 (0.698) | 325 (121) [151] | 69.6 (58.7) [72.1] | 31.4 % |
+| `bb65297` | C13 with the generator's inverter nmos back at 0.55 um (gate pmos 0.45 um): C13 lost B2 setup at slow (174 ps extracted) | 4 | 59.9 [56] | 108 (81.4) [97.4] | 373 (264) [213] | 43.7 (44.4) | 144 (123) | 272 (203) | 172 (166) | 10.9 (11.7) | 20.9 (11.2) | 1.68 (0.716) | 323 (120) [151] | 70 (59.1) [72.4] | 30.9 % |
 
 Each figure: extracted (Magic R+C, each corner on its RC pair (spec `rc_corners`; nominal RC for records without one)) first, the schematic in parentheses, the hand model's estimate in brackets where the model gives one (`src/lolatch/candidates.py`); units as the limits. B7: clk_l -> q, extracted over schematic, the worse of VDDL 0.7 and 1.2 V, typical.
 <!-- attempts:end -->
+
+Issue 23 (a digital row, paired RC corners): C9 fitted C8 to the row (33 sites of 0.48 µm, origin at the
+prBoundary, supplies as straps) and lost B3 at typical to a Metal3 vddl strap that took a routing row;
+C10 put vddl's pin on Metal4 and freed the row; C11 widened the clock shifter's pull-down (both views
+faster alike, B7 unchanged). C11's long sign-off at five corners (`docs/reports/signoff_long.md`) failed
+LS5 extracted at fs only (18.5 ps). C12 (`b172da7`, the generator's gate nmos 0.30 -> 0.24 µm) has no
+record: its layout was not clean (one M3.b notch beside the vddl landing, fixed in the generator by C13)
+and a finger below 0.30 µm is a dog-bone device that shares no diffusion (34 sites, 61.7 µm², past B6).
+C13 and C14 (the gate's pmos 0.58 -> 0.45 µm, C13 with the inverter's nmos 0.55 -> 0.47 µm) met LS5 at
+fs on the screen but lost B2's setup at slow extracted (174 and 172 ps, limit 150) and C14 LS5 at slow
+(20.9 ps). **The block is C11's circuit** (`f08b843`: C11's sizes with C13's generator fix, which draws
+C11's layout exactly: the XOR of the two GDS is empty).
