@@ -13,58 +13,56 @@
   corner: typical
   figure: dffa.ts_plus_td_s
   view: schematic
-  measured: 134.3 ps
+  measured: 134.6 ps
   limit: <= 120 ps
   issue: 23
-  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
+  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
+    slow, fast, sf, fs, results of 2026-12-17 07:17:48
 - row: FF1
   corner: typical
   figure: dffa.ts_plus_td_s
   view: post-layout
-  measured: 144.1 ps
+  measured: 144.6 ps
   limit: <= 120 ps
   issue: 23
-  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
+  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
+    slow, fast, sf, fs, results of 2026-12-17 07:17:48
 - row: FF1
   corner: slow
   figure: dffa.ts_plus_td_s
   view: post-layout
-  measured: 236.4 ps
+  measured: 243.3 ps
   limit: <= 220 ps
   issue: 23
-  note: make signoff (long form, five corners), block v2 (candidate C8, docs/attempts.md), 2026-12-17
-- row: FF3
-  corner: typical
-  figure: dffa.t_d_s
-  view: post-layout
-  measured: 73.38 ps
-  limit: <= 70 ps
-  issue: 23
-  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
+  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
+    slow, fast, sf, fs, results of 2026-12-17 07:17:48
 - row: FF5
   corner: typical
   figure: dffa.f_max_ratio_to_dfrbp
   view: post-layout
-  measured: 1.753 x
+  measured: 1.754 x
   limit: '>= 1.8 x'
   issue: 23
-  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
+  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
+    slow, fast, sf, fs, results of 2026-12-17 07:17:48
 - row: FF8
   corner: typical
   figure: dffb.race_break_s
   view: schematic
-  measured: 157.8 ps
+  measured: 158 ps
   limit: '>= T/4 (dffb.race_period_s)'
   issue: 24
-  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
+  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
+    slow, fast, sf, fs, results of 2026-12-17 07:17:48
 - row: FF8
   corner: slow
   figure: dffb.race_break_s
   view: schematic
-  measured: 250.5 ps
+  measured: 250.8 ps
   limit: '>= T/4 (dffb.race_period_s)'
   issue: 24
-  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
+  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
+    slow, fast, sf, fs, results of 2026-12-17 07:17:48
 - row: FF8
   corner: fast
   figure: dffb.race_break_s
@@ -72,7 +70,8 @@
   measured: 106.1 ps
   limit: '>= T/4 (dffb.race_period_s)'
   issue: 24
-  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
+  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
+    slow, fast, sf, fs, results of 2026-12-17 07:17:48
 - row: FF8
   corner: sf
   figure: dffb.race_break_s
@@ -80,7 +79,8 @@
   measured: 157.5 ps
   limit: '>= T/4 (dffb.race_period_s)'
   issue: 24
-  note: make signoff (long form, five corners), block v2 (candidate C8, docs/attempts.md), 2026-12-17
+  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
+    slow, fast, sf, fs, results of 2026-12-17 07:17:48
 - row: FF8
   corner: fs
   figure: dffb.race_break_s
@@ -88,7 +88,8 @@
   measured: 156.5 ps
   limit: '>= T/4 (dffb.race_period_s)'
   issue: 24
-  note: make signoff (long form, five corners), block v2 (candidate C8, docs/attempts.md), 2026-12-17
+  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
+    slow, fast, sf, fs, results of 2026-12-17 07:17:48
 - row: FF8
   corner: typical
   figure: dffb.race_break_s
@@ -96,23 +97,26 @@
   measured: 157.6 ps
   limit: '>= T/4 (dffb.race_period_s)'
   issue: 24
-  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
+  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
+    slow, fast, sf, fs, results of 2026-12-17 07:17:48
 - row: FF8
   corner: slow
   figure: dffb.race_break_s
   view: post-layout
-  measured: 247.5 ps
+  measured: 250.4 ps
   limit: '>= T/4 (dffb.race_period_s)'
   issue: 24
-  note: make signoff (long form, five corners), block v2 (candidate C8, docs/attempts.md), 2026-12-17
+  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
+    slow, fast, sf, fs, results of 2026-12-17 07:17:48
 - row: FF8
   corner: fast
   figure: dffb.race_break_s
   view: post-layout
-  measured: 105.6 ps
+  measured: 104.4 ps
   limit: '>= T/4 (dffb.race_period_s)'
   issue: 24
-  note: make signoff (long form, five corners), block v2 (candidate C8, docs/attempts.md), 2026-12-17
+  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
+    slow, fast, sf, fs, results of 2026-12-17 07:17:48
 - row: FF8
   corner: sf
   figure: dffb.race_break_s
@@ -120,7 +124,8 @@
   measured: 158 ps
   limit: '>= T/4 (dffb.race_period_s)'
   issue: 24
-  note: make signoff (long form, five corners), block v2 (candidate C8, docs/attempts.md), 2026-12-17
+  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
+    slow, fast, sf, fs, results of 2026-12-17 07:17:48
 - row: FF8
   corner: fs
   figure: dffb.race_break_s
@@ -128,119 +133,107 @@
   measured: 156.5 ps
   limit: '>= T/4 (dffb.race_period_s)'
   issue: 24
-  note: make signoff (long form, five corners), block v2 (candidate C8, docs/attempts.md), 2026-12-17
-- row: LS5
-  corner: typical
-  figure: block.clk_skew_s
-  view: schematic
-  measured: 15.07 ps
-  limit: <= 15 ps
-  issue: 23
-  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
+  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
+    slow, fast, sf, fs, results of 2026-12-17 07:17:48
 - row: LS5
   corner: fast
   figure: block.clk_skew_s
   view: schematic
-  measured: 18.48 ps
+  measured: 17.19 ps
   limit: <= 15 ps
   issue: 23
-  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
+  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
+    slow, fast, sf, fs, results of 2026-12-17 07:17:48
 - row: LS5
   corner: fast
   figure: block.skew_window_margin
   view: schematic
-  measured: 1.674 x
+  measured: 1.807 x
   limit: '>= 2 x'
   issue: 23
-  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
+  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
+    slow, fast, sf, fs, results of 2026-12-17 07:17:48
 - row: LS5
   corner: fs
   figure: block.clk_skew_s
   view: schematic
-  measured: 20.08 ps
+  measured: 18.97 ps
   limit: <= 15 ps
   issue: 23
-  note: make signoff (long form, five corners), block v2 (candidate C8, docs/attempts.md), 2026-12-17
+  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
+    slow, fast, sf, fs, results of 2026-12-17 07:17:48
 - row: LS5
   corner: fs
   figure: block.clk_skew_s
   view: post-layout
-  measured: 15.59 ps
+  measured: 18.49 ps
   limit: <= 15 ps
   issue: 23
-  note: make signoff (long form, five corners), block v2 (candidate C8, docs/attempts.md), 2026-12-17
+  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
+    slow, fast, sf, fs, results of 2026-12-17 07:17:48
 - row: LS6
   corner: typical
   figure: shifter.static_current_a
   view: schematic
-  measured: 0.6933 nA
+  measured: 0.7829 nA
   limit: <= 0.5 nA
   issue: 24
-  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
+  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
+    slow, fast, sf, fs, results of 2026-12-17 07:17:48
 - row: LS6
   corner: fast
   figure: shifter.static_current_125c_a
   view: schematic
-  measured: 119.5 nA
+  measured: 120.6 nA
   limit: <= 50 nA
   issue: 24
-  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
+  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
+    slow, fast, sf, fs, results of 2026-12-17 07:17:48
 - row: LS6
   corner: typical
   figure: shifter.static_current_a
   view: post-layout
-  measured: 1.48 nA
+  measured: 1.048 nA
   limit: <= 0.5 nA
   issue: 24
-  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
+  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
+    slow, fast, sf, fs, results of 2026-12-17 07:17:48
 - row: LS6
   corner: fast
   figure: shifter.static_current_125c_a
   view: post-layout
-  measured: 256.1 nA
+  measured: 259.5 nA
   limit: <= 50 nA
   issue: 24
-  note: make signoff (long form, five corners), block v2 (candidate C8, docs/attempts.md), 2026-12-17
-- row: B1
-  corner: typical
-  figure: block.f_max_vddl12_hz
-  view: post-layout
-  measured: 2.922 GHz
-  limit: '>= 3 GHz'
-  issue: 23
-  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
+  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
+    slow, fast, sf, fs, results of 2026-12-17 07:17:48
 - row: B2
   corner: slow
   figure: block.setup_s
   view: schematic
-  measured: 151.5 ps
+  measured: 163.9 ps
   limit: <= 150 ps
   issue: 23
-  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
-- row: B3
-  corner: typical
-  figure: block.clk_to_q_vddl12_s
-  view: post-layout
-  measured: 120.4 ps
-  limit: <= 120 ps
-  issue: 23
-  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
+  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
+    slow, fast, sf, fs, results of 2026-12-17 07:17:48
 - row: B4
   corner: typical
   figure: block.energy_per_cycle_j
   view: post-layout
-  measured: 72.1 fJ
+  measured: 70.98 fJ
   limit: <= 60 fJ
   issue: 24
-  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
+  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
+    slow, fast, sf, fs, results of 2026-12-17 07:17:48
 - row: B7
   corner: typical
   figure: pex.clk_to_q_degradation
   view: post-layout
-  measured: 33.77 %
+  measured: 31.04 %
   limit: <= 20 %
   issue: 24
-  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
+  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
+    slow, fast, sf, fs, results of 2026-12-17 07:17:48
 - row: B7
   corner: typical
   figure: pex.rows_hold
@@ -248,15 +241,17 @@
   measured: 'no'
   limit: 'yes'
   issue: 24
-  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
+  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
+    slow, fast, sf, fs, results of 2026-12-17 07:17:48
 - row: B7
   corner: slow
   figure: pex.clk_to_q_degradation
   view: post-layout
-  measured: 38.94 %
+  measured: 41.84 %
   limit: <= 20 %
   issue: 24
-  note: make signoff (long form, five corners), block v2 (candidate C8, docs/attempts.md), 2026-12-17
+  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
+    slow, fast, sf, fs, results of 2026-12-17 07:17:48
 - row: B7
   corner: slow
   figure: pex.rows_hold
@@ -264,15 +259,8 @@
   measured: 'no'
   limit: 'yes'
   issue: 24
-  note: make signoff (long form, five corners), block v2 (candidate C8, docs/attempts.md), 2026-12-17
-- row: B7
-  corner: fast
-  figure: pex.clk_to_q_degradation
-  view: post-layout
-  measured: 28.92 %
-  limit: <= 20 %
-  issue: 24
-  note: make signoff (long form, five corners), block v2 (candidate C8, docs/attempts.md), 2026-12-17
+  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
+    slow, fast, sf, fs, results of 2026-12-17 07:17:48
 - row: B7
   corner: fast
   figure: pex.rows_hold
@@ -280,15 +268,17 @@
   measured: 'no'
   limit: 'yes'
   issue: 24
-  note: make signoff (long form, five corners), block v2 (candidate C8, docs/attempts.md), 2026-12-17
+  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
+    slow, fast, sf, fs, results of 2026-12-17 07:17:48
 - row: B7
   corner: sf
   figure: pex.clk_to_q_degradation
   view: post-layout
-  measured: 34.04 %
+  measured: 30.91 %
   limit: <= 20 %
   issue: 24
-  note: make signoff (long form, five corners), block v2 (candidate C8, docs/attempts.md), 2026-12-17
+  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
+    slow, fast, sf, fs, results of 2026-12-17 07:17:48
 - row: B7
   corner: sf
   figure: pex.rows_hold
@@ -296,15 +286,17 @@
   measured: 'no'
   limit: 'yes'
   issue: 24
-  note: make signoff (long form, five corners), block v2 (candidate C8, docs/attempts.md), 2026-12-17
+  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
+    slow, fast, sf, fs, results of 2026-12-17 07:17:48
 - row: B7
   corner: fs
   figure: pex.clk_to_q_degradation
   view: post-layout
-  measured: 33.9 %
+  measured: 30.8 %
   limit: <= 20 %
   issue: 24
-  note: make signoff (long form, five corners), block v2 (candidate C8, docs/attempts.md), 2026-12-17
+  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
+    slow, fast, sf, fs, results of 2026-12-17 07:17:48
 - row: B7
   corner: fs
   figure: pex.rows_hold
@@ -312,7 +304,8 @@
   measured: 'no'
   limit: 'yes'
   issue: 24
-  note: make signoff (long form, five corners), block v2 (candidate C8, docs/attempts.md), 2026-12-17
+  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
+    slow, fast, sf, fs, results of 2026-12-17 07:17:48
 - row: SC1
   corner: all
   figure: scan.function_ok
@@ -320,7 +313,8 @@
   measured: not built
   limit: 'yes'
   issue: 21
-  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
+  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
+    slow, fast, sf, fs, results of 2026-12-17 07:17:48
 - row: SC1
   corner: all
   figure: scan.function_ok
@@ -328,7 +322,8 @@
   measured: not built
   limit: 'yes'
   issue: 21
-  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
+  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
+    slow, fast, sf, fs, results of 2026-12-17 07:17:48
 - row: SC2
   corner: slow
   figure: scan.setup_d_s
@@ -336,7 +331,8 @@
   measured: not built
   limit: <= 200 ps
   issue: 21
-  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
+  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
+    slow, fast, sf, fs, results of 2026-12-17 07:17:48
 - row: SC2
   corner: slow
   figure: scan.setup_se_s
@@ -344,7 +340,8 @@
   measured: not built
   limit: <= 250 ps
   issue: 21
-  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
+  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
+    slow, fast, sf, fs, results of 2026-12-17 07:17:48
 - row: SC2
   corner: slow
   figure: scan.setup_si_s
@@ -352,7 +349,8 @@
   measured: not built
   limit: <= 250 ps
   issue: 21
-  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
+  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
+    slow, fast, sf, fs, results of 2026-12-17 07:17:48
 - row: SC2
   corner: slow
   figure: scan.setup_d_s
@@ -360,7 +358,8 @@
   measured: not built
   limit: <= 200 ps
   issue: 21
-  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
+  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
+    slow, fast, sf, fs, results of 2026-12-17 07:17:48
 - row: SC2
   corner: slow
   figure: scan.setup_se_s
@@ -368,7 +367,8 @@
   measured: not built
   limit: <= 250 ps
   issue: 21
-  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
+  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
+    slow, fast, sf, fs, results of 2026-12-17 07:17:48
 - row: SC2
   corner: slow
   figure: scan.setup_si_s
@@ -376,7 +376,8 @@
   measured: not built
   limit: <= 250 ps
   issue: 21
-  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
+  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
+    slow, fast, sf, fs, results of 2026-12-17 07:17:48
 - row: SC3
   corner: all
   figure: scan.hold_d_s
@@ -384,7 +385,8 @@
   measured: not built
   limit: <= 20 ps
   issue: 21
-  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
+  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
+    slow, fast, sf, fs, results of 2026-12-17 07:17:48
 - row: SC3
   corner: all
   figure: scan.hold_se_s
@@ -392,7 +394,8 @@
   measured: not built
   limit: <= 20 ps
   issue: 21
-  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
+  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
+    slow, fast, sf, fs, results of 2026-12-17 07:17:48
 - row: SC3
   corner: all
   figure: scan.hold_si_s
@@ -400,7 +403,8 @@
   measured: not built
   limit: <= 20 ps
   issue: 21
-  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
+  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
+    slow, fast, sf, fs, results of 2026-12-17 07:17:48
 - row: SC3
   corner: all
   figure: scan.hold_d_s
@@ -408,7 +412,8 @@
   measured: not built
   limit: <= 20 ps
   issue: 21
-  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
+  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
+    slow, fast, sf, fs, results of 2026-12-17 07:17:48
 - row: SC3
   corner: all
   figure: scan.hold_se_s
@@ -416,7 +421,8 @@
   measured: not built
   limit: <= 20 ps
   issue: 21
-  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
+  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
+    slow, fast, sf, fs, results of 2026-12-17 07:17:48
 - row: SC3
   corner: all
   figure: scan.hold_si_s
@@ -424,7 +430,8 @@
   measured: not built
   limit: <= 20 ps
   issue: 21
-  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
+  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
+    slow, fast, sf, fs, results of 2026-12-17 07:17:48
 - row: SC4
   corner: typical
   figure: scan.clk_to_q_vddl12_s
@@ -432,7 +439,8 @@
   measured: not built
   limit: <= 120 ps
   issue: 21
-  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
+  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
+    slow, fast, sf, fs, results of 2026-12-17 07:17:48
 - row: SC4
   corner: slow
   figure: scan.clk_to_q_vddl07_s
@@ -440,7 +448,8 @@
   measured: not built
   limit: <= 500 ps
   issue: 21
-  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
+  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
+    slow, fast, sf, fs, results of 2026-12-17 07:17:48
 - row: SC4
   corner: typical
   figure: scan.clk_to_q_vddl12_s
@@ -448,7 +457,8 @@
   measured: not built
   limit: <= 120 ps
   issue: 21
-  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
+  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
+    slow, fast, sf, fs, results of 2026-12-17 07:17:48
 - row: SC4
   corner: slow
   figure: scan.clk_to_q_vddl07_s
@@ -456,7 +466,8 @@
   measured: not built
   limit: <= 500 ps
   issue: 21
-  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
+  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
+    slow, fast, sf, fs, results of 2026-12-17 07:17:48
 - row: SC5
   corner: typical
   figure: scan.static_current_a
@@ -464,7 +475,8 @@
   measured: not built
   limit: <= 0.75 nA
   issue: 21
-  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
+  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
+    slow, fast, sf, fs, results of 2026-12-17 07:17:48
 - row: SC5
   corner: fast
   figure: scan.static_current_125c_a
@@ -472,7 +484,8 @@
   measured: not built
   limit: <= 75 nA
   issue: 21
-  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
+  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
+    slow, fast, sf, fs, results of 2026-12-17 07:17:48
 - row: SC5
   corner: typical
   figure: scan.static_current_a
@@ -480,7 +493,8 @@
   measured: not built
   limit: <= 0.75 nA
   issue: 21
-  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
+  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
+    slow, fast, sf, fs, results of 2026-12-17 07:17:48
 - row: SC5
   corner: fast
   figure: scan.static_current_125c_a
@@ -488,7 +502,8 @@
   measured: not built
   limit: <= 75 nA
   issue: 21
-  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
+  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
+    slow, fast, sf, fs, results of 2026-12-17 07:17:48
 - row: SC6
   corner: typical
   figure: scan_layout.area_um2
@@ -496,7 +511,8 @@
   measured: not built
   limit: <= 80 um2
   issue: 21
-  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
+  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
+    slow, fast, sf, fs, results of 2026-12-17 07:17:48
 - row: SC7
   corner: all
   figure: scan_layout.clk_to_q_degradation
@@ -504,7 +520,8 @@
   measured: not built
   limit: <= 20 %
   issue: 21
-  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
+  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
+    slow, fast, sf, fs, results of 2026-12-17 07:17:48
 - row: SC7
   corner: all
   figure: scan_layout.rows_hold
@@ -512,4 +529,5 @@
   measured: not built
   limit: 'yes'
   issue: 21
-  note: 2026-12-17, `lolatch check` form short, schematic at typical, slow, fast, post-layout at typical
+  note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
+    slow, fast, sf, fs, results of 2026-12-17 07:17:48
