@@ -10,9 +10,13 @@ speed figure, the race condition, the clock-skew limits) runs as code on the pap
 Status (2026-12-17): milestone 1 (flip-flops, the paper's analysis, the spec table from hand analysis)
 is done. Since issue 21 **every limit is the brief's figure**. The block is **block v2** (issue 22,
 `docs/block.md`): single-supply level shifters with no VDDL-domain device, the clock generator driven
-straight from the clock shifter's pull-down node, DFFA; four stages from clk_l to q, one VDD well, one
-row of the kit's 3.78 µm pitch. Nine candidates (v1 among them) were laid out, DRC- and LVS-clean, and
-judged on their extracted netlists (`docs/attempts.md`). The block is **not signed off**: every figure it
+straight from the clock shifter's pull-down node, DFFA; four stages from clk_l to q, one VDD well. Since
+issue 23 it is a cell for a digital row: one row of the kit's 3.78 µm pitch, 33 sites of 0.48 µm
+(15.84 µm, 59.9 µm²), origin at its placement boundary, vdd/vss as Metal3 straps and vddl as a Metal4
+strap that a power grid reaches, its signal pins on the platform's routing tracks (`lolatch.views.rowfit`
+finds no problem); every corner is judged extracted on its own RC corner (`rc_corners` in the spec).
+Fifteen candidates (v1 among them) were laid out and judged on their extracted netlists
+(`docs/attempts.md`); the block is C11's circuit. The block is **not signed off**: every figure it
 does not yet meet, on the schematic or extracted, and each figure of the scan-mux variant (phase 2, not
 built), is an entry of `spec/known_failures.yaml`, with its value from the last long sign-off run
 (`docs/reports/signoff_long.md`). The hand-over views (symbol, LEF, behavioural Verilog, Liberty) are

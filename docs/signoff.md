@@ -47,6 +47,84 @@ extracted by `lolatch attempt` (`docs/attempts.md`); the long sign-off of the ch
 `docs/reports/signoff_long.md`, its per-net table `docs/reports/netcap.md`. The sections below, from
 "Results (2026-12-16)" to "Layout v2", describe block v1 and stay as its record.
 
+## Block v2 in a digital row (issue 23, 2026-12-17)
+
+**Fit.** The block is a cell of the kit's standard-cell row: origin (0, 0) at its placement boundary and
+`FOREIGN lolatch 0 0`; one row of 3.78 µm; 15.84 µm wide, 33 sites of the OpenROAD platform's 0.48 µm
+(59.9 µm², B6 <= 60); one VDD well, which alone reaches the boundary, by no more than the kit's own
+cells' NWell reaches past theirs; vdd and vss are Metal3 straps over their Metal1 rails (via stacks at
+least 2 µm apart), vddl (no rail: only gates) a Metal4 strap across the cell over Metal3 landings near
+its gates; nothing of the block lies over a strap; d_l, clk_l and q are Metal2 pins on the platform's
+routing tracks. `lolatch.views.rowfit` checks these rules on the block's GDS and LEF and finds no
+problem (`tests/test_rowfit.py`, with a just-past case for each rule: a well 1.79 µm inside, a height of
+3.77 µm, an origin 5 nm off, a strap covered by a block shape, a width off the site grid, a pin off the
+tracks, metal past the boundary). The LEF's supply pins are the straps; the rest of their metal is OBS.
+The OpenROAD drop-in places and routes the LEF in the platform's rows with 0 DRC violations.
+
+**RC corners.** The spec pairs each device corner with one of Magic's extraction styles for the kit
+(`rc_corners`): typical, sf and fs on nominal wiring, slow on high R and high C (`ngspice(hrhc)`), fast
+on low R and low C (`ngspice(lrlc)`), each corner judged on the wiring that is worst for what it checks
+at that corner. Extraction runs once per style used (block wiring C: nominal 26.3 fF, hrhc 29.0 fF,
+lrlc 23.5 fF); `tests/test_rc_corners.py` compares the flow's plan, the extracted folders and the
+report's header with the spec's pairs.
+
+**Five corners extracted** (`make signoff JOBS=6`, C11 = the block, `docs/reports/signoff_long.md`:
+schematic benches 434 s, post-layout 794 s, layout + DRC + LVS + PEX 78 s). Post-layout figures, each
+corner on its RC corner; **F** marks a figure on the list (`spec/known_failures.yaml`), where the
+schematic's figures are too:
+
+| row | figure | limit | typical (nominal RC) | slow (hrhc) | fast (lrlc) | sf (nominal) | fs (nominal) |
+|---|---|---|---|---|---|---|---|
+| FF1 | dffa.ts_plus_td_s | <= 120 ps | 144.6 **F** | 243.3 **F** |  |  |  |
+| FF2 | dffb.ts_plus_td_s | <= 130 ps | 121.8 | 201.3 |  |  |  |
+| FF3 | dffa.t_d_s | <= 70 ps | 69.9 |  |  |  |  |
+| FF3 | dffb.t_d_s | <= 70 ps | 50.75 |  |  |  |  |
+| FF4 | dffa.f_max_hz | >= 4 GHz | 4.436 | 2.683 | 6.981 |  |  |
+| FF4 | dffb.f_max_hz | >= 4 GHz | 4.937 | 3.023 | 7.675 |  |  |
+| FF5 | dffa.f_max_ratio_to_dfrbp | >= 1.8 x | 1.754 **F** |  |  |  |  |
+| FF5 | dffb.f_max_ratio_to_dfrbp | >= 1.8 x | 1.952 |  |  |  |  |
+| FF6 | dffa.t_skr_fmax_s | >= 0 ps | 4.375 | 5.062 | 3.5 | 2.25 | 8.75 |
+| FF6 | dffa.t_skl_fmax_s | >= 0 ps | 1.562 | 3.812 | 0.0625 | 2.438 | 1.188 |
+| FF6 | dffb.t_skr_fmax_s | >= 0 ps | 0.125 | 1.188 | 0.8125 | 0.625 | 0.375 |
+| FF6 | dffb.t_skl_fmax_s | >= 0 ps | 22.25 | 40.81 | 9.063 | 14.12 | 28.06 |
+| FF7 | dffa.t_skr_09_s | >= 10 ps | 56.38 | 95.44 | 36.94 | 54.94 | 59.19 |
+| FF7 | dffa.t_skl_09_s | >= 10 ps | 52.75 | 88.06 | 31.56 | 52.25 | 52.38 |
+| FF7 | dffb.t_skr_09_s | >= 10 ps | 29.62 | 54.63 | 18.75 | 34.06 | 26.87 |
+| FF7 | dffb.t_skl_09_s | >= 10 ps | 46.56 | 79.75 | 24.44 | 40.62 | 53.44 |
+| FF8 | dffb.race_break_s | >= T/4 | 157.6 **F** | 250.4 **F** | 104.4 **F** | 158 **F** | 156.5 **F** |
+| FF9 | dffa.t_hold_s | <= 0 ps | -8.556 | -8.045 | -8.661 | -8.42 | -4.852 |
+| FF9 | dffb.t_hold_s | <= 0 ps | -28.37 | -40.71 | -19.44 | -26.63 | -28.47 |
+| FF10 | layout.ff_area_um2 | <= 20 um2 | 18.81 |  |  |  |  |
+| LS1 | shifter.function_ok | yes | yes | yes | yes | yes | yes |
+| LS2 | shifter.data_delay_vddl07_s | <= 350 ps |  | 142.4 |  |  |  |
+| LS2 | shifter.data_delay_vddl12_s | <= 60 ps | 43.12 |  |  |  |  |
+| LS3 | shifter.clk_path_vddl07_s | <= 400 ps |  | 280.2 |  |  |  |
+| LS4 | shifter.dcd_vddl07 | <= 5 % | 0.4059 | 1.372 | 2.441 | 1.357 | 0.2987 |
+| LS5 | block.clk_skew_s | <= 15 ps | 8.95 | 5.233 | 12.95 | 7.957 | 18.49 **F** |
+| LS5 | block.skew_window_margin | >= 2 x | 5.894 | 16.83 | 2.437 | 6.567 | 2.833 |
+| LS6 | shifter.static_current_a | <= 0.5 nA | 1.048 **F** |  |  |  |  |
+| LS6 | shifter.static_current_125c_a | <= 50 nA |  |  | 259.5 **F** |  |  |
+| B1 | block.f_max_vddl07_hz | >= 1 GHz |  | 1.93 |  |  |  |
+| B1 | block.f_max_vddl12_hz | >= 3 GHz | 3.062 |  |  |  |  |
+| B2 | block.setup_s | <= 150 ps |  | 147.6 |  |  |  |
+| B2 | block.hold_s | <= 20 ps | -38.94 | -55.3 | -6.836 | -36.68 | -40.71 |
+| B3 | block.clk_to_q_vddl07_s | <= 500 ps |  | 378.5 |  |  |  |
+| B3 | block.clk_to_q_vddl12_s | <= 120 ps | 110.1 |  |  |  |  |
+| B4 | block.energy_per_cycle_j | <= 60 fJ | 70.98 **F** |  |  |  |  |
+| B5 | mc.failures | <= 0 count |  | 0 |  |  |  |
+| B5 | mc.sigma_margin | >= 4 sigma |  | 6.838 |  |  |  |
+| B6 | layout.block_area_um2 | <= 60 um2 | 59.88 |  |  |  |  |
+| B7 | pex.rows_hold | yes | no **F** | no **F** | no **F** | no **F** | no **F** |
+| B7 | pex.ts_td_degradation | <= 20 % | 7.49 | 11.89 | 3.072 | 7.475 | 7.516 |
+| B7 | pex.clk_to_q_degradation | <= 20 % | 31.04 **F** | 41.84 **F** | 19.67 | 30.91 **F** | 30.8 **F** |
+
+B7's `rows_hold` is no at every corner because some row fails there (FF8 at all five, the rows marked
+F above). What moved since block v2 (C8): B3 at typical VDDL 1.2 V 120.4 -> 110.1 ps and B1 2.92 -> 3.06 GHz
+(C10 freed the routing row C9's vddl strap took; C11's stronger clock-shifter pull-down), FF3's t_d 73.4
+-> 69.9 ps; on high R and C the slow corner reads DFFA's t_s + t_d 243.3 ps (236.4 on nominal wiring) and
+B7's clk_l -> q degradation 41.8 %; LS5 at fs, extracted, is 18.5 ps (15.6 for C8). The stage-by-stage
+account of B7 is in `docs/block.md` ("What limits the rows still open").
+
 ## Results (2026-12-16)
 
 | | DFFA | block |

@@ -1,6 +1,6 @@
 # lolatch: per-net capacitance, schematic load against layout wiring (issue 12, item 4)
 
-Written by `python -m lolatch.physical_cli netcap` at commit b739c13d3b; layout ef6bd1e015121b28. v1: the layout of commit 93679402ad (`docs/reports/netcap_v1.json`). Method: `src/lolatch/signoff/netcap.py` (module docstring).
+Written by `python -m lolatch.physical_cli netcap` at commit b3288f4943; layout 39e0806cc554b7cc. v1: the layout of commit 93679402ad (`docs/reports/netcap_v1.json`). Method: `src/lolatch/signoff/netcap.py` (module docstring).
 
 - **schematic load**: gate + diffusion self capacitance of the net from the kit's PSP models (ngspice on the flattened schematic; every net held at its operating point, 1 V AC on the net alone, C = -Im(I)/(2 pi f)), mean of the four static input states (d_l, clk_l each 0 or VDDL), mos_tt, 27 °C, VDD 1.2 V, VDDL 0.9 V.
 - **wire C**: Magic's C-only extraction (nominal RC): the net's capacitors to ground (vss) and its couplings to every other net, each capacitor once per net it touches.
@@ -8,21 +8,21 @@ Written by `python -m lolatch.physical_cli netcap` at commit b739c13d3b; layout 
 
 | net | schematic load (fF) | v1 wire (fF) | current wire (fF) | current / v1 | target <= 50 % of v1 |
 |---|---|---|---|---|---|
-| **xlsc.a** | 4.59 | 1.21 | 2.41 | 2.00 | FAIL |
-| **cs** | 6.90 | 2.29 | 3.30 | 1.44 | FAIL |
-| **clk** | 3.72 | 1.75 | 2.87 | 1.64 | FAIL |
-| **clkb** | 3.30 | 1.21 | 3.78 | 3.12 | FAIL |
-| **xff.x** | 6.72 | 2.06 | 2.97 | 1.44 | FAIL |
-| **xff.y** | 2.80 | 1.26 | 1.58 | 1.25 | FAIL |
-| **xff.m** | 5.15 | 2.15 | 2.73 | 1.27 | FAIL |
-| **q** (port) | 0.74 | 0.88 | 0.89 | 1.00 | FAIL |
-| clk_l (port) | 6.73 | 1.68 | 2.53 | 1.50 |  |
-| d_l (port) | 6.81 | 1.74 | 2.08 | 1.20 |  |
-| db | 6.14 | 0.88 | 1.96 | 2.23 |  |
-| dff | 3.39 | 2.19 | 2.83 | 1.29 |  |
-| xlsc.pb | 3.89 | 0.19 | 1.43 | 7.66 |  |
-| xlsd.a | 4.74 | 1.62 | 1.51 | 0.93 |  |
-| xlsd.pb | 4.19 | 0.25 | 1.18 | 4.74 |  |
+| **xlsc.a** | 4.59 | 1.21 | 1.96 | 1.63 | FAIL |
+| **cs** | 7.04 | 2.29 | 3.80 | 1.66 | FAIL |
+| **clk** | 3.72 | 1.75 | 2.84 | 1.62 | FAIL |
+| **clkb** | 3.30 | 1.21 | 3.07 | 2.54 | FAIL |
+| **xff.x** | 6.72 | 2.06 | 2.30 | 1.12 | FAIL |
+| **xff.y** | 2.80 | 1.26 | 1.09 | 0.86 | FAIL |
+| **xff.m** | 5.15 | 2.15 | 2.95 | 1.37 | FAIL |
+| **q** (port) | 0.74 | 0.88 | 0.86 | 0.98 | FAIL |
+| clk_l (port) | 6.79 | 1.68 | 1.91 | 1.14 |  |
+| d_l (port) | 6.81 | 1.74 | 2.03 | 1.17 |  |
+| db | 6.14 | 0.88 | 1.97 | 2.24 |  |
+| dff | 3.39 | 2.19 | 2.33 | 1.06 |  |
+| xlsc.pb | 3.84 | 0.19 | 1.46 | 7.81 |  |
+| xlsd.a | 4.74 | 1.62 | 1.54 | 0.95 |  |
+| xlsd.pb | 4.19 | 0.25 | 1.26 | 5.04 |  |
 
 Wire-C target met on 0 of 8 nets.
 
@@ -32,23 +32,23 @@ Target: each <= 0.1 fF.
 
 | coupling | v1 (fF) | current (fF) | target <= 0.1 fF |
 |---|---|---|---|
-| clk -> xff.x | 0.454 | 0.544 | FAIL |
-| clk -> xff.y | 0.048 | 0.058 | pass |
-| clk -> xff.m | 0.110 | 0.353 | FAIL |
-| clkb -> xff.x | 0.068 | 0.232 | FAIL |
-| clkb -> xff.y | 0.023 | 0.285 | FAIL |
-| clkb -> xff.m | 0.013 | 0.345 | FAIL |
+| clk -> xff.x | 0.454 | 0.141 | FAIL |
+| clk -> xff.y | 0.048 | 0.081 | pass |
+| clk -> xff.m | 0.110 | 0.848 | FAIL |
+| clkb -> xff.x | 0.068 | 0.091 | pass |
+| clkb -> xff.y | 0.023 | 0.197 | FAIL |
+| clkb -> xff.m | 0.013 | 0.361 | FAIL |
 
-Coupling target met on 1 of 6.
+Coupling target met on 2 of 6.
 
 ## Totals
 
 | | v1 | current |
 |---|---|---|
-| wire C of the block, every capacitor once (fF) | 28.31 | 27.47 |
-| wire C of the 8 target nets, summed (fF) | 12.82 | 20.53 |
+| wire C of the block, every capacitor once (fF) | 28.31 | 26.27 |
+| wire C of the 8 target nets, summed (fF) | 12.82 | 18.87 |
 
-Schematic load summed over the signal nets: 69.83 fF (each device capacitance between two signal nets counted on both).
+Schematic load summed over the signal nets: 69.97 fF (each device capacitance between two signal nets counted on both).
 
 ## v1 against the issue's figures (Magic, nominal RC)
 
