@@ -36,6 +36,17 @@
   issue: 23
   note: 2026-12-17, `lolatch check` form long, schematic at typical, slow, fast, sf, fs, post-layout at typical,
     slow, fast, sf, fs, results of 2026-12-17 07:17:48
+- row: FF3
+  corner: typical
+  figure: dffa.t_d_s
+  view: post-layout
+  measured: 73.38 ps
+  limit: <= 70 ps
+  issue: 15
+  note: '2026-12-17, `lolatch check` form short (CI, 12 cycles per divide-by-two run), post-layout at typical,
+    block C11 at f08b843; the long form (24 cycles, `make signoff`, 07:17:48) reads 69.9 ps and passes. The
+    paper''s t_d is read at the f_max each form finds (t_d = t_dr - t_osc at f_max), so the figure depends
+    on the form; listed until both forms meet it.'
 - row: FF5
   corner: typical
   figure: dffa.f_max_ratio_to_dfrbp
