@@ -18,13 +18,14 @@ from typing import Callable
 
 from . import block, check, measure, spec
 from .benches import flipflop
+from .characterize import FORMS, MC_SEED
 from .corners import corner
 from .errors import LolatchError
 from .paths import XSCHEM, build_dir
 from .template import TEMPLATES
 
-MC_SEED = 1000        # the CI Monte Carlo's seed (B5): the same samples in the clean and the planted run
-MC_SAMPLES = 30
+MC_SAMPLES = FORMS["short"].mc_samples     # the CI Monte Carlo (B5): the same seeded samples (MC_SEED) in the
+                                           # clean and the planted run
 
 
 

@@ -22,6 +22,7 @@ import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 from .errors import guarded
 from .paths import build_dir
@@ -113,18 +114,16 @@ def cmd_lvs(args) -> int:
 def cmd_pex(args) -> int:
     from . import signoff
     from .netlist import netlist_cells
-    from .postlayout import rc_plan
+    from .postlayout import extract_all, rc_plan
     from .signoff import pex
     from .spec import rc_pairs
-    gds = signoff.build_layout()
     typical = rc_pairs()["typical"]
+    folders = extract_all()      # once per RC style the spec pairs with a corner: the post-layout run's netlists
     out: dict = {"rc_styles": {}}
     for style, corners in rc_plan().items():
         for c in (signoff.BLOCK, FF_CELL):
-            t0 = time.monotonic()
-            p = signoff.extract(gds, c, style=style)
+            p = Path(folders[corners[0]]) / f"{c}.spice"
             s = json.loads(p.with_suffix(".json").read_text())
-            s = {**s, "runtime_s": round(time.monotonic() - t0, 2)}
             out["rc_styles"].setdefault(style, {})[c] = s
             if style == typical:
                 out[c] = s        # the typical corner's extraction, as before
