@@ -69,8 +69,9 @@ cace: tools ## run the block's CACE datasheet (generated from the spec table) in
 shmoo: tools ## block pass/fail over VDDL x clock at typical/slow/fast -> docs/plots/shmoo.png
 	$(BIN)/lolatch shmoo --corners extremes $(JOBS_ARG)
 
-mc-long: tools ## Monte Carlo B5: 3000 seeded samples at VDDL 0.7 V, slow (parallel, resumable, build/mc/)
-	$(BIN)/lolatch mc --samples 3000 $(JOBS_ARG)
+MC_VIEW ?= extracted
+mc-long: tools ## Monte Carlo B5: 3000 seeded samples at VDDL 0.7 V, slow on its RC corner, extracted block (MC_VIEW=schematic; resumable, build/mc/)
+	$(BIN)/lolatch mc --samples 3000 --view $(MC_VIEW) --plot docs/plots/mc_$(MC_VIEW).png $(JOBS_ARG)
 
 test-unit: venv ## unit tests only (no simulator, no EDA tool)
 	$(BIN)/pytest -q -m "not sim and not tools"

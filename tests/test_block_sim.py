@@ -77,10 +77,18 @@ def test_monte_carlo_is_not_resumed_onto_another_netlist(tmp_path):
     c = corner("slow")
     now = hashlib.sha256(netlist_cells(["lolatch"]).read_bytes()).hexdigest()[:16]
     meta = {"corner": c.name, "mos": c.mos + "_mismatch", "temp_c": c.temp_c, "vdd_v": c.vdd_v, "vddl_v": 0.7,
-            "freq_hz": block.spec_limit("block.f_max_vddl07_hz", "slow"), "seed0": 1000, "nbits": 24}
+            "freq_hz": block.spec_limit("block.f_max_vddl07_hz", "slow"), "seed0": 1000, "nbits": 24, "view": "schematic"}
     (tmp_path / "meta.json").write_text(json.dumps({**meta, "netlist_sha256": "0" * 16}))
     with pytest.raises(LolatchError, match="another netlist"):
         block.mc_run(c, 0, 1000, 1, tmp_path, 24, log=lambda *_: None)
     (tmp_path / "meta.json").write_text(json.dumps({**meta, "netlist_sha256": now}))
     with pytest.raises(MeasurementError, match="no samples"):      # past the folder check: nothing to run
         block.mc_run(c, 0, 1000, 1, tmp_path, 24, log=lambda *_: None)
+    # the extracted view: a folder of another view, or of another extraction, is not resumed
+    ext = tmp_path / "pex"
+    ext.mkdir()
+    (ext / "lolatch.spice").write_text(".subckt lolatch d_l clk_l q vddl vdd vss\n.ends\n")
+    with pytest.raises(LolatchError, match="another netlist"):
+        block.mc_run(c, 0, 1000, 1, tmp_path, 24, log=lambda *_: None, extracted=("ngspice(hrhc)", ext))
+    with pytest.raises(LolatchError, match="no extracted block netlist"):
+        block.mc_run(c, 0, 1000, 1, tmp_path / "x", 24, log=lambda *_: None, extracted=("ngspice(hrhc)", tmp_path / "none"))

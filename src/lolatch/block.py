@@ -21,7 +21,7 @@ import numpy as np
 from . import spec, template
 from .corners import CORNERS, Corner
 from .errors import LolatchError, MeasurementError
-from .netlist import netlist_cells
+from .netlist import EXTRACTED_ENV, netlist_cells
 from .paths import XSCHEM, build_dir
 from .search import bisect_boundary, monotonic_boundary
 
@@ -202,15 +202,42 @@ def spec_limit(figure: str, corner: str) -> float:
 
 
 def mc_run(c: Corner, n: int, seed0: int, jobs: int, folder: Path, nbits: int, log=print,
-           xschem_dir: Path = XSCHEM) -> dict:
-    """n seeded samples in parallel; results appended to folder/samples.jsonl (resumable)."""
-    from concurrent.futures import ProcessPoolExecutor, as_completed
+           xschem_dir: Path = XSCHEM, extracted: tuple[str, Path] | None = None) -> dict:
+    """n seeded samples in parallel; results appended to folder/samples.jsonl (resumable).
+    extracted: (Magic RC style, folder of extracted netlists): the block simulated from its extracted
+    netlist ($LOLATCH_EXTRACTED on that folder in every worker); None: from the schematic."""
     folder.mkdir(parents=True, exist_ok=True)
     store = folder / "samples.jsonl"
+    old_env = os.environ.get(EXTRACTED_ENV)
+    if extracted:
+        os.environ[EXTRACTED_ENV] = str(extracted[1])
+    else:
+        os.environ.pop(EXTRACTED_ENV, None)
+    try:
+        return _mc_run(c, n, seed0, jobs, folder, store, nbits, log, xschem_dir, extracted)
+    finally:
+        if old_env is None:
+            os.environ.pop(EXTRACTED_ENV, None)
+        else:
+            os.environ[EXTRACTED_ENV] = old_env
+
+
+def _sha16(path: Path) -> str:
+    return hashlib.sha256(path.read_bytes()).hexdigest()[:16]
+
+
+def _mc_run(c, n, seed0, jobs, folder, store, nbits, log, xschem_dir, extracted) -> dict:
+    from concurrent.futures import ProcessPoolExecutor, as_completed
+    block_net = Path(extracted[1]) / "lolatch.spice" if extracted else None
+    if block_net is not None and not block_net.is_file():
+        raise LolatchError(f"no extracted block netlist {block_net}: run `make pex`")
     meta = {"corner": c.name, "mos": c.mos + "_mismatch", "temp_c": c.temp_c, "vdd_v": c.vdd_v,
             "vddl_v": 0.7, "freq_hz": spec_limit("block.f_max_vddl07_hz", "slow"), "seed0": seed0, "nbits": nbits,
+            "view": "extracted" if extracted else "schematic",
             # samples are resumed only onto the netlist they were simulated on
-            "netlist_sha256": hashlib.sha256(netlist_cells(["lolatch"], xschem_dir=xschem_dir).read_bytes()).hexdigest()[:16]}
+            "netlist_sha256": _sha16(netlist_cells(["lolatch"], xschem_dir=xschem_dir))}
+    if block_net is not None:
+        meta |= {"rc_style": extracted[0], "extracted_sha256": _sha16(block_net)}
     mfile = folder / "meta.json"
     if mfile.is_file() and json.loads(mfile.read_text()) != meta:
         raise LolatchError(f"{folder} holds a Monte Carlo run with other conditions or another netlist: remove it "

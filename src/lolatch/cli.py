@@ -179,17 +179,39 @@ def cmd_shmoo(args) -> int:
     return 0
 
 
+def mc_folder(view: str, seed: int) -> Path:
+    """build/mc/<corner>-<view>-seed<seed>: one folder per view (the page reads the extracted one)."""
+    return build_dir() / "mc" / f"slow-{view}-seed{seed}"
+
+
 def cmd_mc(args) -> int:
     from . import block
     from .corners import corner
-    folder = Path(args.folder) if args.folder else build_dir() / "mc" / f"slow-seed{args.seed}"
-    s = block.mc_run(corner("slow"), args.samples, args.seed, args.jobs or len(__import__("os").sched_getaffinity(0)),
-                     folder, args.nbits)
-    print(f"lolatch: Monte Carlo {s['samples']} samples at {s['mos']}, {s['temp_c']:g} C, VDD {s['vdd_v']:g} V, "
+    if args.view not in ("extracted", "schematic"):
+        raise LolatchError(f"--view {args.view!r}: use extracted (the block's layout, slow on its RC corner) or schematic")
+    if args.samples < 1:
+        raise LolatchError(f"--samples {args.samples}: give a positive count (make mc-long runs 3000)")
+    c = corner("slow")
+    extracted = None
+    if args.view == "extracted":
+        from . import postlayout
+        style = spec.rc_pairs()[c.name]
+        extracted = (style, Path(postlayout.extract_all([c.name])[c.name]))
+        print(f"lolatch: Monte Carlo on the extracted block, {c.name} on RC {style} ({extracted[1]})", flush=True)
+    folder = Path(args.folder) if args.folder else mc_folder(args.view, args.seed)
+    s = block.mc_run(c, args.samples, args.seed, args.jobs or len(os.sched_getaffinity(0)), folder, args.nbits,
+                     extracted=extracted)
+    print(f"lolatch: Monte Carlo {s['samples']} samples, {s['view']}"
+          + (f" (RC {s['rc_style']})" if s.get("rc_style") else "")
+          + f", at {s['mos']}, {s['temp_c']:g} C, VDD {s['vdd_v']:g} V, "
           f"VDDL {s['vddl_v']:g} V, {s['freq_hz'] / 1e9:g} GHz PRBS, seeds {s['seed0']}..{s['seed0'] + s['samples'] - 1}")
     print(f"  failures {s['failures']}, yield {s['yield'] * 100:.2f} % (95 % lower bound {s['yield_lower95'] * 100:.2f} %)")
     print(f"  clk_l->q mean {s['clk_to_q_mean_s'] * 1e12:.1f} ps, sigma {s['clk_to_q_sigma_s'] * 1e12:.2f} ps, "
           f"max {s['clk_to_q_max_s'] * 1e12:.1f} ps, margin {s['sigma_margin']:.1f} sigma to the B3 limit")
+    if args.plot:
+        from .views import page
+        mc = page.load_mc(folder, block.spec_limit("block.clk_to_q_vddl07_s", "slow"))
+        print(f"  histogram {page.plot_mc_hist(mc, Path(args.plot))}")
     ok = s["failures"] == 0 and (s["samples"] < 3000 or s["sigma_margin"] >= 4)
     print(f"  B5 {'PASS' if ok else 'FAIL'} ({folder})")
     return 0 if ok else 1
@@ -306,7 +328,10 @@ def main(argv: list[str] | None = None) -> int:
     m.add_argument("--seed", type=int, default=1000)
     m.add_argument("--nbits", type=int, default=24)
     m.add_argument("--jobs", type=int, default=None)
-    m.add_argument("--folder", default=None, help="run folder (default build/mc/slow-seed<seed>)")
+    m.add_argument("--view", default="extracted",
+                   help="extracted (default: the block's extracted netlist, slow on its RC corner) or schematic")
+    m.add_argument("--folder", default=None, help="run folder (default build/mc/slow-<view>-seed<seed>)")
+    m.add_argument("--plot", default="", help="also draw the histogram of clk_l -> q into this PNG")
     m.set_defaults(fn=cmd_mc)
     k = sub.add_parser("cace", help="run the generated CACE datasheet (needs PyPI cace)")
     k.add_argument("-p", "--param", action="append", help="one parameter (repeatable)")

@@ -34,7 +34,7 @@ from . import CELL
 PAGE = DOCS / f"{CELL}_datasheet.md"
 PLOTS = DOCS / "plots"
 MAX_PNG_BYTES = 150_000
-MC_RUN = "slow-seed1000"                       # the folder `make mc-long` fills
+MC_RUN = "slow-extracted-seed1000"             # the folder `make mc-long` fills (cli.mc_folder: the extracted block)
 DIV2_FRACTION_OF_FMAX = 0.9                    # the div-2 picture's clock, as FF7's 0.9 f_max
 DIV2_SHOWN_CYCLES = 4
 FIX_SCHEMATIC = "run `make check` (or `make signoff`, which also writes the post-layout results)"
@@ -401,7 +401,8 @@ def plot_mc_hist(mc: McData, path: Path) -> Path:
     ax.set_xlabel("clk_l -> q (ps)")
     ax.set_ylabel("samples")
     m = mc.meta
-    ax.set_title(f"Monte Carlo {m.get('mos')}, {m.get('temp_c'):g} °C, VDD {m.get('vdd_v'):g} V, VDDL "
+    view = m.get("view", "schematic") + (f", RC {m['rc_style']}" if m.get("rc_style") else "")
+    ax.set_title(f"Monte Carlo ({view}) {m.get('mos')}, {m.get('temp_c'):g} °C, VDD {m.get('vdd_v'):g} V, VDDL "
                  f"{m.get('vddl_v'):g} V: {len(t_ps)} samples{'' if mc.complete else ' (partial)'}", fontsize=9)
     ax.legend(fontsize=8)
     ax.grid(alpha=0.3)
@@ -526,7 +527,8 @@ def mc_caption(mc: McData | None, folder: Path) -> str:
     state = (f"complete run, {s['samples']} samples" if mc.complete else
              f"partial run: {len(mc.samples)} samples so far (no summary.json yet; `make mc-long` resumes it)")
     sig = s["sigma_margin"]
-    return (f"clk_l -> q of the block, {m.get('mos')}, {m.get('temp_c'):g} °C, VDD {m.get('vdd_v'):g} V, VDDL "
+    view = m.get("view", "schematic") + (f" on RC {m['rc_style']}" if m.get("rc_style") else "")
+    return (f"clk_l -> q of the block ({view}), {m.get('mos')}, {m.get('temp_c'):g} °C, VDD {m.get('vdd_v'):g} V, VDDL "
             f"{m.get('vddl_v'):g} V, PRBS {m.get('nbits')} bits at {m.get('freq_hz', 0) / 1e9:g} GHz, seeds from "
             f"{m.get('seed0')}: {state}; {s['failures']} failures (bit errors or clk_l -> q over "
             f"{mc.limit_s * 1e12:g} ps); mean {s['clk_to_q_mean_s'] * 1e12:.1f} ps, sigma "
