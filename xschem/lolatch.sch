@@ -22,7 +22,7 @@ C {lab_pin.sym} 80 400 0 0 {name=l11 sig_type=std_logic lab=cs}
 C {lab_pin.sym} -40 360 0 0 {name=l12 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 0 360 0 0 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 440 0 0 {name=l14 sig_type=std_logic lab=vss}
-C {lolatch_clkgen.sym} 300 400 0 0 {name=xgen wip=1.00u win=0.55u lip=0.13u wtp=0.58u wtn=0.30u ltn=0.16u}
+C {lolatch_clkgen.sym} 300 400 0 0 {name=xgen wip=1.00u win=0.55u lip=0.13u wtp=0.58u wtn=0.30u}
 C {lab_pin.sym} 220 390 0 0 {name=l15 sig_type=std_logic lab=cs}
 C {lab_pin.sym} 380 390 0 0 {name=l16 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 380 410 0 0 {name=l17 sig_type=std_logic lab=clkb}

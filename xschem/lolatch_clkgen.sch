@@ -10,7 +10,7 @@ C {lab_pin.sym} -80 0 0 0 {name=l1 sig_type=std_logic lab=s}
 C {lab_pin.sym} 80 0 0 0 {name=l2 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 0 -40 0 0 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 40 0 0 {name=l4 sig_type=std_logic lab=vss}
-C {lolatch_tg.sym} 0 300 0 0 {name=xt wp=\{wtp\} wn=\{wtn\} lgn=\{ltn\}}
+C {lolatch_tg.sym} 0 300 0 0 {name=xt wp=\{wtp\} wn=\{wtn\}}
 C {lab_pin.sym} -80 280 0 0 {name=l5 sig_type=std_logic lab=s}
 C {lab_pin.sym} 80 280 0 0 {name=l6 sig_type=std_logic lab=clkb}
 C {lab_pin.sym} -80 300 0 0 {name=l7 sig_type=std_logic lab=vdd}

@@ -1,8 +1,8 @@
 v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@spiceprefix@name @pinlist @symname wip=@wip win=@win lip=@lip wtp=@wtp wtn=@wtn ltn=@ltn"
-template="name=x1 wip=1.12u win=0.74u lip=0.13u wtp=0.42u wtn=0.24u ltn=0.13u"
+format="@spiceprefix@name @pinlist @symname wip=@wip win=@win lip=@lip wtp=@wtp wtn=@wtn"
+template="name=x1 wip=1.12u win=0.74u lip=0.13u wtp=0.42u wtn=0.24u"
 }
 V {}
 S {}

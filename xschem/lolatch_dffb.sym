@@ -2,7 +2,7 @@ v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=subcircuit
 format="@spiceprefix@name @pinlist @symname c2m_wpd=@c2m_wpd c2m_wpc=@c2m_wpc c2m_wnc=@c2m_wnc c2m_wnd=@c2m_wnd c2s_wpd=@c2s_wpd c2s_wpc=@c2s_wpc c2s_wnc=@c2s_wnc c2s_wnd=@c2s_wnd"
-template="name=x1 c2m_wpd=1.12u c2m_wpc=0.84u c2m_wnc=0.4u c2m_wnd=0.74u c2s_wpd=1.12u c2s_wpc=1.12u c2s_wnc=0.5u c2s_wnd=0.74u"
+template="name=x1 c2m_wpd=1.12u c2m_wpc=1.12u c2m_wnc=0.5u c2m_wnd=0.74u c2s_wpd=1.12u c2s_wpc=1.12u c2s_wnc=0.5u c2s_wnd=0.74u"
 }
 V {}
 S {}

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {lolatch_tg: transmission gate a-b, nmos gate en, pmos gate enb} -400 -400 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=MN l=\{lgn\} w=\{wn\} ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=MN l=0.13u w=\{wn\} ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=a}
 C {lab_pin.sym} -20 60 0 0 {name=l2 sig_type=std_logic lab=en}
 C {lab_pin.sym} 20 90 0 0 {name=l3 sig_type=std_logic lab=b}

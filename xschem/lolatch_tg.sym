@@ -1,8 +1,8 @@
 v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@spiceprefix@name @pinlist @symname wp=@wp wn=@wn lgn=@lgn"
-template="name=x1 wp=0.5u wn=0.5u lgn=0.13u"
+format="@spiceprefix@name @pinlist @symname wp=@wp wn=@wn"
+template="name=x1 wp=0.5u wn=0.5u"
 }
 V {}
 S {}
