@@ -56,12 +56,14 @@ hand: tools ## hand analysis: device parameters, RC model, estimates -> docs/han
 check: tools ## run the benches at CORNERS in FORM and print the spec table (non-zero exit on a failure)
 	$(BIN)/lolatch check --corners $(CORNERS) --form $(FORM) $(JOBS_ARG)
 
-signoff: tools refs ## the block's sign-off: layout, DRC, LVS, PEX, then every bench (long, five corners) before and after layout
+signoff: tools refs ## the block's sign-off: layout, DRC, LVS, PEX, every bench (long, five corners) before and after layout, then docs/margins.md and the sign-off record
 	@rm -f $(TIMES)
 	$(call stage,layout + DRC + LVS + PEX,$(PHYS) all $(JOBS_ARG))
-	$(call stage,spec check + post-layout (long; $(CORNERS_SIGNOFF)),$(BIN)/lolatch check --corners $(CORNERS_SIGNOFF) --form long --post-layout $(JOBS_ARG))
-	@cat $(TIMES)
-	@echo "lolatch: report in build/reports/check.md (schematic and post-layout lines, column view)"
+	@s=$$(date +%s); st=0; $(BIN)/lolatch check --corners $(CORNERS_SIGNOFF) --form long --post-layout $(JOBS_ARG) || st=$$?; \
+	printf '  %-72s %5d s\n' "spec check + post-layout (long; $(CORNERS_SIGNOFF))" $$(( $$(date +%s) - s )) >> $(TIMES); \
+	$(BIN)/lolatch record || exit 1; cat $(TIMES); \
+	echo "lolatch: report in build/reports/check.md; margins in docs/margins.md, record in docs/reports/signoff_record.md"; \
+	[ $$st -eq 0 ] || echo "lolatch: the sign-off check failed figures (exit $$st): see the table and spec/known_failures.yaml"; exit $$st
 
 cace: tools ## run the block's CACE datasheet (generated from the spec table) into build/cace/runs
 	$(BIN)/lolatch cace $(JOBS_ARG)
@@ -80,7 +82,7 @@ test: tools refs ## the CI command: tests, layout/DRC/LVS/PEX, the short spec ch
 	@rm -f $(TIMES)
 	$(call stage,pytest (unit + short simulation benches),$(BIN)/pytest -q)
 	$(call stage,layout + DRC + LVS + PEX,$(PHYS) all $(JOBS_ARG))
-	$(call stage,spec check (short: typical/slow/fast + 30-sample MC) + post-layout (typical),$(BIN)/lolatch check --corners extremes --form short --post-layout --post-layout-corners typical --known-failures spec/known_failures.yaml $(JOBS_ARG))
+	$(call stage,spec check (short) + post-layout (extracted, each on its RC corner; MC 30 extracted at slow): typical/slow/fast,$(BIN)/lolatch check --corners extremes --form short --post-layout --known-failures spec/known_failures.yaml $(JOBS_ARG))
 	$(call stage,planted faults,$(BIN)/lolatch faults $(JOBS_ARG))
 	@cat $(TIMES)
 

@@ -55,12 +55,25 @@ def test_worded_result_is_reported_not_compared():
     assert line.status == "REPORT" and line.measured == "none"
 
 
-def test_corner_not_in_the_run_is_skipped_not_failed():
+def test_corner_not_in_the_run_has_no_line_and_is_named_once():
     lines = check.evaluate(ROWS, _res(), ["typical"])
     assert [x.corner for x in lines if x.id == "T2"] == ["typical"]
+    assert not any(x.corner == "slow" and x.status != "PENDING" for x in lines)   # T2 at slow: no line
     t5 = [x for x in lines if x.id == "T5"]
     assert t5[0].status == "PENDING"
     assert not check.failed(lines)
+    text = check.render(lines) + "\n" + check.not_run(ROWS, ["typical"], None)
+    assert "SKIPPED" not in text
+    assert text.count("slow (schematic and post-layout)") == 1 and "make signoff" in text
+
+
+def test_not_run_names_each_view_a_corner_missed():
+    five = ["typical", "slow", "fast", "sf", "fs"]
+    assert check.not_run(ROWS, five, five) == ""
+    text = check.not_run(ROWS, five, ["typical", "slow", "fast"])
+    assert text.startswith("not judged in this run: sf (post-layout), fs (post-layout);")
+    text = check.not_run(ROWS, ["typical", "slow", "fast"], ["typical"])
+    assert "slow (post-layout)" in text and "sf (schematic and post-layout)" in text and "typical" not in text
 
 
 def test_render_counts():

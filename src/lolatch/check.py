@@ -23,7 +23,7 @@ class Line:
     limit: str
     brief: str
     paper: str
-    status: str       # PASS FAIL MISSING NOT BUILT PENDING REPORT SKIPPED (XFAIL XPASS from the gate's list)
+    status: str       # PASS FAIL MISSING NOT BUILT PENDING REPORT (XFAIL XPASS from the gate's list)
     note: str = ""
     view: str = "schematic"
 
@@ -95,12 +95,28 @@ def evaluate(rows: list[Row], results: dict | None, corners: list[str], benches:
                 if row.bench not in benches:
                     lines.append(Line(measured="-", status="PENDING", note=f"{row.bench} bench not run here", **base))
                     continue
-                if c not in corners:
-                    lines.append(Line(measured="-", status="SKIPPED", note="corner not in this run", **base))
+                if c not in corners:      # a corner this run does not judge: no line (not_run names it once)
                     continue
                 lines.append(_line(l, unit, figure_value(results or {}, c, l.figure),
                                    figure_value(results or {}, c, l.period) if l.period else None, base))
     return lines
+
+
+def not_run(rows: list[Row], corners: list[str], post_corners: list[str] | None) -> str:
+    """The corners the spec judges that this run did not (each named once, with the views it skipped), as
+    one sentence; '' when it judged them all. A run never prints a line per figure it did not judge."""
+    from .corners import CORNERS
+    want = [c for c in CORNERS if any(l.corner in (c, "all") for r in rows if r.bench in BUILT for l in r.limits)]
+    views = {c: [v for v, run in (("schematic", corners), ("post-layout", post_corners)) if run is not None and c not in run]
+             for c in want}
+    if post_corners is None:
+        views = {c: v + ["post-layout"] for c, v in views.items()}
+    missing = {c: v for c, v in views.items() if v}
+    if not missing:
+        return ""
+    parts = [f"{c} ({' and '.join(v)})" for c, v in missing.items()]
+    return ("not judged in this run: " + ", ".join(parts) + "; `make signoff` judges every corner on both views "
+            "(long form, each post-layout corner on its RC corner)")
 
 
 def not_built(row: Row, view: str) -> list[Line]:
@@ -184,7 +200,7 @@ def render(lines: list[Line]) -> str:
         if i == 0:
             out.append("  ".join("-" * w[j] for j in range(len(head) - 1)) + "  ------")
     counts = {s: sum(x.status == s for x in lines)
-              for s in ("PASS", "FAIL", "XFAIL", "XPASS", "MISSING", "NOT BUILT", "PENDING", "REPORT", "SKIPPED")}
+              for s in ("PASS", "FAIL", "XFAIL", "XPASS", "MISSING", "NOT BUILT", "PENDING", "REPORT")}
     out.append("")
     out.append("  ".join(f"{k} {v}" for k, v in counts.items() if v))
     return "\n".join(out)

@@ -233,7 +233,7 @@ def statuses(lines: list[check.Line], entries: list[Entry]) -> dict[str, str]:
     out = {}
     for e in entries:
         ln = by_key.get(e.key())
-        if ln is None or ln.status in ("PENDING", "SKIPPED"):
+        if ln is None or ln.status == "PENDING":
             out[_skey(e.key())] = "not judged in this run"
         else:
             out[_skey(e.key())] = ln.status + (f" (measured {ln.measured})" if ln.measured != "-" else "")
@@ -293,7 +293,7 @@ def relist(entries: list[Entry], lines: list[check.Line], rows: list[Row], issue
     out: list[Entry] = []
     for e in entries:
         ln = by_key.get(e.key())
-        if ln is None or ln.status in ("PENDING", "SKIPPED"):
+        if ln is None or ln.status == "PENDING":
             out.append(e)
         elif ln.status in ("XFAIL", "FAIL", "NOT BUILT"):
             note = e.note if ln.status == "NOT BUILT" else f"{run}" + (f"; {ln.note}" if ln.note and ln.status == "FAIL" else "")

@@ -123,7 +123,7 @@ def pex_figures(rows: list[spec.Row], pre: dict, post: dict, corners: list[str],
     for cn in corners:
         figs: dict = {}
         lines = check.evaluate(sim_rows, post, [cn], SIM_BENCHES)
-        lines = [ln for ln in lines if ln.corner == cn and ln.status not in ("REPORT", "SKIPPED", "PENDING")]
+        lines = [ln for ln in lines if ln.corner == cn and ln.status not in ("REPORT", "PENDING")]
         bad = [f"{ln.id} {ln.figure}" for ln in lines if ln.status in ("FAIL", "MISSING")]
         figs["rows_hold"] = not bad and bool(lines)
         if bad:

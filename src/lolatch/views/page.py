@@ -133,7 +133,7 @@ class SpecLine:
 
 
 def _cell(ln: check.Line | None, unit: str, not_run: str) -> Cell:
-    if ln is None or ln.status == "SKIPPED":
+    if ln is None:
         return Cell(not_run, "NOT-RUN")
     if ln.status == "PENDING":
         return Cell("n/a", "N/A")
