@@ -68,3 +68,10 @@ def test_cli_bad_corner_is_one_line_not_a_traceback():
 
 def test_cli_bad_form():
     assert cli.main(["check", "--form", "medium", "--no-run"]) == 2
+
+
+def test_both_forms_split_t_d_at_typical_with_the_sign_off_run_length():
+    """FF3's t_d moves with the divide-by-two run length: CI (short) judges it as the sign-off (long) does."""
+    from lolatch.characterize import FORMS
+    assert FORMS["short"].fmax_cycles("typical") == FORMS["long"].fmax_cycles("typical") == FORMS["long"].cycles
+    assert FORMS["short"].fmax_cycles("slow") == FORMS["short"].cycles < FORMS["long"].cycles

@@ -38,9 +38,16 @@ class Form:
     race_grid: int       # skew points from 0 to T/2 in the race sweep
     prbs_bits: int       # PRBS7 bits per block run (function, f_max, Monte Carlo)
     mc_samples: int      # Monte Carlo samples in the check (make mc-long runs 3000)
+    fmax_cycles_typical: int   # cycles of the flip-flops' f_max search at typical, where FF3 splits t_d and t_s
+
+    def fmax_cycles(self, corner_name: str) -> int:
+        """The paper's split of t_s + t_d into t_s and t_d moves with the run length (docs/hand_analysis.md,
+        section 4: 12 cycles read DFFA's t_d 3-8 ps longer than 24): FF3 judges the split at typical, so
+        both forms search f_max there with the sign-off's run length."""
+        return self.fmax_cycles_typical if corner_name == "typical" else self.cycles
 
 
-FORMS = {"short": Form("short", 12, 10, 10, 40, 30), "long": Form("long", 24, 12, 20, 40, 30)}
+FORMS = {"short": Form("short", 12, 10, 10, 40, 30, 24), "long": Form("long", 24, 12, 20, 40, 30, 24)}
 # the PRBS stream is as long in both forms: 24 bits missed the pattern that fails block v2 at 2.92 GHz (B1)
 MC_SEED = 1000           # the fixed seed of the check's Monte Carlo (sample i uses MC_SEED + i)
 
@@ -64,7 +71,7 @@ def _task(kind: str, corner: Corner, ff: str, arg, fm: Form, n_stages: int):
         if kind == "ring":
             out = {"t_osc_s": measure.t_osc_s(corner, n_stages)}
         elif kind == "fmax":
-            r = measure.f_max_hz(f, corner, n_stages, fm.cycles)
+            r = measure.f_max_hz(f, corner, n_stages, fm.fmax_cycles(corner.name))
             out = {k: r[k] for k in ("f_max_hz", "f_fail_hz", "t_dr_s", "t_dr_max_s")}
             out["f_scan"] = [[x, ok] for x, ok in r["scan"]]
         elif kind == "setup":
