@@ -106,6 +106,9 @@ def cmd_check(args) -> int:
             known.dump(new, Path(args.known_failures))
             print(f"lolatch: {args.known_failures} re-measured: {len(entries)} -> {len(new)} entries")
     table = check.render(lines)
+    skipped = check.not_run(rows, [c.name for c in corners], pcn if args.post_layout else None)
+    if skipped:
+        table += "\n" + skipped
     print(table)
     out = build_dir() / "reports" / "check.md"
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -115,6 +118,12 @@ def cmd_check(args) -> int:
                    + (f"; post-layout at {post_text(pcn, post)}" if args.post_layout else "")
                    + f"; benches {meta.get('runtime_s', 0):.0f} s on {meta.get('jobs')} jobs.\n\n```\n{table}\n```\n")
     bad = check.failed(lines)
+    from . import margins
+    pmeta = (post or {}).get("_meta", {})
+    margins.write_lines(lines, {"commit": release._commit(), "date": meta.get("date"), "form": fm.name,
+                                "corners": [c.name for c in corners], "post_layout_corners": pcn if args.post_layout else [],
+                                "rc_corners": pmeta.get("rc_corners", {}), "jobs": meta.get("jobs"),
+                                "runtime_s": meta.get("runtime_s", 0) + pmeta.get("runtime_s", 0), "ran": bool(args.run)})
     if args.run:      # a sign-off is a run on this commit; judging stored results again never counts as one
         release.write_check_status(fm.name, [c.name for c in corners], pcn if args.post_layout else [], bad)
     return 1 if bad else 0
@@ -132,6 +141,55 @@ def cmd_known_failures(args) -> int:
     entries = known.load(Path(args.file), spec.load())
     print(known.render(entries, known.read_status()))
     return 0
+
+
+def cmd_record(args) -> int:
+    """Keep the sign-off run's lines; write docs/margins.md and docs/reports/signoff_record.md from them."""
+    from . import margins
+    for p in margins.write_all(Path(args.lines) if args.lines else margins.lines_path(), Path(args.known_failures)):
+        print(f"lolatch: wrote {p}")
+    return 0
+
+
+def cmd_bounds(args) -> int:
+    """The bounds behind the out-of-reach rows, into docs/bounds.md (each part a section of generated tables)."""
+    import json
+    from . import bounds, margins
+    parts = args.part or ["scale", "leakage", "generator", "dffa"]
+    unknown = [p for p in parts if p not in ("scale", "leakage", "generator", "dffa")]
+    if unknown:
+        raise LolatchError(f"unknown part {unknown[0]!r}: use scale, leakage, generator or dffa")
+    jobs = args.jobs or len(os.sched_getaffinity(0))
+    _, lines = margins.load_lines(margins.LINES_KEPT)
+    store = build_dir() / "bounds"
+    store.mkdir(parents=True, exist_ok=True)
+    for part in parts:
+        if part == "scale":
+            text = bounds.device_scale_text(bounds.device_scale(lines))
+        elif part == "leakage":
+            ls6 = {"typical": bounds._value(lines, "LS6", "shifter.static_current_a", "typical", "schematic") * 1e-9,
+                   "fast": bounds._value(lines, "LS6", "shifter.static_current_125c_a", "fast", "schematic") * 1e-9}
+            lim = {"typical": block_limit("shifter.static_current_a", "typical"),
+                   "fast": block_limit("shifter.static_current_125c_a", "fast")}
+            leak = bounds.leakage_per_drive()
+            text = bounds.leakage_text(leak, ls6, lim) + "\n\n" + bounds.split_text(bounds.static_split(), leak,
+                                                                                       lim["typical"])
+        elif part == "generator":
+            res = bounds.generator_levers(jobs)
+            text = bounds.generator_table(res, block_limit("block.clk_skew_s", "typical") * 1e12,
+                                          block_limit("block.setup_s", "slow") * 1e12)
+        else:
+            sw = bounds.dffa_sweep(("typical", "slow"), jobs)
+            (store / "dffa_sweep.json").write_text(json.dumps(sw, indent=1))
+            text = bounds.dffa_text(sw, lines)
+        bounds.write_section(part, text)
+        print(f"lolatch: {bounds.DOC.name} section {part}:\n{text}\n")
+    return 0
+
+
+def block_limit(figure: str, corner_name: str) -> float:
+    from . import block
+    return block.spec_limit(figure, corner_name)
 
 
 def cmd_release(args) -> int:
@@ -313,6 +371,14 @@ def main(argv: list[str] | None = None) -> int:
     kf = sub.add_parser("known-failures", help="print the whole list of figures not yet met (CI's last lines)")
     kf.add_argument("--file", default=str(KNOWN_FAILURES))
     kf.set_defaults(fn=cmd_known_failures)
+    rc = sub.add_parser("record", help="margins table and sign-off record from the last sign-off run (make signoff)")
+    rc.add_argument("--lines", default="", help="a check-lines file (default: the last run's build/reports/check_lines.json)")
+    rc.add_argument("--known-failures", default=str(KNOWN_FAILURES))
+    rc.set_defaults(fn=cmd_record)
+    bd = sub.add_parser("bounds", help="derive the bounds of the out-of-reach rows into docs/bounds.md")
+    bd.add_argument("--part", action="append", help="scale | leakage | generator | dffa (repeatable; default all)")
+    bd.add_argument("--jobs", type=int, default=None)
+    bd.set_defaults(fn=cmd_bounds)
     rl = sub.add_parser("release", help="cut a release of the hand-over views; refused while the list holds an entry")
     rl.add_argument("--known-failures", default=str(KNOWN_FAILURES))
     rl.add_argument("--out", default="", help="folder of the release archive (default build/release)")
