@@ -18,7 +18,7 @@ TIMES   := build/reports/stage_times.txt
 stage = @mkdir -p build/reports; s=$$(date +%s); $(2) || { echo "lolatch: stage '$(1)' failed"; cat $(TIMES) 2>/dev/null; exit 1; }; \
 	printf '  %-72s %5d s\n' "$(1)" $$(( $$(date +%s) - s )) >> $(TIMES)
 
-.PHONY: help venv tools refs netlist hand check signoff test test-unit cace shmoo mc-long attempt attempts faults release clean
+.PHONY: help venv tools refs netlist hand check signoff record bounds test test-unit cace shmoo mc-long attempt attempts faults release clean
 
 help: ## list the targets
 	@grep -hE '^[a-zA-Z_-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | awk -F'\t' '{printf "  %-10s %s\n", $$1, $$2}'
@@ -65,6 +65,12 @@ signoff: tools refs ## the block's sign-off: layout, DRC, LVS, PEX, every bench 
 	echo "lolatch: report in build/reports/check.md; margins in docs/margins.md, record in docs/reports/signoff_record.md"; \
 	[ $$st -eq 0 ] || echo "lolatch: the sign-off check failed figures (exit $$st): see the table and spec/known_failures.yaml"; exit $$st
 
+record: venv ## docs/margins.md and the sign-off record again from the kept sign-off lines (after the list changed)
+	$(BIN)/lolatch record --lines docs/reports/signoff_lines.json
+
+bounds: tools ## the bounds of the out-of-reach rows into docs/bounds.md (PART=scale|leakage|generator|dffa; about 30 min on 8 jobs)
+	$(BIN)/lolatch bounds $(if $(PART),--part $(PART),) $(JOBS_ARG)
+
 cace: tools ## run the block's CACE datasheet (generated from the spec table) into build/cace/runs
 	$(BIN)/lolatch cace $(JOBS_ARG)
 
@@ -80,8 +86,8 @@ test-unit: venv ## unit tests only (no simulator, no EDA tool)
 
 test: tools refs ## the CI command: tests, layout/DRC/LVS/PEX, the short spec check (typical/slow/fast) pre and post layout, the faults
 	@rm -f $(TIMES)
-	$(call stage,pytest (unit + short simulation benches),$(BIN)/pytest -q)
 	$(call stage,layout + DRC + LVS + PEX,$(PHYS) all $(JOBS_ARG))
+	$(call stage,pytest (unit + short simulation benches; the layout tests read the stage above),$(BIN)/pytest -q)
 	$(call stage,spec check (short) + post-layout (extracted, each on its RC corner; MC 30 extracted at slow): typical/slow/fast,$(BIN)/lolatch check --corners extremes --form short --post-layout --known-failures spec/known_failures.yaml $(JOBS_ARG))
 	$(call stage,planted faults,$(BIN)/lolatch faults $(JOBS_ARG))
 	@cat $(TIMES)

@@ -11,14 +11,8 @@ pytestmark = pytest.mark.sim
 EXTREMES = ["typical", "slow", "fast"]
 
 
-@pytest.mark.parametrize("cn", EXTREMES)
-def test_timing_bench(cn):
-    c = corner(cn)
-    r = template.run(block.TIMING, block.conditions(c, vddl=0.7, freq=5e8), block.VARIABLES[block.TIMING])
-    assert r["errors"] == 0
-    assert 20e-12 < r["data_delay"] < 1e-9 and 20e-12 < r["clk_path"] < 1e-9
-    assert 0 <= r["dcd"] < 20 and abs(r["skew"]) < 50e-12 and 0 < r["energy"] < 1000
-    assert 50e-12 < r["clk_to_q"] < 2e-9
+# The timing bench at typical, slow and fast is the spec check's own (LS2-LS5, B3, B4: `make test` runs it
+# on the schematic and extracted, against the limits): not repeated here.
 
 
 def test_failed_measurements_fail_every_figure():

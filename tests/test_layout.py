@@ -255,9 +255,24 @@ def built():
     return L.build()
 
 
+def _physical_stage(built, what: str) -> dict | None:
+    """The physical stage's results (`make physical`, the first stage of `make test`) if they are of this very
+    GDS and hold every cell: the kit's DRC / LVS of the same layout is not run twice in one CI run."""
+    rep = build_dir() / "reports" / "physical.json"
+    if not rep.is_file():
+        return None
+    d = json.loads(rep.read_text())
+    if d.get("layout", {}).get("gds") != str(built["gds"]) or not all(c in d.get(what, {}) for c in ALL_CELLS):
+        return None
+    return {c: d[what][c] for c in ALL_CELLS}
+
+
 @pytest.fixture(scope="module")
 def drc_results(built):
     from lolatch import signoff
+    kept = _physical_stage(built, "drc")
+    if kept is not None:
+        return kept
     with ThreadPoolExecutor(2) as ex:
         return dict(zip(ALL_CELLS, ex.map(
             lambda c: signoff.run_drc(built["gds"], c, build_dir() / "test_drc" / c), ALL_CELLS)))
@@ -266,6 +281,9 @@ def drc_results(built):
 @pytest.fixture(scope="module")
 def lvs_results(built):
     from lolatch import signoff
+    kept = _physical_stage(built, "lvs")
+    if kept is not None:
+        return kept
     with ThreadPoolExecutor(2) as ex:
         return dict(zip(ALL_CELLS, ex.map(
             lambda c: signoff.run_lvs(built["gds"], c, run_dir=build_dir() / "test_lvs" / c), ALL_CELLS)))

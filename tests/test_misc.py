@@ -75,3 +75,15 @@ def test_both_forms_split_t_d_at_typical_with_the_sign_off_run_length():
     from lolatch.characterize import FORMS
     assert FORMS["short"].fmax_cycles("typical") == FORMS["long"].fmax_cycles("typical") == FORMS["long"].cycles
     assert FORMS["short"].fmax_cycles("slow") == FORMS["short"].cycles < FORMS["long"].cycles
+
+
+def test_race_sweeps_run_only_where_the_spec_judges_them_and_the_reference_is_not_run_twice():
+    from lolatch import characterize
+    from lolatch.corners import corner
+    from lolatch.errors import LolatchError
+    races = characterize.race_corners()
+    assert races["dffa"] == {"typical"}                      # FF8: DFFA's race reported at typical only
+    assert races["dffb"] == {"typical", "slow", "fast", "sf", "fs"}
+    with pytest.raises(LolatchError, match="dfrbp_1 f_max at slow"):
+        characterize.run([corner("slow")], characterize.FORMS["short"], jobs=1, blocks=False,
+                         reference_from={"slow": {"dfrbp_1": {}}})

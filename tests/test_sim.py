@@ -8,17 +8,9 @@ from lolatch import hand, measure
 from lolatch.benches import flipflop
 from lolatch.corners import corner
 from lolatch.netlist import netlist_cells
-from lolatch.spec import load
 
 pytestmark = pytest.mark.sim
 EXTREMES = ["typical", "slow", "fast"]
-
-
-def _fmax_limit_hz(ff: str, cn: str) -> float:
-    """The FF4 limit for this flip-flop and corner, from the spec table."""
-    row = next(r for r in load() if r.id == "FF4")
-    lim = next(l for l in row.limits if l.figure == f"{ff}.f_max_hz" and l.corner == cn)
-    return lim.min * 1e9
 
 
 def test_netlists_from_xschem():
@@ -42,20 +34,9 @@ def test_ring_orders_the_corners():
     assert t["fast"] < t["typical"] < t["slow"]
 
 
-@pytest.mark.parametrize("cn", EXTREMES)
-@pytest.mark.parametrize("ff", ["dffa", "dffb"])
-def test_divide_by_two_at_the_limit_and_not_far_above(ff, cn):
-    c, f = corner(cn), _fmax_limit_hz(ff, cn)
-    at = measure.div2(flipflop(ff), c, f, cycles=10)
-    assert at.ok, at.reason
-    assert not measure.div2(flipflop(ff), c, 3 * f, cycles=10).ok
-
-
-@pytest.mark.parametrize("cn", EXTREMES)
-def test_kit_reference_divides(cn):
-    c = corner(cn)
-    assert measure.div2(flipflop("dfrbp_1"), c, 1e9, cycles=10).ok
-    assert not measure.div2(flipflop("dfrbp_1"), c, 8e9, cycles=10).ok
+# The divide-by-two at each flip-flop's f_max limit and the kit reference's f_max at typical, slow and fast
+# are the spec check's own benches (FF4, FF5: `make test` runs them on the schematic and extracted): not
+# repeated here.
 
 
 @pytest.mark.parametrize("cn", EXTREMES)

@@ -107,10 +107,22 @@ def _task(kind: str, corner: Corner, ff: str, arg, fm: Form, n_stages: int):
 
 
 def run(corners: list[Corner], fm: Form, jobs: int | None = None, n_stages: int = CHAIN_STAGES,
-        ffs: tuple[str, ...] = OUR_FFS, reference: bool = True, blocks: bool = True, log=print) -> dict:
-    """Characterise `ffs` (and the kit reference's f_max) at `corners`; returns the results dict."""
+        ffs: tuple[str, ...] = OUR_FFS, reference: bool = True, blocks: bool = True, log=print,
+        reference_from: dict | None = None) -> dict:
+    """Characterise `ffs` (and the kit reference's f_max) at `corners`; returns the results dict.
+    reference_from: results of another run at the same corners whose reference f_max is taken instead of
+    simulating it again (the post-layout run: the kit's cell has no extracted view, its run is the same)."""
     jobs = jobs or int(os.environ.get("LOLATCH_JOBS", len(os.sched_getaffinity(0))))
+    if reference_from is not None:
+        missing = [c.name for c in corners if "fmax" not in reference_from.get(c.name, {}).get(REFERENCE_FF, {})]
+        if missing:
+            raise LolatchError(f"no {REFERENCE_FF} f_max at {', '.join(missing)} in the results to take it from")
+        reference = False
     res: dict = {c.name: {ff: {} for ff in (*ffs, *((REFERENCE_FF,) if reference else ()))} for c in corners}
+    if reference_from is not None:
+        for c in corners:
+            res[c.name][REFERENCE_FF] = {"fmax": reference_from[c.name][REFERENCE_FF]["fmax"]}
+    races = race_corners()
     for c in corners:
         res[c.name]["_corner"] = {"mos": c.mos, "temp_c": c.temp_c, "vdd_v": c.vdd_v}
     t_start = time.time()
@@ -147,7 +159,8 @@ def run(corners: list[Corner], fm: Form, jobs: int | None = None, n_stages: int 
                         for freq, tag in ((fmax, "fmax"), (0.9 * fmax, "09")):
                             for sign in (+1, -1):
                                 submit("skew", c, ff, (freq, sign))
-                        submit("race", c, ff, fmax / 6)
+                        if c.name in races.get(ff, ()):
+                            submit("race", c, ff, fmax / 6)
                 elif kind == "setup":
                     res[cn][ff][f"setup_{'rise' if arg else 'fall'}"] = out
                 elif kind == "skew":
@@ -165,6 +178,18 @@ def run(corners: list[Corner], fm: Form, jobs: int | None = None, n_stages: int 
     res["_meta"] = {"form": fm.name, "jobs": jobs, "n_stages": n_stages, "runtime_s": time.time() - t_start,
                     "date": time.strftime("%Y-%m-%d %H:%M:%S")}
     return res
+
+
+def race_corners() -> dict[str, set[str]]:
+    """{flip-flop: the corners at which the spec limits or reports its race sweep (FF8)}: the sweep runs
+    only there (DFFA's race is reported at typical alone, DFFB's limited at every corner)."""
+    out: dict[str, set[str]] = {}
+    for row in spec.load():
+        for l in row.limits:
+            ff, _, name = l.figure.partition(".")
+            if name in ("race_break_s", "div2_break_s"):
+                out.setdefault(ff, set()).update(CORNERS if l.corner == "all" else {l.corner})
+    return out
 
 
 def _err(*parts: dict) -> str | None:

@@ -83,7 +83,7 @@ def cmd_check(args) -> int:
         print("lolatch: post-layout benches on the extracted netlists: "
               + ", ".join(f"{cn} in {f}" for cn, f in folders.items()) + " ...", flush=True)
         post = postlayout.run_benches(
-            post_corners, lambda cs: characterize.run(cs, fm, jobs=args.jobs, blocks=True, reference=True), folders)
+            post_corners, lambda cs: characterize.run(cs, fm, jobs=args.jobs, blocks=True, reference_from=res), folders)
         cq_pre = postlayout.clk_to_q_s(post_corners, jobs, None)
         cq_post = postlayout.clk_to_q_s(post_corners, jobs, folders)
         post["_meta"]["clk_to_q_s"] = {"schematic": cq_pre, "extracted": cq_post}   # B7's pair, kept for the datasheet
@@ -179,8 +179,12 @@ def cmd_bounds(args) -> int:
             text = bounds.generator_table(res, block_limit("block.clk_skew_s", "typical") * 1e12,
                                           block_limit("block.setup_s", "slow") * 1e12)
         else:
-            sw = bounds.dffa_sweep(("typical", "slow"), jobs)
-            (store / "dffa_sweep.json").write_text(json.dumps(sw, indent=1))
+            kept = store / "dffa_sweep.json"
+            if args.stored and kept.is_file():
+                sw = json.loads(kept.read_text())
+            else:
+                sw = bounds.dffa_sweep(("typical", "slow"), jobs)
+                kept.write_text(json.dumps(sw, indent=1))
             text = bounds.dffa_text(sw, lines)
         bounds.write_section(part, text)
         print(f"lolatch: {bounds.DOC.name} section {part}:\n{text}\n")
@@ -378,6 +382,7 @@ def main(argv: list[str] | None = None) -> int:
     bd = sub.add_parser("bounds", help="derive the bounds of the out-of-reach rows into docs/bounds.md")
     bd.add_argument("--part", action="append", help="scale | leakage | generator | dffa (repeatable; default all)")
     bd.add_argument("--jobs", type=int, default=None)
+    bd.add_argument("--stored", action="store_true", help="dffa: write the table from the last sweep (build/bounds/)")
     bd.set_defaults(fn=cmd_bounds)
     rl = sub.add_parser("release", help="cut a release of the hand-over views; refused while the list holds an entry")
     rl.add_argument("--known-failures", default=str(KNOWN_FAILURES))
