@@ -272,7 +272,25 @@ def leakage_text(leak: dict, ls6: dict[str, float], limits: dict[str, float]) ->
     return t
 
 
-def static_split(state: tuple[int, int, int, float] = (1, 0, 0, 1.2)) -> dict:
+def worst_state(extracted: str | None = None) -> tuple[int, int, int, float]:
+    """The input state (q, clk_l, d_l, VDDL) of the most static current at typical (LS6's 16 states)."""
+    from .netlist import EXTRACTED_ENV
+    old = os.environ.pop(EXTRACTED_ENV, None)
+    if extracted:
+        os.environ[EXTRACTED_ENV] = extracted
+    try:
+        c = corner("typical")
+        cur = {(q, k, d, v): template.run(block.STATIC, block.conditions(c, vddl=v, q_state=q, clk_state=k, d_state=d),
+                                          block.VARIABLES[block.STATIC])["static_current"]
+               for q in (0, 1) for k in (0, 1) for d in (0, 1) for v in (0.7, 1.2)}
+    finally:
+        os.environ.pop(EXTRACTED_ENV, None)
+        if old is not None:
+            os.environ[EXTRACTED_ENV] = old
+    return max(cur, key=cur.get)
+
+
+def static_split(state: tuple[int, int, int, float] = (1, 0, 0, 1.2), extracted: str | None = None) -> dict:
     """The block's static current in one input state (q, clk, d, VDDL) at typical, sf and fs (27 C, VDD
     1.2 V), split into n sub-threshold (a_n um x I_off,n), p sub-threshold (a_p um x I_off,p) and the rest
     g (gate and junction leakage, corner-independent to first order): three corners, three unknowns, the
@@ -282,15 +300,26 @@ def static_split(state: tuple[int, int, int, float] = (1, 0, 0, 1.2)) -> dict:
     I = {}
     off = {}
     from . import ngspice
+    from .netlist import EXTRACTED_ENV
+    old = os.environ.pop(EXTRACTED_ENV, None)
+    if extracted:
+        os.environ[EXTRACTED_ENV] = extracted
+    try:
+        for cn in cns:
+            c = corner(cn)
+            I[cn] = template.run(block.STATIC, block.conditions(c, vddl=v, q_state=q, clk_state=clk, d_state=d),
+                                 block.VARIABLES[block.STATIC])["static_current"]
+    finally:
+        os.environ.pop(EXTRACTED_ENV, None)
+        if old is not None:
+            os.environ[EXTRACTED_ENV] = old
     for cn in cns:
         c = corner(cn)
-        r = template.run(block.STATIC, block.conditions(c, vddl=v, q_state=q, clk_state=clk, d_state=d),
-                         block.VARIABLES[block.STATIC])
-        I[cn] = r["static_current"]
         w = ngspice.run(_leak_deck(c.mos, c.temp_c, c.vdd_v, 0.13), "dc vgn 0 0 1", ["i(vdn)", "i(vdp)"],
                         tag=f"leak-{c.mos}-{c.temp_c:g}-0.13")
         off[cn] = (abs(float(w.v["i(vdn)"][0])), abs(float(w.v["i(vdp)"][0])))
-    return {"state": state, "current": I, "off_per_um": off, **split_solve(I, off)}
+    return {"state": state, "current": I, "off_per_um": off, "view": "extracted" if extracted else "schematic",
+            **split_solve(I, off)}
 
 
 def split_solve(current: dict[str, float], off: dict[str, tuple[float, float]]) -> dict:
@@ -362,8 +391,32 @@ def dffa_text(sw: dict, lines) -> str:
         rows.append(f"| {cn} | {t_osc * 1e12:.1f} ps | {tstd * 1e12:.1f} ps at {best[0]} / {best[1]} / {best[2]} | "
                     f"{post * 1e12:.1f} ps (+{degr * 100:.1f} %) | {lim_t[cn] * 1e12:g} ps | {ratio} | "
                     f"{'>= ' + format(ratio_lim, 'g') + ' x' if cn == 'typical' else '-'} |")
+    # the points that keep the block's own master inverter, then also its output inverter (what B2, B3 and B6
+    # ask of the DFFA the block uses: docs/block.md, attempts C1, C2 and A1)
+    from .sizes import sizes_m
+    z = sizes_m("lolatch_dffa")
+    inv = (round(z["invm_wp"] * 1e6, 2), round(z["invm_wn"] * 1e6, 2))
+    out = (round(z["invs_wp"] * 1e6, 2), round(z["invs_wn"] * 1e6, 2))
+    d = sw.get("typical")
+    extra = ""
+    if d and "ratio" in summary:
+        t_osc = d["t_osc_s"]
+        degr = _value(lines, "B7", "pex.ts_td_degradation", "typical", "post-layout") / 100
+        f_ref = _value(lines, "FF4", "dffa.f_max_hz", "typical", "post-layout") * 1e9 / \
+            _value(lines, "FF5", "dffa.f_max_ratio_to_dfrbp", "typical", "post-layout")
+        for what, keep in ((f"the block's master inverter {inv[0]}/{inv[1]} um", lambda p: tuple(p[1]) == inv),
+                           (f"the block's master inverter and output inverter {out[0]}/{out[1]} um",
+                            lambda p: tuple(p[1]) == inv and tuple(p[2]) == out)):
+            pts = [p for p in d["points"] if keep(p)]
+            if not pts:
+                continue
+            b = max(pts, key=lambda p: p[3])
+            tstd = 1 / b[3] - t_osc
+            r = 1 / (tstd * (1 + degr) + t_osc) / f_ref
+            extra += (f"\n\nKeeping {what}: best {tstd * 1e12:.1f} ps at gates {b[0]}, output inverter {b[2]}; "
+                      f"FF5 {r:.3f} x with the layout's degradation.")
     n = sum(len(d["points"]) for d in sw.values())
-    return "\n".join(rows) + (f"\n\n{n} points ({len(SWEEP_TG)} gates x {len(SWEEP_INV)} inverters x {len(SWEEP_OUT)} output "
+    return "\n".join(rows) + extra + (f"\n\n{n} points ({len(SWEEP_TG)} gates x {len(SWEEP_INV)} inverters x {len(SWEEP_OUT)} output "
                               "inverters per corner), 24-cycle divide-by-two runs, f_max to 0.1 %.")
 
 
@@ -403,7 +456,7 @@ def typical_floor(s: dict, leak: dict) -> float:
 def split_text(s: dict, leak: dict, limit_a: float) -> str:
     """The typical static current split into n and p sub-threshold and the rest, and its floor at equal drive."""
     floor = typical_floor(s, leak)
-    return (f"Split of the worst typical state (q {s['state'][0]}, clk_l {s['state'][1]}, d_l {s['state'][2]}, VDDL "
+    return (f"Split ({s.get('view', 'schematic')}) of the worst typical state (q {s['state'][0]}, clk_l {s['state'][1]}, d_l {s['state'][2]}, VDDL "
             f"{s['state'][3]:g} V) from its current at typical, sf and fs ("
             + ", ".join(f"{k} {v * 1e9:.3f} nA" for k, v in s["current"].items())
             + f") and the devices' off current per um at each (L = 0.13 um): n sub-threshold {s['n_part'] * 1e9:.3f} nA "

@@ -171,9 +171,12 @@ def cmd_bounds(args) -> int:
                    "fast": bounds._value(lines, "LS6", "shifter.static_current_125c_a", "fast", "schematic") * 1e-9}
             lim = {"typical": block_limit("shifter.static_current_a", "typical"),
                    "fast": block_limit("shifter.static_current_125c_a", "fast")}
+            from . import postlayout
             leak = bounds.leakage_per_drive()
-            text = bounds.leakage_text(leak, ls6, lim) + "\n\n" + bounds.split_text(bounds.static_split(), leak,
-                                                                                       lim["typical"])
+            nominal = postlayout.extract_all(["typical"])["typical"]     # typical, sf and fs share nominal RC
+            text = bounds.leakage_text(leak, ls6, lim) + "".join(
+                "\n\n" + bounds.split_text(bounds.static_split(bounds.worst_state(x), extracted=x), leak, lim["typical"])
+                for x in (None, nominal))
         elif part == "generator":
             res = bounds.generator_levers(jobs)
             text = bounds.generator_table(res, block_limit("block.clk_skew_s", "typical") * 1e12,
