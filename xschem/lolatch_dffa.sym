@@ -2,7 +2,7 @@ v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=subcircuit
 format="@spiceprefix@name @pinlist @symname tgm_wp=@tgm_wp tgm_wn=@tgm_wn invm_wp=@invm_wp invm_wn=@invm_wn tgs_wp=@tgs_wp tgs_wn=@tgs_wn invs_wp=@invs_wp invs_wn=@invs_wn"
-template="name=x1 tgm_wp=0.9u tgm_wn=0.82u invm_wp=2.1u invm_wn=1.45u tgs_wp=1.05u tgs_wn=0.82u invs_wp=0.84u invs_wn=0.64u"
+template="name=x1 tgm_wp=0.9u tgm_wn=0.82u invm_wp=2.1u invm_wn=1.45u tgs_wp=1.05u tgs_wn=0.82u invs_wp=0.42u invs_wn=0.32u"
 }
 V {}
 S {}
