@@ -32,6 +32,7 @@ LS2 likewise; LS3 and B2 setup slow VDDL 0.7 V; LS6 the worst of the 16 input st
 | `8921f77` | C10 with the clock shifter's pull-down MNB 1.52 -> 1.65 um (two fingers of 0.825 um, no area): the shifter's falling edge at VDDL 0.7 V is the slow stage of clk_l -> q extracted | 4 | 59.9 [56] | 110 (81.5) [97.5] | 379 (267) [214] | 43.1 (44.4) | 142 (123) | 280 (205) | 148 (164) | 8.95 (14.2) | 5.23 (14) | 1.05 (0.783) | 259 (121) [152] | 71 (59.5) [72.7] | 31.0 % |
 | `c99f15e` | C11 with the generator's inverter nmos 0.55 -> 0.47 um and gate pmos 0.58 -> 0.45 um (LS5 at fs); the vddl landing pad covers its Metal3 run (C12, gate nmos 0.24 um, was not clean: M3.b, and 34 sites) | 4 | 59.9 [56] | 108 (81) [96.7] | 371 (262) [211] | 43.7 (44.4) | 144 (123) | 278 (207) | 174 (169) | 5.65 (10.6) | 11.4 (10) | 1.7 (0.698) | 325 (121) [151] | 69.6 (58.7) [72.1] | 31.4 % |
 | `bb65297` | C13 with the generator's inverter nmos back at 0.55 um (gate pmos 0.45 um): C13 lost B2 setup at slow (174 ps extracted) | 4 | 59.9 [56] | 108 (81.4) [97.4] | 373 (264) [213] | 43.7 (44.4) | 144 (123) | 272 (203) | 172 (166) | 10.9 (11.7) | 20.9 (11.2) | 1.68 (0.716) | 323 (120) [151] | 70 (59.1) [72.4] | 30.9 % |
+| `7b058a0` | C15: C11 with DFFA's output inverter 0.84/0.64 um (A1's DFFA alone) | 4 | 59.9 [56] | 112 (88.1) [90.9] | 381 (278) [203] | 43.1 (44.4) | 142 (123) | 280 (206) | 148 (166) | 9.11 (14.2) | 5.37 (13.9) | 1.06 (0.669) | 264 (130) [157] | 72.3 (61.1) [73.9] | 27.9 % |
 
 Each figure: extracted (Magic R+C, each corner on its RC pair (spec `rc_corners`; nominal RC for records without one)) first, the schematic in parentheses, the hand model's estimate in brackets where the model gives one (`src/lolatch/candidates.py`); units as the limits. B7: clk_l -> q, extracted over schematic, the worse of VDDL 0.7 and 1.2 V, typical.
 <!-- attempts:end -->

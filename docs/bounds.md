@@ -36,23 +36,26 @@ Keeping the block's master inverter and output inverter 0.42/0.32 um: best 134.0
 54 points (3 gates x 3 inverters x 3 output inverters per corner), 24-cycle divide-by-two runs, f_max to 0.1 %.
 <!-- bounds:dffa:end -->
 
-**FF1** is out of reach at both corners: the fastest DFFA of the sweep is slower than the typical limit
-on the schematic already, and with the wiring its own layout adds it is slower than both limits. The sweep
-spans the RC model's optimum (gates 0.75/0.42 µm, inverters 0.84/0.5 µm, milestone 1's sizes) and the
-block's sizes; its best points differ by a few ps, as the model predicted (flat over sizing).
+**FF1 at typical is out of reach**, on the schematic and so extracted: the fastest DFFA of the sweep is
+slower than the limit on the schematic already, and the layout only adds wiring. The sweep spans the RC
+model's optimum (gates 0.75/0.42 µm, inverters 0.84/0.5 µm, milestone 1's sizes) and the block's sizes; its
+best points differ by a few ps, as the model predicted (flat over sizing).
 
-**FF5** is met by a standalone DFFA at the sweep's best sizes, but not by the DFFA the block uses. The
-block needs its master inverter large (B2's setup and B3's clk_l -> q at slow; block candidates C1 and C2
-with v1's DFFA (master inverter 0.84/0.5 µm) missed B2 by 83-98 ps and B3 by 10-26 ps, `docs/attempts.md`) and its output
-inverter small (it drives only the pin q; the row is full, B6). Keeping both, the sweep's best misses FF5
-(the last line of the table). Freeing the output inverter meets FF5 in the sweep, and attempt A1 laid it
-out: the block grew to 63.5 µm², past B6. FF5 is therefore out of reach jointly with B2, B3 and B6: no DFFA
-meets it and lets the block meet those rows.
+**FF1 at slow (extracted) and FF5 are not out of reach.** The table's estimate with the block's own
+degradation misses them, but a larger output inverter also cuts the wiring's share: attempt A1 (DFFA's
+output inverter 0.84/0.64 µm) measured FF1 at slow 219.3 ps and FF5 1.871x extracted. A1 grew the row to
+63.5 µm² only through its generator change; the output inverter alone fits the 33 sites (candidate C15,
+59.875 µm², `docs/attempts.md`). C15 costs the block elsewhere: its schematic energy rises from 59.5 to
+61.1 fJ, past B4 (which the schematic met), and clk_l -> q at typical from 110.1 to 112 ps extracted. FF1
+at slow needs nearly all of that step (A1 219.3 ps against 220), FF5 about 40 % of it, so a smaller output
+inverter between C11's and C15's is the trade to measure next. Both entries stay on the list, unsettled:
+the block needs its master inverter large (B2's setup and B3's clk_l -> q; block candidates C1 and C2 with
+v1's DFFA, master inverter 0.84/0.5 µm, missed B2 by 83-98 ps and B3 by 10-26 ps, `docs/attempts.md`), and
+keeping the block's output inverter too, the sweep's best misses FF5 (the last line of the table).
 
-FF3 (DFFA's t_d alone) is not bounded here: the long form meets it (69.9 ps at typical, extracted); CI read
-73.4 ps only because its 12-cycle runs split t_s + t_d differently (`docs/hand_analysis.md` section 4).
-Both forms now search f_max at typical with 24 cycles, and FF3 leaves the list met.
-
+FF3 (DFFA's t_d alone) is not bounded here: the long form meets it (69.9 ps at typical, extracted; A1 58.0
+ps); CI read 73.4 ps only because its 12-cycle runs split t_s + t_d differently (`docs/hand_analysis.md`
+section 4). Both forms now search f_max at typical with 24 cycles, and FF3 leaves the list met.
 
 ## LS5 and B2: the generator's two clock edges against the capture edge
 
@@ -152,11 +155,20 @@ follows from the rows shown out of reach at that corner.
 Inputs (sign-off lines, typical): energy 59.46 fJ schematic, 70.98 fJ extracted; f_max 3.703 / 3.062 GHz; clk_l -> q 81.52 / 110.1 ps; area 59.88 um2; B7 degradation typical 31 %, slow 41.8 %, fast 19.7 %, sf 30.9 %, fs 30.8 %. B4 needs s <= 0.815, the timing rows s >= 0.893: **no s meets both**; B7 needs s >= 2.092, B6 allows s <= 1.002 and B4 s <= 0.815: **no s meets them**. B7 corner by corner needs s >= typical 1.552, slow 2.092, fast 0.984, sf 1.546, fs 1.540: every corner above 1.002 (B6) fails B7 at s = 1.
 <!-- bounds:scale:end -->
 
-**B4 and B7 are out of reach together with B1 and B6.** To meet B4 the devices must shrink to the first
-bound; the block's speed at typical (B1, VDDL 1.2 V) then fails. To meet B7 the devices must grow by the
-last bound at the worst corner (and by more than B6 allows at every corner but fast); B4 and B6 forbid it.
-The wiring itself cannot shrink in the row: fifteen laid-out candidates (C0 to C14, `docs/attempts.md`) put
-23-29 fF of wire on the block, and B7 degraded 31 % or more in every one; the stage-by-stage account in
-`docs/block.md` finds the generator's nets (cs, clk, clkb) as much wire as gate. B7's `rows_hold` is `no`
-at each corner for the rows above (LS5, LS6, B4, FF1, FF5, FF8 at their corners).
+**B4 is out of reach together with B1.** To meet B4 the devices must shrink to the first bound; the
+block's speed at typical (B1, VDDL 1.2 V) then fails. The clock path (the shifter's node, the generator,
+DFFA's gates) switches every cycle and carries most of the energy, and it is the speed path too, so a
+non-uniform sizing meets the same trade: the one candidate that met B4 extracted (C2, 57.8 fJ) missed B3 at
+typical (130 ps); A1 and A2 moved it by under 1 fJ (`spec/known_failures.yaml`).
 
+**B7's `rows_hold` is out of reach at every corner**: it is `no` at a corner while any row fails there
+post-layout, and FF8 (DFFB's race, `docs/hand_analysis.md` section 6) fails post-layout at all five.
+
+**B7's clk_l -> q degradation is not shown out of reach.** The uniform scale above would need devices past
+B6 and B4, but a targeted change does better than it predicts: A1's larger DFFA output inverter (with its
+generator change) measured 22.4 % at typical, 30.9 % at slow (C11: 31.0 / 41.8 %); the output inverter
+alone (C15) 27.9 % at typical. No bound is derived here for a targeted sizing of the capture path, so its
+entries stay on the list, unsettled. The wiring itself
+does not shrink in the row: fifteen laid-out candidates (C0 to C14, `docs/attempts.md`) put 23-29 fF of wire
+on the block; the stage-by-stage account in `docs/block.md` finds the generator's nets (cs, clk, clkb) as
+much wire as gate.
