@@ -300,3 +300,18 @@ def test_relist_re_measures_the_list_figure_by_figure(tmp_path):
     assert [e.key() for e in known.load(path, rows)] == [e.key() for e in new]
     known.dump([], path)
     assert known.load(path, rows) == []
+
+
+def test_every_record_of_the_committed_list_is_complete_and_release_names_the_rest():
+    """Issue 24: an entry either carries a complete out_of_reach record (checked against git) or is not
+    settled (not built, or not yet met); `make release` refuses naming exactly the rows of the unsettled."""
+    entries = known.load(KNOWN_FAILURES, spec.load())
+    with_record = [e for e in entries if e.out_of_reach]
+    assert with_record, "no entry is shown out of reach"
+    for e in with_record:
+        assert known.record_problems(e) == [], (e.key(), known.record_problems(e))
+    open_rows = list(dict.fromkeys(e.row for e in known.unsettled(entries)))
+    r = subprocess.run([sys.executable, "-m", "lolatch.cli", "release"], capture_output=True, text=True,
+                       timeout=300, cwd=ROOT)
+    assert r.returncode == 2
+    assert r.stderr.split("of rows ", 1)[1].split(" (first:", 1)[0].split(", ") == open_rows

@@ -206,6 +206,8 @@ def _gap(best: str, limit: str) -> str:
         return "gap: see the entry"
     v = float(m.group(1))
     g = v - b.value if b.op == "<=" else b.value - v
+    if g <= 0:
+        return "met by an attempt that fails other rows: see the entry"
     return f"gap {g:.4g} {m.group(2)}, {g / abs(b.value) * 100:.1f} % of the limit".replace("  ", " ")
 
 

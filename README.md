@@ -16,11 +16,17 @@ issue 23 it is a cell for a digital row: one row of the kit's 3.78 µm pitch, 33
 strap that a power grid reaches, its signal pins on the platform's routing tracks (`lolatch.views.rowfit`
 finds no problem); every corner is judged extracted on its own RC corner (`rc_corners` in the spec).
 Fifteen candidates (v1 among them) were laid out and judged on their extracted netlists
-(`docs/attempts.md`); the block is C11's circuit. The block is **not signed off**: every figure it
-does not yet meet, on the schematic or extracted, and each figure of the scan-mux variant (phase 2, not
-built), is an entry of `spec/known_failures.yaml`, with its value from the last long sign-off run
-(`docs/reports/signoff_long.md`). The hand-over views (symbol, LEF, behavioural Verilog, Liberty) are
-generated (`make views`) and tested, including a drop-in placement by OpenROAD.
+(`docs/attempts.md`); the block is C11's circuit. Since issue 24 the list `spec/known_failures.yaml` holds the scan-mux variant's figures (phase 2, not
+built), figures **shown out of reach**, each with a bound derived in `docs/bounds.md` (or
+`docs/hand_analysis.md` section 6 for FF8) and at least three recorded attempts (FF1 at typical, FF8, LS5
+with B2's setup on the schematic, LS6, B4, B7's `rows_hold`), and six figures not yet met and not shown out
+of reach: FF1 at slow and FF5 (extracted), which a larger DFFA output inverter met in attempt A1 and which
+candidate C15 (that inverter alone, fitting the row) is to settle, and B7's clk_l -> q degradation at four
+corners.
+`docs/margins.md` gives every row's worst figure over the corners on the schematic and extracted, with its
+margin; `docs/reports/signoff_record.md` the sign-off run it comes from. The hand-over views (symbol, LEF,
+behavioural Verilog, Liberty) are generated (`make views`) and tested, including a drop-in placement by
+OpenROAD. No release is cut while the list holds an entry that is not shown out of reach.
 
 ## On a fresh machine
 
@@ -34,21 +40,28 @@ yosys, …) and fails with a line naming what Debian does not ship (Magic, OpenR
 nothing under `$HOME`.
 
 Sign-off of the block (layout, DRC, LVS, PEX, then every bench in its long form at all five corners on
-the schematic and again on the extracted netlist; one table in `build/reports/check.md`, stage times at
-the end):
+the schematic and again on the extracted netlist, each corner on its RC corner; one table in
+`build/reports/check.md`, stage times at the end; then `lolatch record` writes `docs/margins.md` and the
+sign-off record `docs/reports/signoff_record.md` from the run's lines, kept in
+`docs/reports/signoff_lines.json`):
 
     make signoff
 
 The tests (what CI runs through `.ci/run`: the unit tests and the short simulation benches, the layout
-with DRC, LVS and PEX, the spec check in its short form at typical, slow and fast with the 30-sample
-Monte Carlo and the post-layout re-run at typical, then the eight planted faults; stage times at the end):
+with DRC, LVS and PEX, the spec check in its short form at typical, slow and fast on the schematic and
+again on the extracted block, each corner on its RC corner, with the 30-sample Monte Carlo at slow on both
+views, then the eight planted faults; sf and fs are named once as judged by `make signoff`; stage times at
+the end):
 
     make test
 
 `make` alone lists every target. `make check CORNERS=typical,slow FORM=short JOBS=2` runs a subset;
 `make physical` the layout flow alone; `make faults` the planted faults; `make views` the hand-over
 views (long characterisation, about 40 min on 4 jobs); `make cace` the block's CACE datasheet
-(generated from the spec table); `make mc-long` the 3000-sample Monte Carlo (resumable, in `build/mc/`);
+(generated from the spec table); `make mc-long` the 3000-sample Monte Carlo on the extracted block at slow on its RC corner
+(`MC_VIEW=schematic` for the schematic; resumable, in `build/mc/`, histogram in `docs/plots/`);
+`make record` writes `docs/margins.md` and the sign-off record again from the kept lines (after the list
+changed); `make bounds` derives the bounds of `docs/bounds.md` (`PART=scale|leakage|generator|dffa`);
 `make shmoo` the VDDL x clock shmoo plot.
 `make datasheet` the block's datasheet page `docs/lolatch_datasheet.md` and its plots in `docs/plots/`.
 `make netcap` the per-net capacitance table of the layout (`docs/reports/netcap.md`).
@@ -100,6 +113,7 @@ re-measures the list from a run (met figures leave, new failures join under ISSU
 | `src/lolatch/views/`, `lib/`, `lef/`, `verilog/` | the hand-over views and their generated files (Liberty, LEF, behavioural Verilog) |
 | `src/lolatch/` | Python: benches (`benches.py`), the paper's measurements (`measure.py`), searches, the ngspice runner, the check, the hand analysis, the post-layout check (`postlayout.py`), the planted faults (`faults.py`, `data/plant_gds.py`) |
 | `docs/hand_analysis.md` | the hand analysis behind every limit (its tables are generated by `make hand`) |
+| `docs/bounds.md`, `docs/margins.md` | the bounds of the rows shown out of reach (`make bounds`); every row's worst figure and margin over the corners and views (`make signoff`) |
 | `docs/block.md`, `docs/attempts.md`, `docs/signoff.md` | the block's design (v2, and v1 as history) and its hand estimates; the candidates judged extracted (`lolatch attempt`); the sign-off flow, its results and the planted faults |
 | `tests/` | unit tests on recorded and synthetic waveforms (`tests/cases/`), simulation tests (marker `sim`) |
 | `build/` | everything generated: netlists, run folders, results, reports (ignored) |

@@ -125,6 +125,39 @@ F above). What moved since block v2 (C8): B3 at typical VDDL 1.2 V 120.4 -> 110.
 B7's clk_l -> q degradation 41.8 %; LS5 at fs, extracted, is 18.5 ps (15.6 for C8). The stage-by-stage
 account of B7 is in `docs/block.md` ("What limits the rows still open").
 
+## The signed-off block (issue 24, 2026-12-17)
+
+**One run, one record.** `make signoff` ends with `lolatch record`: the run's lines are kept in
+`docs/reports/signoff_lines.json`, and from them `docs/margins.md` (per row and figure, the worst corner on
+the schematic and extracted, its limit and margin in % of the limit; the out-of-reach rows with their best
+figure and gap) and `docs/reports/signoff_record.md` (commit, corners, RC pairs, Monte Carlo seeds, the
+list's out-of-reach rows). The record of the block C11 is of commit `3819610` (long form, five corners on
+both views, 3 jobs: layout + DRC + LVS + PEX 268 s, benches 3688 s), the same figures as issue 23's run.
+
+**Monte Carlo on the extracted block.** `lolatch mc --view extracted` (the default; `make mc-long`) runs B5
+on the block's extracted netlist, slow on its RC corner (hrhc), VDDL 0.7 V, PRBS at 1 GHz: 3000 samples,
+seeds 1000-3999, 0 failures, yield 100 % (95 % lower bound 99.90 %), clk_l -> q mean 377.3 ps, sigma
+15.49 ps, max 463.6 ps, 7.9 sigma to the 500 ps limit (9414 s on 3 jobs; `docs/plots/mc_extracted.png`).
+The schematic's 300 samples read 266.6 / 10.7 ps: the wiring adds 110 ps at this corner. CI's 30 samples
+now run on both views.
+
+**CI judges three corners extracted.** `make test` runs the short check at typical, slow and fast on the
+schematic and again extracted, each corner on its RC corner; sf and fs are named once as judged by
+`make signoff`, and no line says SKIPPED. To stay inside the budget on 2 cores without dropping a corner,
+the pytest benches that repeated the check's own were dropped, the layout tests read the physical stage's
+DRC and LVS, DFFA's race runs only at typical (where FF8 reports it) and the post-layout run takes the kit
+reference's f_max from the schematic run. FF3's t_d is read at typical with the sign-off's 24 cycles in
+both forms (its split of t_s + t_d moves with the run length): it is met (69.9 ps extracted) and left the
+list.
+
+**The list.** Every remaining figure of the brief's phase 1 either carries a complete `out_of_reach`
+record (the bound in `docs/bounds.md` or `docs/hand_analysis.md` section 6; the attempts: the block C11's
+sign-off `f08b843` and attempts A1 `86c316a`, A2 `1ffe17f`, each measured by the long five-corner run on
+both views, with the rows each attempt broke) or is named unsettled: FF1 at slow and FF5 extracted (A1's
+larger DFFA output inverter met both; C15, that inverter alone, fits the row but puts the schematic's
+energy past B4) and B7's clk_l -> q degradation (A1 22.4 % at typical; no bound derived for a targeted
+sizing). `make release` refuses naming those rows and the scan-mux variant's.
+
 ## Results (2026-12-16)
 
 | | DFFA | block |
