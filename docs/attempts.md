@@ -48,3 +48,12 @@ C13 and C14 (the gate's pmos 0.58 -> 0.45 µm, C13 with the inverter's nmos 0.55
 fs on the screen but lost B2's setup at slow extracted (174 and 172 ps, limit 150) and C14 LS5 at slow
 (20.9 ps). **The block is C11's circuit** (`f08b843`: C11's sizes with C13's generator fix, which draws
 C11's layout exactly: the XOR of the two GDS is empty).
+
+Issue 24 (settling the list): attempts A1 (`86c316a`), A2 (`1ffe17f`) and A3 (`10be1a0`) each changed
+DFFA, DFFB and the generator at once (their commit messages say how) and were measured by the whole long
+sign-off run, five corners on both views, with the list as the gate; the verdict on every listed figure
+is kept in `docs/attempts/issue24/<commit>-list.json` (with the block C11's own run, `f08b843`), and the
+list's `out_of_reach` records cite them. A1 met FF1 at slow and FF5 extracted (DFFA's output inverter
+0.84/0.64 µm) and LS5 at fast and fs, but grew the row to 63.5 µm² (its generator pmos 1.20 µm) and lost
+B2's setup extracted (168.4 ps); A2 (larger DFFA gates and master inverter) grew it to 67.1 µm². C15 is the
+output inverter alone (the table above).
