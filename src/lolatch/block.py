@@ -11,7 +11,6 @@ from __future__ import annotations
 import hashlib
 import json
 import math
-import os
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -21,7 +20,7 @@ import numpy as np
 from . import spec, template
 from .corners import CORNERS, Corner
 from .errors import LolatchError, MeasurementError
-from .netlist import EXTRACTED_ENV, netlist_cells
+from .netlist import extracted_view, netlist_cells
 from .paths import XSCHEM, build_dir
 from .search import bisect_boundary, monotonic_boundary
 
@@ -201,25 +200,22 @@ def spec_limit(figure: str, corner: str) -> float:
     raise LolatchError(f"the spec table has no limit for {figure} at {corner}")
 
 
+MC_LONG_SEED = 1000      # the first seed of `make mc-long` (sample i: seed MC_LONG_SEED + i)
+
+
+def mc_folder(view: str, seed: int = MC_LONG_SEED) -> Path:
+    """build/mc/slow-<view>-seed<seed>: one run folder per view (the datasheet page reads the extracted one)."""
+    return build_dir() / "mc" / f"slow-{view}-seed{seed}"
+
+
 def mc_run(c: Corner, n: int, seed0: int, jobs: int, folder: Path, nbits: int, log=print,
            xschem_dir: Path = XSCHEM, extracted: tuple[str, Path] | None = None) -> dict:
     """n seeded samples in parallel; results appended to folder/samples.jsonl (resumable).
     extracted: (Magic RC style, folder of extracted netlists): the block simulated from its extracted
     netlist ($LOLATCH_EXTRACTED on that folder in every worker); None: from the schematic."""
     folder.mkdir(parents=True, exist_ok=True)
-    store = folder / "samples.jsonl"
-    old_env = os.environ.get(EXTRACTED_ENV)
-    if extracted:
-        os.environ[EXTRACTED_ENV] = str(extracted[1])
-    else:
-        os.environ.pop(EXTRACTED_ENV, None)
-    try:
-        return _mc_run(c, n, seed0, jobs, folder, store, nbits, log, xschem_dir, extracted)
-    finally:
-        if old_env is None:
-            os.environ.pop(EXTRACTED_ENV, None)
-        else:
-            os.environ[EXTRACTED_ENV] = old_env
+    with extracted_view(extracted[1] if extracted else None):
+        return _mc_run(c, n, seed0, jobs, folder, folder / "samples.jsonl", nbits, log, xschem_dir, extracted)
 
 
 def _sha16(path: Path) -> str:

@@ -17,7 +17,6 @@ are never typed.
 from __future__ import annotations
 
 import itertools
-import os
 import re
 import shutil
 from concurrent.futures import ProcessPoolExecutor
@@ -28,6 +27,7 @@ import numpy as np
 from . import block, template
 from .corners import CORNERS, corner
 from .errors import LolatchError
+from .netlist import extracted_view
 from .paths import ROOT, XSCHEM, build_dir
 
 DOC = ROOT / "docs" / "bounds.md"
@@ -274,19 +274,11 @@ def leakage_text(leak: dict, ls6: dict[str, float], limits: dict[str, float]) ->
 
 def worst_state(extracted: str | None = None) -> tuple[int, int, int, float]:
     """The input state (q, clk_l, d_l, VDDL) of the most static current at typical (LS6's 16 states)."""
-    from .netlist import EXTRACTED_ENV
-    old = os.environ.pop(EXTRACTED_ENV, None)
-    if extracted:
-        os.environ[EXTRACTED_ENV] = extracted
-    try:
-        c = corner("typical")
+    c = corner("typical")
+    with extracted_view(extracted):
         cur = {(q, k, d, v): template.run(block.STATIC, block.conditions(c, vddl=v, q_state=q, clk_state=k, d_state=d),
                                           block.VARIABLES[block.STATIC])["static_current"]
                for q in (0, 1) for k in (0, 1) for d in (0, 1) for v in (0.7, 1.2)}
-    finally:
-        os.environ.pop(EXTRACTED_ENV, None)
-        if old is not None:
-            os.environ[EXTRACTED_ENV] = old
     return max(cur, key=cur.get)
 
 
@@ -300,19 +292,10 @@ def static_split(state: tuple[int, int, int, float] = (1, 0, 0, 1.2), extracted:
     I = {}
     off = {}
     from . import ngspice
-    from .netlist import EXTRACTED_ENV
-    old = os.environ.pop(EXTRACTED_ENV, None)
-    if extracted:
-        os.environ[EXTRACTED_ENV] = extracted
-    try:
+    with extracted_view(extracted):
         for cn in cns:
-            c = corner(cn)
-            I[cn] = template.run(block.STATIC, block.conditions(c, vddl=v, q_state=q, clk_state=clk, d_state=d),
-                                 block.VARIABLES[block.STATIC])["static_current"]
-    finally:
-        os.environ.pop(EXTRACTED_ENV, None)
-        if old is not None:
-            os.environ[EXTRACTED_ENV] = old
+            I[cn] = template.run(block.STATIC, block.conditions(corner(cn), vddl=v, q_state=q, clk_state=clk,
+                                                                d_state=d), block.VARIABLES[block.STATIC])["static_current"]
     for cn in cns:
         c = corner(cn)
         w = ngspice.run(_leak_deck(c.mos, c.temp_c, c.vdd_v, 0.13), "dc vgn 0 0 1", ["i(vdn)", "i(vdp)"],
@@ -366,7 +349,6 @@ def dffa_sweep(corner_names: tuple[str, ...], jobs: int, cycles: int = 24) -> di
 def dffa_text(sw: dict, lines) -> str:
     """The sweep's best t_s + t_d per corner against FF1, and the f_max it gives against FF5, schematic and
     with the block's measured post-layout degradation of t_s + t_d at that corner (B7's pex.ts_td_degradation)."""
-    from .characterize import FORMS  # noqa: F401  (the run length is the sign-off's: cycles=24)
     lim_t = {cn: block.spec_limit("dffa.ts_plus_td_s", cn) for cn in sw}
     ratio_lim = block.spec_limit("dffa.f_max_ratio_to_dfrbp", "typical")
     rows = ["| corner | t_osc | best t_s + t_d (schematic) at TG / inverter / output inverter p/n um | with the layout's "

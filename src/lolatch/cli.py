@@ -154,7 +154,7 @@ def cmd_record(args) -> int:
 def cmd_bounds(args) -> int:
     """The bounds behind the out-of-reach rows, into docs/bounds.md (each part a section of generated tables)."""
     import json
-    from . import bounds, margins
+    from . import block, bounds, margins
     parts = args.part or ["scale", "leakage", "generator", "dffa"]
     unknown = [p for p in parts if p not in ("scale", "leakage", "generator", "dffa")]
     if unknown:
@@ -169,8 +169,8 @@ def cmd_bounds(args) -> int:
         elif part == "leakage":
             ls6 = {"typical": bounds._value(lines, "LS6", "shifter.static_current_a", "typical", "schematic") * 1e-9,
                    "fast": bounds._value(lines, "LS6", "shifter.static_current_125c_a", "fast", "schematic") * 1e-9}
-            lim = {"typical": block_limit("shifter.static_current_a", "typical"),
-                   "fast": block_limit("shifter.static_current_125c_a", "fast")}
+            lim = {"typical": block.spec_limit("shifter.static_current_a", "typical"),
+                   "fast": block.spec_limit("shifter.static_current_125c_a", "fast")}
             from . import postlayout
             leak = bounds.leakage_per_drive()
             nominal = postlayout.extract_all(["typical"])["typical"]     # typical, sf and fs share nominal RC
@@ -179,8 +179,8 @@ def cmd_bounds(args) -> int:
                 for x in (None, nominal))
         elif part == "generator":
             res = bounds.generator_levers(jobs)
-            text = bounds.generator_table(res, block_limit("block.clk_skew_s", "typical") * 1e12,
-                                          block_limit("block.setup_s", "slow") * 1e12)
+            text = bounds.generator_table(res, block.spec_limit("block.clk_skew_s", "typical") * 1e12,
+                                          block.spec_limit("block.setup_s", "slow") * 1e12)
         else:
             kept = store / "dffa_sweep.json"
             if args.stored and kept.is_file():
@@ -192,11 +192,6 @@ def cmd_bounds(args) -> int:
         bounds.write_section(part, text)
         print(f"lolatch: {bounds.DOC.name} section {part}:\n{text}\n")
     return 0
-
-
-def block_limit(figure: str, corner_name: str) -> float:
-    from . import block
-    return block.spec_limit(figure, corner_name)
 
 
 def cmd_release(args) -> int:
@@ -244,16 +239,13 @@ def cmd_shmoo(args) -> int:
     return 0
 
 
-def mc_folder(view: str, seed: int) -> Path:
-    """build/mc/<corner>-<view>-seed<seed>: one folder per view (the page reads the extracted one)."""
-    return build_dir() / "mc" / f"slow-{view}-seed{seed}"
-
-
 def cmd_mc(args) -> int:
     from . import block
     from .corners import corner
     if args.view not in ("extracted", "schematic"):
         raise LolatchError(f"--view {args.view!r}: use extracted (the block's layout, slow on its RC corner) or schematic")
+    if args.seed is None:
+        args.seed = block.MC_LONG_SEED
     if args.samples < 1:
         raise LolatchError(f"--samples {args.samples}: give a positive count (make mc-long runs 3000)")
     c = corner("slow")
@@ -263,7 +255,7 @@ def cmd_mc(args) -> int:
         style = spec.rc_pairs()[c.name]
         extracted = (style, Path(postlayout.extract_all([c.name])[c.name]))
         print(f"lolatch: Monte Carlo on the extracted block, {c.name} on RC {style} ({extracted[1]})", flush=True)
-    folder = Path(args.folder) if args.folder else mc_folder(args.view, args.seed)
+    folder = Path(args.folder) if args.folder else block.mc_folder(args.view, args.seed)
     s = block.mc_run(c, args.samples, args.seed, args.jobs or len(os.sched_getaffinity(0)), folder, args.nbits,
                      extracted=extracted)
     print(f"lolatch: Monte Carlo {s['samples']} samples, {s['view']}"
@@ -399,7 +391,7 @@ def main(argv: list[str] | None = None) -> int:
     s.set_defaults(fn=cmd_shmoo)
     m = sub.add_parser("mc", help="Monte Carlo of the block at VDDL 0.7 V, slow (B5); resumable")
     m.add_argument("--samples", type=int, default=3000)
-    m.add_argument("--seed", type=int, default=1000)
+    m.add_argument("--seed", type=int, default=None, help="first seed (default: block.MC_LONG_SEED)")
     m.add_argument("--nbits", type=int, default=24)
     m.add_argument("--jobs", type=int, default=None)
     m.add_argument("--view", default="extracted",

@@ -17,7 +17,6 @@ from __future__ import annotations
 
 import json
 import re
-import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -294,7 +293,8 @@ def record(meta: dict, lines: list[check.Line], entries, mc_summary: dict | None
 
 def mc_long_summary(folder: Path | None = None) -> dict | None:
     """The complete `make mc-long` run (extracted), or None."""
-    f = (folder or build_dir() / "mc" / "slow-extracted-seed1000") / "summary.json"
+    from .block import mc_folder
+    f = (folder or mc_folder("extracted")) / "summary.json"
     return json.loads(f.read_text()) if f.is_file() else None
 
 

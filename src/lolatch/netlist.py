@@ -11,6 +11,7 @@ import os
 import re
 import shutil
 import subprocess
+from contextlib import contextmanager
 from pathlib import Path
 
 from .errors import LolatchError
@@ -67,6 +68,24 @@ def strip_wrapper(text: str) -> str:
 
 
 EXTRACTED_ENV = "LOLATCH_EXTRACTED"
+
+
+@contextmanager
+def extracted_view(folder: str | os.PathLike | None):
+    """Within the block, simulations (and worker processes started in it) take each top cell's extracted
+    netlist from `folder` ($LOLATCH_EXTRACTED); None: the schematic. The variable is restored after."""
+    old = os.environ.get(EXTRACTED_ENV)
+    if folder:
+        os.environ[EXTRACTED_ENV] = str(folder)
+    else:
+        os.environ.pop(EXTRACTED_ENV, None)
+    try:
+        yield
+    finally:
+        if old is None:
+            os.environ.pop(EXTRACTED_ENV, None)
+        else:
+            os.environ[EXTRACTED_ENV] = old
 
 
 def extracted_cells() -> dict[str, Path]:

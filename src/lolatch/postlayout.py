@@ -19,7 +19,7 @@ from concurrent.futures import ProcessPoolExecutor
 from . import block, check, spec, template
 from .corners import CORNERS, Corner
 from .errors import LolatchError
-from .netlist import EXTRACTED_ENV
+from .netlist import EXTRACTED_ENV, extracted_view
 
 EXTRACTED_CELLS = ("lolatch", "lolatch_dffa", "lolatch_dffb")   # simulated from their layouts post-layout
 SIM_BENCHES = ("ff", "shifter", "block", "mc")
@@ -73,20 +73,13 @@ def run_benches(corners: list[Corner], run, folders: dict[str, str]) -> dict:
     plan = rc_plan(list(by_name))
     merged: dict = {}
     meta: dict = {}
-    old = os.environ.get(EXTRACTED_ENV)
-    try:
-        for style, cns in plan.items():
-            os.environ[EXTRACTED_ENV] = folders[cns[0]]
+    for style, cns in plan.items():
+        with extracted_view(folders[cns[0]]):
             part = run([by_name[cn] for cn in cns])
-            m = part.pop("_meta", {})
-            merged |= part
-            meta = {**m, **meta, "runtime_s": meta.get("runtime_s", 0.0) + m.get("runtime_s", 0.0),
-                    "date": m.get("date", meta.get("date"))}
-    finally:
-        if old is None:
-            os.environ.pop(EXTRACTED_ENV, None)
-        else:
-            os.environ[EXTRACTED_ENV] = old
+        m = part.pop("_meta", {})
+        merged |= part
+        meta = {**m, **meta, "runtime_s": meta.get("runtime_s", 0.0) + m.get("runtime_s", 0.0),
+                "date": m.get("date", meta.get("date"))}
     meta["rc_corners"] = {cn: style for style, cns in plan.items() for cn in cns}
     merged["_meta"] = meta
     return merged

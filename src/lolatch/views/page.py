@@ -17,7 +17,6 @@ from __future__ import annotations
 import copy
 import hashlib
 import json
-import os
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -34,7 +33,6 @@ from . import CELL
 PAGE = DOCS / f"{CELL}_datasheet.md"
 PLOTS = DOCS / "plots"
 MAX_PNG_BYTES = 150_000
-MC_RUN = "slow-extracted-seed1000"             # the folder `make mc-long` fills (cli.mc_folder: the extracted block)
 DIV2_FRACTION_OF_FMAX = 0.9                    # the div-2 picture's clock, as FF7's 0.9 f_max
 DIV2_SHOWN_CYCLES = 4
 FIX_SCHEMATIC = "run `make check` (or `make signoff`, which also writes the post-layout results)"
@@ -543,13 +541,9 @@ def mc_netlist_note(mc: McData | None) -> str:
     """Whether the Monte Carlo samples were simulated on today's block netlist."""
     if mc is None or "netlist_sha256" not in mc.meta:
         return ""
-    from ..netlist import netlist_cells
-    old = os.environ.pop("LOLATCH_EXTRACTED", None)
-    try:
+    from ..netlist import extracted_view, netlist_cells
+    with extracted_view(None):
         now = hashlib.sha256(netlist_cells(["lolatch"]).read_bytes()).hexdigest()[:16]
-    finally:
-        if old is not None:
-            os.environ["LOLATCH_EXTRACTED"] = old
     if now == mc.meta["netlist_sha256"]:
         return f" Simulated on the current block netlist ({now})."
     return (f" **Note:** the samples were simulated on block netlist {mc.meta['netlist_sha256']}, the current one "
@@ -659,7 +653,8 @@ def build(out: Path = PAGE, plots: Path = PLOTS, *, results: Path | None = None,
 
     plots.mkdir(parents=True, exist_ok=True)
     sk = plot_skew_window(res.sch, plots / "skew_window.png", res.post)
-    mc_folder = build_dir() / "mc" / MC_RUN
+    from ..block import mc_folder as mc_run_folder
+    mc_folder = mc_run_folder("extracted")          # the folder `make mc-long` fills
     mc = load_mc(mc_folder, *limit_and_brief_s(rows, "block.clk_to_q_vddl07_s", "slow"))
     mc_png = plot_mc_hist(mc, plots / "mc_hist.png") if mc else None
 
